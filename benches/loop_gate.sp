@@ -1,0 +1,35 @@
+tayvo m1 gate loop, broken between gc and g
+.param code=3 trim=16 pdon=0 iinv=10u iamp=0
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/amp.spice
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/pins.inc
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpdn pds 0 {vdd*pdon}
+
+* tian probe: series source towards the loop input g, shunt current into g
+vt g gc dc 0 ac 0
+it 0 g dc 0 ac 0
+xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout gc g x x s s vdd vss rig_open
+
+.control
+set wr_singlescale
+foreach input 8u 10u 12u 0
+  foreach c 0 1 2 3
+    alterparam iinv=$input
+    alterparam code=$c
+    reset
+    alter vt acmag=1
+    alter it acmag=0
+    ac dec 40 10k 5g
+    wrdata loop_gate_${input}_${c}_v.txt v(g) i(vt)
+    alter vt acmag=0
+    alter it acmag=1
+    ac dec 40 10k 5g
+    wrdata loop_gate_${input}_${c}_i.txt v(g) i(vt)
+  end
+end
+.endc
+.end

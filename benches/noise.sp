@@ -1,0 +1,22 @@
+tayvo input-referred current noise at 12 dB
+.param code=3 trim=16 pdon=0 iinv=10u iamp=0
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/amp.spice
+.include $ROOT/spice/tayvo.spice
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/pins.inc
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpdn pds 0 {vdd*pdon}
+xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
+
+.control
+op
+set wr_singlescale
+wrdata noise_op.txt @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+noise v(iout) iin dec 20 10k 100meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

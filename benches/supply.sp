@@ -1,0 +1,20 @@
+tayvo supply current at 12 dB with 10 uA input
+.param code=3 trim=16 pdon=0 iinv=10u iamp=0
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/amp.spice
+.include $ROOT/spice/tayvo.spice
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/pins.inc
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpdn pds 0 {vdd*pdon}
+xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
+
+.control
+save i(vdd) i(vref) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+tran 5n 4u
+set wr_singlescale
+wrdata supply.txt i(vdd) i(vref) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+.endc
+.end

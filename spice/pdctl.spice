@@ -1,0 +1,2 @@
+.subckt pdctl PD RDY PDI PDIB VDD VSS
+.ends

@@ -1,0 +1,7 @@
+* vc1 driver
+.subckt vc1drv VC1 S SS IBV VDD VSS PDI PDIB
+XA SS VC1 OUT IBV VDD VSS PDI PDIB ota
+
+* shunt in triode near 30 mV; w/l puts its gate mid-range for 10 to 15 uA
+XMSH S OUT VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+.ends vc1drv

@@ -1,0 +1,75 @@
+import pytest
+
+from tayvo import measure, trim
+
+TAPS = (125, 198, 314, 498)
+
+
+def fake_amplifier(common_pct, code_pct):
+    """Gains of an amplifier whose VC1 tap is 109 + trim and whose errors are known."""
+    table = {}
+    for code_trim in trim.TRIM_CODES:
+        tap = 109 + code_trim
+        table[code_trim] = {
+            code: TAPS[code] / tap * (1 + common_pct / 100) * (1 + code_pct[code] / 100)
+            for code in range(4)
+        }
+    return table
+
+
+def test_choose_trim_removes_common_error():
+    # 4 % high on every code: the tap must rise by 4 %, from 125 to 130 units
+    assert trim.choose_trim(fake_amplifier(4.0, (0, 0, 0, 0))) == 21
+    assert trim.choose_trim(fake_amplifier(-4.0, (0, 0, 0, 0))) == 11
+
+
+def test_choose_trim_balances_code_errors():
+    # 12 dB sits 1.6 % above 0 dB: the best trim splits the difference
+    table = fake_amplifier(0.0, (0.0, 0, 0, 1.6))
+    chosen = trim.choose_trim(table)
+    errors = [trim.error_pct(table[chosen][code], code) for code in (0, 3)]
+    assert max(abs(e) for e in errors) == pytest.approx(0.868, abs=0.01)
+    assert chosen == 17
+
+
+def test_choose_trim_tie_goes_to_nominal():
+    flat = {t: {0: 1.0, 3: 10 ** 0.6} for t in (14, 16, 18)}
+    assert trim.choose_trim(flat) == 16
+    flat = {t: {0: 1.0, 3: 10 ** 0.6} for t in (18, 14)}
+    assert trim.choose_trim(flat) == 14
+
+
+def test_choose_trim_missing_gain_fails():
+    with pytest.raises(measure.MeasureError):
+        trim.choose_trim({16: {0: 1.0}})
+    with pytest.raises(measure.MeasureError):
+        trim.choose_trim({})
+
+
+def test_worst_error_both_orders():
+    gains = {0: 1.01, 3: 10 ** 0.6 * 0.97}
+    assert trim.worst_error_pct(gains) == pytest.approx(-3.0)
+    gains = {3: 10 ** 0.6 * 0.97, 0: 1.01}
+    assert trim.worst_error_pct(gains) == pytest.approx(-3.0)
+
+
+def test_pin_levels():
+    levels = trim.pin_levels(2, 21, 1.2)
+    assert levels["vg1"] == 1.2 and levels["vg0"] == 0
+    assert [levels[f"vt{bit}"] for bit in range(5)] == [1.2, 0, 1.2, 0, 1.2]
+    with pytest.raises(ValueError):
+        trim.pin_levels(4, 16, 1.2)
+
+
+def test_chord_gain(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text("9.9e-6 20e-6 12e-6\n10.1e-6 20.8e-6 12e-6\n")
+    gain, ib = trim.chord_gain(str(path))
+    assert gain == pytest.approx(4.0)
+    assert ib == pytest.approx(12e-6)
+    path.write_text("9.9e-6 20e-6\n10.1e-6 20.8e-6\n")
+    with pytest.raises(measure.MeasureError):
+        trim.chord_gain(str(path))
+    path.write_text("10.1e-6 20e-6 1\n9.9e-6 20.8e-6 1\n")
+    with pytest.raises(measure.MeasureError):
+        trim.chord_gain(str(path))
