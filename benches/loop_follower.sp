@@ -16,6 +16,9 @@ xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout g g xs x s s vdd vss rig_open
 
 .control
 set wr_singlescale
+set sep = "_"
+set vrun = "_v.txt"
+set irun = "_i.txt"
 foreach input 10u
   foreach c 0 1 2 3
     alterparam iinv=$input
@@ -24,11 +27,11 @@ foreach input 10u
     alter vt acmag=1
     alter it acmag=0
     ac dec 40 10k 5g
-    wrdata loop_follower_${input}_${c}_v.txt v(xs) i(vt)
+    wrdata loop_follower$sep$input$sep$c$vrun v(xs) i(vt)
     alter vt acmag=0
     alter it acmag=1
     ac dec 40 10k 5g
-    wrdata loop_follower_${input}_${c}_i.txt v(xs) i(vt)
+    wrdata loop_follower$sep$input$sep$c$irun v(xs) i(vt)
   end
 end
 .endc

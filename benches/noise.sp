@@ -15,6 +15,7 @@ xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 op
 set wr_singlescale
 wrdata noise_op.txt @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+alter iin acmag=1
 noise v(iout) iin dec 20 10k 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum

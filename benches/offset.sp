@@ -13,11 +13,13 @@ xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
 .control
 set wr_singlescale
+set sep = "_"
+set ext = ".txt"
 foreach c 0 1 2 3
   alterparam code=$c
   reset
   op
-  wrdata offset_$c.txt v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+  wrdata offset$sep$c$ext v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
 end
 .endc
 .end

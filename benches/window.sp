@@ -11,17 +11,19 @@ vss vss 0 0
 vpdn pds 0 0
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
-* low overdrive: 8 uA and tap 140; high overdrive: 12 uA and tap 109
+* point 0, low overdrive: 8 uA and tap 140; point 1, high overdrive: 12 uA and tap 109
 .control
 set wr_singlescale
-foreach point low high
-  if $point eq 'high'
+set sep = "_"
+set ext = ".txt"
+foreach point 0 1
+  if $point = 1
     alterparam iinv=12u
     alterparam trim=0
     reset
   end
   op
-  wrdata window_$point.txt v(vdd) v(xrig.xdut.g) @n.xrig.xdut.xamp.xcore.xmir.xm2.nsg13_lv_nmos[vdss] @n.xrig.xdut.xamp.xcore.xmir.xm2.nsg13_lv_nmos[vds] v(xrig.xdut.xamp.xcore.xcc.gx) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+  wrdata window$sep$point$ext v(vdd) v(xrig.xdut.g) @n.xrig.xdut.xamp.xcore.xmir.xm2.nsg13_lv_nmos[vdss] @n.xrig.xdut.xamp.xcore.xmir.xm2.nsg13_lv_nmos[vds] v(xrig.xdut.xamp.xcore.xcc.gx) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
 end
 .endc
 .end

@@ -1,6 +1,6 @@
 * resistive mirror
 .subckt mirror IN X G VSS
-* W/L set by the overdrive window: G stays below VDD-0.2 V at slow corners, M2 stays in triode at fast_cold
+* w/l from the overdrive window: g below vdd-0.2 v at slow corners, m2 in triode at fast_cold
 XM1 IN G VSS VSS sg13_lv_nmos w=3.5u l=0.5u ng=2
 XM2 X G VSS VSS sg13_lv_nmos w=3.5u l=0.5u ng=2
 

@@ -44,7 +44,7 @@ def ac(folder):
 
 def thd(folder):
     t, iout = measure.read_table(path(folder, "thd.txt"), 2)
-    keep = t >= t[-1] - 20e-6
+    keep = t >= t[-1] - 21e-6
     yield "thd_dbc", measure.thd_dbc(t[keep], iout[keep], 100e3, periods=2)
 
 
@@ -163,10 +163,10 @@ def noise(folder):
 
 
 def window(folder):
-    vdd, gate, vdss, vds, mx_gate, ib = measure.read_single(path(folder, "window_low.txt"))
+    vdd, gate, vdss, vds, mx_gate, ib = measure.read_single(path(folder, "window_0.txt"))
     yield "m2_margin_mv", 1e3 * (vdss - vds)
     yield "ib_low_ua", 1e6 * ib
-    vdd, gate, vdss, vds, mx_gate, ib = measure.read_single(path(folder, "window_high.txt"))
+    vdd, gate, vdss, vds, mx_gate, ib = measure.read_single(path(folder, "window_1.txt"))
     yield "g_headroom_mv", 1e3 * (vdd - 0.2 - gate)
     yield "mx_gate_v", mx_gate
     yield "ota_margin_mv", 1e3 * (0.8 - mx_gate)

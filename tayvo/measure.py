@@ -2,7 +2,6 @@
 
 import math
 import os
-import sys
 
 import numpy as np
 
@@ -82,15 +81,16 @@ def code_of(g1, g0, vdd):
 
 def transient_gains(t, iout, iin, g1, g0, vdd, min_span=0.5e-6):
     """Chord gain dIout/dIin for each gain code, from input steps held at two levels per code."""
+    codes = np.array([code_of(a, b, vdd) for a, b in zip(g1, g0)])
     steps = {}
-    for first, last in plateaus(t, iin, 1e-9):
-        if t[last] - t[first] < min_span:
-            continue
-        middle = (first + last) // 2
-        code = code_of(g1[middle], g0[middle], vdd)
-        if code != code_of(g1[first], g0[first], vdd) or code != code_of(g1[last], g0[last], vdd):
-            continue
-        steps.setdefault(code, []).append((iin[middle], settled_mean(t, iout, first, last)))
+    for first, last in plateaus(t, codes, 0.5):
+        code = int(codes[first])
+        for start, stop in plateaus(t[first:last + 1], iin[first:last + 1], 1e-9):
+            start += first
+            stop += first
+            if t[stop] - t[start] < min_span:
+                continue
+            steps.setdefault(code, []).append((iin[start], settled_mean(t, iout, start, stop)))
     gains = {}
     for code, points in steps.items():
         levels = sorted(points)
@@ -123,7 +123,7 @@ def thd_dbc(t, y, f0, harmonics=9, periods=None):
     if count < 1:
         raise MeasureError("less than one period of the fundamental")
     start = t[-1] - count * period
-    if start < t[0] - 1e-15:
+    if start < t[0] - (t[1] - t[0]):
         raise MeasureError("record shorter than the periods asked for")
     points = 64 * (2 * harmonics + 2) * count
     grid = start + np.arange(points) * (count * period / points)
@@ -217,21 +217,3 @@ def rising_edge(t, v, threshold, after=0.0):
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def main(argv):
-    from tayvo import benches
-    if len(argv) != 2 or argv[1] not in benches.FIGURES:
-        raise SystemExit(f"usage: python3 -m tayvo.measure {{{','.join(sorted(benches.FIGURES))}}}")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        for name, value in benches.FIGURES[argv[1]](folder):
-            emit(name, value)
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Writes spice/ladder.spice, the VREF divider with the trim and gain taps."""
-
 from fractions import Fraction
 from pathlib import Path
 
 # gain taps in string units, for G1:G0 = 0..3
-VC2_TAPS = (125, 198, 314, 498)
+VC2_TAPS = (125, 199, 317, 506)
 
 # trim taps: tap = TRIM_FIRST + code, code 0..31
 TRIM_FIRST = 109
@@ -17,24 +15,33 @@ VTAP_UNITS = Fraction(2, 5) * TOTAL_UNITS
 
 # one matched rppd device stands for UNITS_PER_DEVICE units
 UNITS_PER_DEVICE = 9
-DEVICE_W = 4.0
+DEVICE_W = 5.0
 DEVICE_L = 2.5
 
-# fine string across the trim span, as long as its coarse shunt allows
+# fine string across the trim span. It sits in parallel with a shunt worth
+# FINE_DEVICES / (UNITS_PER_DEVICE - 1) devices, so each of its devices drops one unit.
 FINE_DEVICES = 32
+
+# trim tree widths from the taps to VC1. Half the switches of every level
+# are on, and their gate current at 1.32 V flows into the trim taps, so the
+# widths taper as one over the root of the number of switches on.
+TRIM_SWITCH_W = (0.2, 0.3, 0.4, 0.6, 0.8)
+TRIM_SWITCH_NOTE = "tapered for least gate area at a given series resistance"
+GAIN_SWITCH_W = 4.0
 
 # upper part, long rppd of this width
 TOP_W = 1.0
 TOP_PIECES = 4
 
-# power-down switch on-resistance at tt, taken out of the upper part
+# taken out of the upper part: power-down switch at tt and the reference's own resistance
 SWITCH_OHMS = 300.0
+REFERENCE_OHMS = 100.0
 
 # rppd at tt: sheet, width bias of the body and the two heads, in ohm and um
 RSH = 260.0
 HEADS = 70.0
 
-VC1_CAP = (40.0, 40.0)
+VC1_CAP = (32.0, 32.0)
 VC2_CAP = (52.0, 52.0, 2)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,7 +115,7 @@ def build():
     body = out.lines
 
     body.append("* upper part")
-    top_ohms = (TOTAL_UNITS - VTAP_UNITS) * unit_ohms - SWITCH_OHMS
+    top_ohms = (TOTAL_UNITS - VTAP_UNITS) * unit_ohms - SWITCH_OHMS - REFERENCE_OHMS
     piece_l = rppd_length(TOP_W, float(top_ohms) / TOP_PIECES)
     nodes = ["VREF"] + [out.net() for _ in range(TOP_PIECES - 1)] + ["ntop"]
     note = "long and narrow, its ratio to the units only sets the absolute level"
@@ -116,7 +123,7 @@ def build():
         out.add("R", f"{high} {low} VSS rppd w={TOP_W:g}u l={piece_l:.2f}u b=0", note)
         note = ""
     out.add("M", "ntop PDB VTAP VSS sg13_lv_nmos w=3u l=0.13u ng=1",
-            "sits at 0.2 v for gate drive, leaks under 10 na at fast_hot")
+            "placed at 0.2 v for gate drive, narrow for leakage into vref")
     lower_l = rppd_length(TOP_W, float((VTAP_UNITS - top_tap) * unit_ohms))
     out.add("R", f"VTAP {node(top_tap)} VSS rppd w={TOP_W:g}u l={lower_l:.2f}u b=0")
 
@@ -141,40 +148,40 @@ def build():
     body.append("")
     body.append("* trim tree, t0 at the taps")
     level = [node(tap) for tap in trim_taps]
-    for bit in range(5):
+    for bit, width in enumerate(TRIM_SWITCH_W):
         select = f"T{bit}"
         merged = []
         for pair in range(len(level) // 2):
             joint = "VC1" if len(level) == 2 else f"a{bit}_{pair}"
-            note = "gate load only, 5 in series stay near 5 kohm" if bit == 0 and pair == 0 else ""
-            out.add("M", f"{level[2 * pair]} {select}B {joint} VSS sg13_lv_nmos w=1u l=0.13u ng=1", note)
-            out.add("M", f"{level[2 * pair + 1]} {select} {joint} VSS sg13_lv_nmos w=1u l=0.13u ng=1")
+            note = TRIM_SWITCH_NOTE if bit == 0 and pair == 0 else ""
+            out.add("M", f"{level[2 * pair]} {select}B {joint} VSS sg13_lv_nmos w={width:g}u l=0.13u ng=1", note)
+            out.add("M", f"{level[2 * pair + 1]} {select} {joint} VSS sg13_lv_nmos w={width:g}u l=0.13u ng=1")
             merged.append(joint)
         level = merged
 
     body.append("")
     body.append("* gain tree")
     gain = [node(tap) for tap in VC2_TAPS]
-    note = "wide, the tree adds to the string in the wake-up time constant"
+    note = "wide for wake-up, narrow for gate current into the top tap"
     for pair, joint in enumerate(("b0", "b1")):
-        out.add("M", f"{gain[2 * pair]} G0B {joint} VSS sg13_lv_nmos w=4u l=0.13u ng=2", note)
-        out.add("M", f"{gain[2 * pair + 1]} G0 {joint} VSS sg13_lv_nmos w=4u l=0.13u ng=2")
+        out.add("M", f"{gain[2 * pair]} G0B {joint} VSS sg13_lv_nmos w={GAIN_SWITCH_W:g}u l=0.13u ng=1", note)
+        out.add("M", f"{gain[2 * pair + 1]} G0 {joint} VSS sg13_lv_nmos w={GAIN_SWITCH_W:g}u l=0.13u ng=1")
         note = ""
-    out.add("M", "b0 G1B VC2 VSS sg13_lv_nmos w=4u l=0.13u ng=2")
-    out.add("M", "b1 G1 VC2 VSS sg13_lv_nmos w=4u l=0.13u ng=2")
+    out.add("M", f"b0 G1B VC2 VSS sg13_lv_nmos w={GAIN_SWITCH_W:g}u l=0.13u ng=1")
+    out.add("M", f"b1 G1 VC2 VSS sg13_lv_nmos w={GAIN_SWITCH_W:g}u l=0.13u ng=1")
 
     body.append("")
     body.append("* pin complements")
     note = "minimum drive, leakage counts in power-down"
     for pin in ("T0", "T1", "T2", "T3", "T4", "G0", "G1", "PD"):
         out.add("M", f"{pin}B {pin} VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1", note)
-        out.add("M", f"{pin}B {pin} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1", note)
+        out.add("M", f"{pin}B {pin} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1")
         note = ""
 
     body.append("")
     body.append("* bypass")
     w, l = VC1_CAP
-    out.add("C", f"VC1 VSS cap_cmim w={w:g}u l={l:g}u", "about 2.4 pf")
+    out.add("C", f"VC1 VSS cap_cmim w={w:g}u l={l:g}u", "about 1.5 pf")
     w, l, pieces = VC2_CAP
     for piece in range(pieces):
         out.add("C", f"VC2 VSS cap_cmim w={w:g}u l={l:g}u", "about 8 pf in all" if piece == 0 else "")

@@ -1,5 +1,6 @@
 ibias dc operating point
-.csparam ibeta_tt = 5.65
+.csparam ibeta_tt = 4.555
+.csparam vtop = {vdd-0.2}
 
 vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
@@ -54,7 +55,6 @@ let vt = v(vtap)
 let vs = v(xdut.s)
 let rdy = v(rdy)
 echo "ib_ua = $&ib"
-let keep = ib
 setplot const
 let ibkeep = op1.ib
 setplot op1
@@ -68,22 +68,30 @@ echo "v_b4 = $&vb4"
 echo "v_tap = $&vt"
 echo "v_s = $&vs"
 echo "v_rdy = $&rdy"
-let pb = v(xdut.pb)
-let pc = v(xdut.pc)
-let xib = v(xdut.xib)
-let vgi = v(xdut.vg)
-let nb = v(xdut.nb)
-let nc = v(xdut.nc)
-let out = v(xdut.out)
-let q = v(xdut.q)
-echo "dbg pb=$&pb pc=$&pc xib=$&xib vg=$&vgi nb=$&nb nc=$&nc out=$&out q=$&q"
 
-* ib held near the top of its range
-let ibf = -i(vforce)*1e6
+* ib forced to 0.7 v
+let ibf = i(vforce)*1e6
 echo "ib_forced_ua = $&ibf"
 ac lin 1 1 1
 let rout = 1/abs(i(vforce))/1e6
 echo "rout_mohm = $&rout"
+
+* ib over the range of g
+dc vforce 0.5 $&vtop 0.01
+let ibs = i(vforce)
+let gout = deriv(ibs)
+let n = length(ibs) - 1
+let ibtop = ibs[n]*1e6
+let ib05 = ibs[0]*1e6
+let routtop = -1/gout[n]/1e6
+let xv = v(xdut2.xib)
+let vds1 = v(vdd2)[n] - xv[n]
+echo "ib_at_0p5_ua = $&ib05"
+echo "ib_at_top_ua = $&ibtop"
+let toperr = (ibtop/ib05 - 1)*100
+echo "ib_top_error_pct = $&toperr"
+echo "rout_top_mohm = $&routtop"
+echo "vds_unit_top = $&vds1"
 
 * fitted beta of an m1-type device at 30 mV drain
 dc vbg 0.1 1.1 0.002

@@ -47,6 +47,7 @@ set r1max = 0
 
 * every gain code at trim codes 0, 16 and 31
 foreach t 0 16 31
+  set tsuffix = _t$t
   let rest = $t
   let b4 = floor(rest / 16)
   let rest = rest - 16 * b4
@@ -74,22 +75,24 @@ foreach t 0 16 31
     let x = c0 * hi
     alter vg0 dc = $&x
     op
-    let vc1 = 1e3 * v(vc1)
-    let vc2 = 1e3 * v(vc2)
-    let err = 100 * ((vc2 / vc1) / (gains[$g] / (trim0 + $t)) - 1)
-    echo "vc2_g${g}_t$t = $&vc2"
-    echo "ratio_err_g${g}_t$t = $&err"
+    let vc1mv = 1e3 * v(vc1)
+    let vc2mv = 1e3 * v(vc2)
+    let err = 100 * ((vc2mv / vc1mv) / (gains[$g] / (trim0 + $t)) - 1)
+    echo "vc2_g$g$tsuffix = $&vc2mv"
+    echo "ratio_err_g$g$tsuffix = $&err"
     if abs(err) > $errmax
       let x = abs(err)
       set errmax = $&x
     end
     if $g = 0
-      echo "vc1_t$t = $&vc1"
-      let vtap = 1e3 * v(vtap)
+      echo "vc1_t$t = $&vc1mv"
+      let vtapmv = 1e3 * v(vtap)
       let istring = -1e6 * i(vref)
       if $t = 16
-        echo "vtap = $&vtap"
+        let rswitch = -(v(xdut.ntop) - v(vtap)) / i(vref)
+        echo "vtap = $&vtapmv"
         echo "istring = $&istring"
+        echo "rswitch = $&rswitch"
       end
     end
   end
