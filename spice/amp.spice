@@ -16,4 +16,7 @@ XWOUT IOUT VSS cparasitic c=20f
 XWMON IMON VSS cparasitic c=10f
 XWPDI PDI VSS cparasitic c=20f
 XWPDIB PDIB VSS cparasitic c=20f
+
+* dc hint: the gate loop and the vc1 loop converge from their working point
+.nodeset v(G)=0.65 v(GC)=0.65 v(IN)=0.03 v(S)=0.03 v(SS)=0.03
 .ends amp

@@ -55,8 +55,8 @@ XPAC3 VG PC XA VDD sg13_lv_pmos w=32u l=2u ng=4
 XST HT PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XPT0 TAIL PB HT VDD sg13_lv_pmos w=8u l=4u ng=1
 XPT1 TAIL PB HT VDD sg13_lv_pmos w=8u l=4u ng=1
-XPC OUT VTAP TAIL VDD sg13_lv_pmos w=16u l=4u ng=1
-XPD OD S TAIL VDD sg13_lv_pmos w=16u l=4u ng=1
+XPI1 OUT VTAP TAIL VDD sg13_lv_pmos w=16u l=4u ng=1
+XPI2 OD S TAIL VDD sg13_lv_pmos w=16u l=4u ng=1
 XNL1 OD OD VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XNL2 OUT OD VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XSH S OUT VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ sinks ia at 0.2 v drain
@@ -101,18 +101,7 @@ XPIB8 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
 XPIB9 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
 XPIB10 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
 XPIB11 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIBC0 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC1 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC2 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC3 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC4 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC5 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC6 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC7 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC8 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC9 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC10 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIBC11 IB PC XIB VDD sg13_lv_pmos w=32u l=2u ng=4
+XPIBC0 IB PC XIB VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
 XSIB4 HIB4 PD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1
 XPIB40 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
 XPIB41 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
@@ -126,18 +115,7 @@ XPIB48 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
 XPIB49 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
 XPIB410 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
 XPIB411 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB4C0 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C1 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C2 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C3 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C4 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C5 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C6 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C7 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C8 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C9 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C10 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
-XPIB4C11 IB4 PC XIB4 VDD sg13_lv_pmos w=32u l=2u ng=4
+XPIB4C0 IB4 PC XIB4 VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
 XNIBVC0 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC1 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC2 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
@@ -182,30 +160,37 @@ XNIBC9 YIBC NB LIBC VSS sg13_lv_nmos w=2u l=2u ng=1
 XTIBC LIBC PDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 
 * ready detector
-XSRP HRP PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSRP HRP PD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XPRP0 XRP PB HRP VDD sg13_lv_pmos w=8u l=4u ng=1
+XPRP1 XRP PB HRP VDD sg13_lv_pmos w=8u l=4u ng=1
+XPRP2 XRP PB HRP VDD sg13_lv_pmos w=8u l=4u ng=1
 XPRPC0 RQ PC XRP VDD sg13_lv_pmos w=32u l=2u ng=4
-XNRNC0 RQ NC YRN VSS sg13_lv_nmos w=4u l=0.5u ng=1
-XNRNC1 RQ NC YRN VSS sg13_lv_nmos w=4u l=0.5u ng=1
-XNRN0 YRN NB LRN VSS sg13_lv_nmos w=2u l=2u ng=1
-XNRN1 YRN NB LRN VSS sg13_lv_nmos w=2u l=2u ng=1
-XTRN LRN PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XRI1P RQB RQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XRI1N RQB RQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRI2P RQC RQB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XRI2N RQC RQB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCRQ VDD RQ cap_cmim w=5u l=5u $ keeps rq high while the supply ramps
+XPRPC1 RQ PC XRP VDD sg13_lv_pmos w=32u l=2u ng=4
+XPRPC2 RQ PC XRP VDD sg13_lv_pmos w=32u l=2u ng=4
+XRN0 RQ VG RN1 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1 $ copy of the mb stack, about 0.75 of the pmos side once settled
+XRN1 RN1 VG RN2 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
+XRN2 RN2 VG RN3 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
+XRN3 RN3 VG RN4 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
+XRN4 RN4 VG RN5 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
+XRN5 RN5 VG RN6 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
+XRN6 RN6 VG LRN VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
+XTRN LRN PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCRQ RQ VSS cap_cmim w=5u l=5u
+XRIP RQB RQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRIN RQB RQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XQIP QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XQIN QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRNP1 RM RQC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ ready needs start-up done as well
+XRNP1 RM RQB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ ready needs start-up done as well
 XRNP2 RDY QB RM VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XRNN1 RDY RQC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRNN1 RDY RQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRNN2 RDY QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * start-up
 XSQ HQ PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XPQ0 Q PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
-XPQ1 Q PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
+XPQ0 XQ PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
+XPQ1 XQ PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
+XPQC0 Q PC XQ VDD sg13_lv_pmos w=32u l=2u ng=4 $ cascoded like the outputs, so q waits for pc as well
+XPQC1 Q PC XQ VDD sg13_lv_pmos w=32u l=2u ng=4
 XQD1 Q ST QM VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ weaker than the q pull-up
 XQD2 QM ST VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 XCQ Q VSS cap_cmim w=5u l=5u
@@ -214,6 +199,7 @@ XSTP2 ST PD STM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSTN1 ST Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XSTN2 ST PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XINJ VDD ST VG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lifts vg until q is charged
+XINJC PC ST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ opens the cascodes during start-up
 
 * power-down clamps
 XKPB PB PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -223,5 +209,8 @@ XKOUT OUT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKNB NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKNC NC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKQ Q PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XKRQ RQ PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XKRQ RQ PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* dc hint: the start-up latch also has an unstarted dc solution, so operating points start from the started one
+.nodeset v(Q)=1.2 v(RDY)=1.2
 .ends

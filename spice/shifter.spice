@@ -12,4 +12,7 @@ XM4C B4C B4C B4 VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XMPG GC PDIB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNB B4C PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNB4 B4 PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* input clamp: carries the photodiode current into vdd while the supply is still below a threshold
+XDCL IN VDD dpantenna l=2u w=2u
 .ends shifter

@@ -1,4 +1,5 @@
 ibias dc operating point
+* ib per beta at tt, the reference of the tracking figure
 .csparam ibeta_tt = 4.555
 .csparam vtop = {vdd-0.2}
 
@@ -68,6 +69,9 @@ echo "v_b4 = $&vb4"
 echo "v_tap = $&vt"
 echo "v_s = $&vs"
 echo "v_rdy = $&rdy"
+let irep = @n.xdut.xrn6.nsg13_lv_nmos[ids]
+let rth = irep/(ib/4)*1e6
+echo "rdy_threshold_frac = $&rth"
 
 * ib forced to 0.7 v
 let ibf = i(vforce)*1e6

@@ -1,5 +1,6 @@
 ibias power-down current
-.option method=gear reltol=1e-4
+* abstol raised: nA currents in the powered-down copy stalled the time step
+.option method=gear reltol=1e-4 abstol=1e-10
 
 vss vss 0 0
 vref ref 0 {vref}
@@ -8,6 +9,7 @@ vload vddl 0 {vdd}
 * a: pd high from the start, b: running, then pd raised at 10 us
 vdda vdda 0 {vdd}
 vddb vddb 0 pwl(0 0 1u {vdd})
+vloadb vddlb 0 pwl(0 0 1u {vdd})
 vpda pda 0 {vdd}
 vpdb pdb 0 pwl(0 0 10u 0 10.001u {vdd})
 rpda pda pdina 1k
@@ -33,9 +35,9 @@ xgb gb gb vss vss sg13_lv_nmos w=1u l=4u ng=1
 vm4b ib4b b4b 0
 xb4b b4b b4b vss vss sg13_lv_nmos w=3.5u l=0.5u ng=2
 vmvb ovb ibvb 0
-xovb ovb ovb vddl vddl sg13_lv_pmos w=4u l=1u ng=1
+xovb ovb ovb vddlb vddlb sg13_lv_pmos w=4u l=1u ng=1
 vmcb ocb ibcb 0
-xocb ocb ocb vddl vddl sg13_lv_pmos w=4u l=1u ng=1
+xocb ocb ocb vddlb vddlb sg13_lv_pmos w=4u l=1u ng=1
 
 .control
 tran 10n 30u

@@ -1,5 +1,6 @@
 ibias start-up after a supply ramp and after power-down
-.option method=gear reltol=1e-4
+* abstol raised: nA currents in the powered-down copy stalled the time step
+.option method=gear reltol=1e-4 abstol=1e-10
 .csparam tpd = 5u
 .csparam vhalf = {vdd/2}
 
