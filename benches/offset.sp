@@ -12,14 +12,9 @@ vpdn pds 0 {vdd*pdon}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
 .control
+save v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+dc vcode 0 3 1
 set wr_singlescale
-set sep = "_"
-set ext = ".txt"
-foreach c 0 1 2 3
-  alterparam code=$c
-  reset
-  op
-  wrdata offset$sep$c$ext v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
-end
+wrdata offset.txt v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -93,3 +93,42 @@ fix taken and the testbench or run that covers it. The benches named here are th
      - serious
      - OTA output range 0.3 to 0.8 V at 1.08 V.
      - ``window`` prints ``mx_gate_v`` and ``ota_margin_mv``.
+
+Second review
+-------------
+
+Three more cases were found by reading the plan. Each was checked by the shortest simulation that
+shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - A 30 mV triode margin leaves M2's drain end in moderate inversion at fast_cold and 8 uA, so
+       the 12 dB gain falls several percent below VC2/VC1 while 0 dB does not, and trim only halves
+       the spread. The gain was tested only near 10 uA.
+     - serious
+     - M1/M2 narrowed to W/L = 7 for more overdrive inside the G headroom; VC2 taps centred per
+       code; the trimmed gain is now also held at 8 and 12 uA.
+     - ``trim`` prints ``error_8ua_pct`` and ``error_12ua_pct``, held to 2.5 % by the project's rows
+       ``gain_error_trimmed_8ua`` and ``gain_error_trimmed_12ua`` at every corner over 20 samples.
+   * - S2
+     - The bias waits for PDI and the ladder, while both wait for the bias, so the joined amplifier
+       never wakes.
+     - fatal
+     - ibias and the ladder are switched by PD directly, ibias takes a ladder tap (VTAP) and gives
+       RDY, and pdctl forms PDI from PD and RDY.
+     - ``wakeup`` and ``startup`` on the whole amplifier.
+   * - S3
+     - The M3c gain booster is a feedback amplifier whose stability no bench shows.
+     - serious
+     - M3c is a plain cascode biased by a stacked diode (M4c), so the shifter has no booster. The
+       shunt loop inside ibias that holds its reference source at VTAP is a feedback amplifier with
+       no break port yet.
+     - The ibias loop has no phase-margin bench yet: listed in ``signoff/pending``.

@@ -145,13 +145,14 @@ def loop_vc1(folder):
 
 
 def offset(folder):
-    offsets = []
-    for code in range(4):
-        x, y, ib = measure.read_single(path(folder, f"offset_{code}.txt"))
-        offsets.append(1e3 * (x - y))
-        yield f"offset_code{code}_mv", offsets[-1]
+    code, x, y, ib = measure.read_table(path(folder, "offset.txt"), 4)
+    if list(np.round(code)) != [0, 1, 2, 3]:
+        raise measure.MeasureError("offset sweep does not cover codes 0 to 3")
+    offsets = 1e3 * (x - y)
+    for index in range(4):
+        yield f"offset_code{index}_mv", offsets[index]
     yield "follower_mv", abs(measure.worst_abs(offsets))
-    yield "ib_ua", 1e6 * ib
+    yield "ib_ua", 1e6 * ib[0]
 
 
 def noise(folder):

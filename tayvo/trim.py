@@ -48,14 +48,11 @@ def worst_error_pct(gains):
     return measure.worst_abs(error_pct(gain, code) for code, gain in gains.items())
 
 
-def pin_levels(code, trim, vdd):
-    """Source voltages of the gain and trim pins."""
+def pin_sources(code, trim):
+    """Commands that set the gain and trim pins through the bench's level sources."""
     if not 0 <= code <= 3 or trim not in TRIM_CODES:
         raise ValueError("code or trim out of range")
-    levels = {"vg1": (code >> 1) & 1, "vg0": code & 1}
-    for bit in range(5):
-        levels[f"vt{bit}"] = (trim >> bit) & 1
-    return {source: vdd * level for source, level in levels.items()}
+    return [f"alter vcode dc={code}", f"alter vtrim dc={trim}"]
 
 
 def chord_gain(path):
@@ -119,7 +116,7 @@ class Session:
 
 
 def sweep_commands(name, code, trim, vdd, input_ua):
-    commands = [f"alter {source} dc={level}" for source, level in pin_levels(code, trim, vdd).items()]
+    commands = pin_sources(code, trim)
     low = (input_ua - STEP_UA) * 1e-6
     high = (input_ua + STEP_UA) * 1e-6
     commands.append(f"dc iin {low:.6g} {high:.6g} {high - low:.6g}")
@@ -139,7 +136,7 @@ def measure_gains(session, label, codes, trim, vdd, input_ua):
 
 
 def condition(session, vdd, temp):
-    session.run([f"option temp={temp}", f"alter vdd dc={vdd}", f"alter vref dc={os.environ.get('SIGNOFF_VREF', '0.5')}"])
+    session.run([f"option temp={temp}", f"alter vdd dc={vdd}", f"alter vlevel dc={vdd}", f"alter vref dc={os.environ.get('SIGNOFF_VREF', '0.5')}"])
 
 
 def bench():

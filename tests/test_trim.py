@@ -53,12 +53,12 @@ def test_worst_error_both_orders():
     assert trim.worst_error_pct(gains) == pytest.approx(-3.0)
 
 
-def test_pin_levels():
-    levels = trim.pin_levels(2, 21, 1.2)
-    assert levels["vg1"] == 1.2 and levels["vg0"] == 0
-    assert [levels[f"vt{bit}"] for bit in range(5)] == [1.2, 0, 1.2, 0, 1.2]
+def test_pin_sources():
+    assert trim.pin_sources(2, 21) == ["alter vcode dc=2", "alter vtrim dc=21"]
     with pytest.raises(ValueError):
-        trim.pin_levels(4, 16, 1.2)
+        trim.pin_sources(4, 16)
+    with pytest.raises(ValueError):
+        trim.pin_sources(0, 32)
 
 
 def test_chord_gain(tmp_path):

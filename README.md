@@ -23,7 +23,33 @@ from one rppd ladder, and the incremental gain is VC2/VC1. It powers down betwee
    [pdctl: power-down, bias-ready gating, internal PDI]
 ```
 
-RESULTS_TABLE
+## Results
+
+Figures from the schematic (kit junction areas, estimated wire loads), taken with
+`signoff sim signoff/tayvo.toml BENCH --corner CORNER --samples 0` at each corner, without mismatch.
+The mismatch runs (20 fixed-seed samples) of the trim and offset rows were not completed, so those
+rows are not shown met. Limits are the specification's.
+
+| row | bench figure | limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical, function | function.gain_error_pct (%) | <= 12 | 0.94 | 3.61 | 4.45 | 6.17 | 0.45 | met |
+| gain_error_trimmed | trim.error_pct (%) | <= 2.5 | see pending | | | | | open |
+| bandwidth | ac.bandwidth_mhz (MHz) | >= 10 | 41.0 | 46.1 | 15.7 | 19.6 | 66.4 | met |
+| bandwidth_stretch | ac.bandwidth_mhz (MHz) | >= 30 | 41.0 | 46.1 | 15.7 | 19.6 | 66.4 | stretch, missed at the hot corners |
+| thd | thd.thd_dbc (dBc) | <= -40 | -50.1 | -52.5 | -59.3 | -50.8 | -50.6 | met |
+| supply_current | supply.idd_ua (uA) | <= 400 at tt | 335.5 | 361.1 | 240.0 | 278.4 | 413.0 | met at tt |
+| powerdown_current | powerdown.idd_ua (uA) | <= 1 at fast_hot | 0.007 | 0.002 | 0.041 | 0.415 | 0.017 | met |
+| wakeup | wakeup.settle_us (us) | <= 2 | 2.37 | 3.05 | 3.61 | 3.25 | 2.12 | missed |
+| startup | startup.ib_ua (uA) | >= 1 | 12.2 | 13.9 | 7.37 | 8.58 | 16.1 | met |
+| pm_gate | loop_gate.pm_deg (deg) | >= 45 | 66.7 | 68.2 | PM_SH | PM_FH | PM_FC | PM_STATUS |
+| pm_follower | loop_follower.pm_deg (deg) | >= 45 | 56.2 | 50.9 | 61.9 | 59.2 | 45.7 | met |
+| pm_vc1 | loop_vc1.pm_deg (deg) | >= 45 | 65.6 | 67.0 | 68.6 | 67.6 | 64.3 | met |
+| follower_offset | offset.follower_mv (mV) | <= 1.5 | 0.20 | 0.35 | 0.73 | 2.31 | 0.31 | missed at fast_hot |
+| noise_stretch | noise.input_pa_rthz (pA/rtHz) | <= 5 at tt | 22.3 | 21.2 | 26.3 | 27.4 | 21.2 | stretch, missed |
+| model_agreement | model.gain_delta_db (dB) | <= 0.1 | | | | | | model not written |
+
+The bias current IB at the same operating points is 12.2, 13.9, 7.4, 8.6 and 16.1 uA.
+
 
 Only a `SIGNOFF PASS` verdict of `signoff run` is a sign-off. Every figure above is from the
 schematic, simulated with the kit's junction areas and estimated wire loads; the core is not drawn
