@@ -43,6 +43,23 @@ def choose_trim(table):
     return min(scores, key=lambda trim: (round(scores[trim], 9), abs(trim - NOMINAL_TRIM), trim))
 
 
+def search_trim(gains_of, coarse_step=4):
+    """Trim code chosen from a coarse grid of codes and the codes around its best one.
+
+    The worse of the 0 and 12 dB errors falls and then rises along the trim codes, because every
+    code scales VC1 the same way, so the grid and its neighbourhood hold the best code of all 32.
+    gains_of(trim) returns {gain code: gain} for codes 0 and 3.
+    """
+    table = {}
+    for trim in sorted(set(range(0, len(TRIM_CODES), coarse_step)) | {len(TRIM_CODES) - 1}):
+        table[trim] = gains_of(trim)
+    best = choose_trim(table)
+    for trim in range(max(0, best - coarse_step + 1), min(len(TRIM_CODES) - 1, best + coarse_step - 1) + 1):
+        if trim not in table:
+            table[trim] = gains_of(trim)
+    return choose_trim(table), table
+
+
 def worst_error_pct(gains):
     """Signed error of the code with the largest error magnitude."""
     return measure.worst_abs(error_pct(gain, code) for code, gain in gains.items())
@@ -149,11 +166,10 @@ def bench():
                                  netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd()))
     session = Session(deck, folder)
     try:
+        # default transient fallback: a trim point whose operating point fails ends the run at once
+        session.run(["optran 1 1 1 100n 10u 0"])
         condition(session, TRIM_VDD, TRIM_TEMP)
-        table = {}
-        for trim in TRIM_CODES:
-            table[trim], _ = measure_gains(session, "search", (0, 3), trim, TRIM_VDD, 10.0)
-        chosen = choose_trim(table)
+        chosen, _ = search_trim(lambda trim: measure_gains(session, "search", (0, 3), trim, TRIM_VDD, 10.0)[0])
 
         condition(session, vdd, temp)
         untrimmed, _ = measure_gains(session, "untrimmed", (0, 1, 2, 3), NOMINAL_TRIM, vdd, 10.0)

@@ -73,3 +73,18 @@ def test_chord_gain(tmp_path):
     path.write_text("10.1e-6 20e-6 1\n9.9e-6 20.8e-6 1\n")
     with pytest.raises(measure.MeasureError):
         trim.chord_gain(str(path))
+
+
+def test_search_trim_matches_full_table():
+    for common, code_pct in ((4.0, (0, 0, 0, 0)), (-7.0, (0, 0, 0, 1.6)), (11.0, (0, 0, 0, -2.0)),
+                             (-12.0, (0, 0, 0, 0)), (0.0, (0, 0, 0, 0))):
+        table = fake_amplifier(common, code_pct)
+        calls = []
+
+        def gains_of(code_trim):
+            calls.append(code_trim)
+            return {0: table[code_trim][0], 3: table[code_trim][3]}
+
+        chosen, _ = trim.search_trim(gains_of)
+        assert chosen == trim.choose_trim(table)
+        assert len(calls) <= 16

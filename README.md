@@ -27,8 +27,9 @@ from one rppd ladder, and the incremental gain is VC2/VC1. It powers down betwee
 
 Figures from the schematic (kit junction areas, estimated wire loads), taken with
 `signoff sim signoff/tayvo.toml BENCH --corner CORNER --samples 0` at each corner, without mismatch.
-The mismatch runs (20 fixed-seed samples) of the trim and offset rows were not completed, so those
-rows are not shown met. Limits are the specification's.
+The trim bench stops on an operating point that ngspice cannot find, and the mismatch runs
+(20 fixed-seed samples) of the trim and offset rows were not completed, so those rows are not
+shown met. Limits are the specification's.
 
 | row | bench figure | limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|---|
@@ -41,7 +42,7 @@ rows are not shown met. Limits are the specification's.
 | powerdown_current | powerdown.idd_ua (uA) | <= 1 at fast_hot | 0.007 | 0.002 | 0.041 | 0.415 | 0.017 | met |
 | wakeup | wakeup.settle_us (us) | <= 2 | 2.37 | 3.05 | 3.61 | 3.25 | 2.12 | missed |
 | startup | startup.ib_ua (uA) | >= 1 | 12.2 | 13.9 | 7.37 | 8.58 | 16.1 | met |
-| pm_gate | loop_gate.pm_deg (deg) | >= 45 | 66.7 | 68.2 | PM_SH | PM_FH | PM_FC | PM_STATUS |
+| pm_gate | loop_gate.pm_deg (deg) | >= 45 | 66.7 | 68.2 | 73.6 | 71.3 | 62.4 | met |
 | pm_follower | loop_follower.pm_deg (deg) | >= 45 | 56.2 | 50.9 | 61.9 | 59.2 | 45.7 | met |
 | pm_vc1 | loop_vc1.pm_deg (deg) | >= 45 | 65.6 | 67.0 | 68.6 | 67.6 | 64.3 | met |
 | follower_offset | offset.follower_mv (mV) | <= 1.5 | 0.20 | 0.35 | 0.73 | 2.31 | 0.31 | missed at fast_hot |
