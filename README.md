@@ -27,14 +27,15 @@ from one rppd ladder, and the incremental gain is VC2/VC1. It powers down betwee
 
 Figures from the schematic (kit junction areas, estimated wire loads), taken with
 `signoff sim signoff/tayvo.toml BENCH --corner CORNER --samples 0` at each corner, without mismatch.
-The trim bench stops on an operating point that ngspice cannot find, and the mismatch runs
-(20 fixed-seed samples) of the trim and offset rows were not completed, so those rows are not
-shown met. Limits are the specification's.
+The trim and offset rows need 20 fixed-seed mismatch samples at every corner, and that run was not
+completed here. In the part of it that ran, the tt samples that simulated cleanly trim to 0.1 to
+0.7 % (at 8 uA up to 2.4 %), while other samples stop on an operating point ngspice cannot find or
+land on a wrong one, so the trim rows are not shown met. Limits are the specification's.
 
 | row | bench figure | limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, function | function.gain_error_pct (%) | <= 12 | 0.94 | 3.61 | 4.45 | 6.17 | 0.45 | met |
-| gain_error_trimmed | trim.error_pct (%) | <= 2.5 | see pending | | | | | open |
+| gain_error_trimmed | trim.error_pct (%) | <= 2.5 | 0.1 to 0.7 in clean samples | | | | | open |
 | bandwidth | ac.bandwidth_mhz (MHz) | >= 10 | 41.0 | 46.1 | 15.7 | 19.6 | 66.4 | met |
 | bandwidth_stretch | ac.bandwidth_mhz (MHz) | >= 30 | 41.0 | 46.1 | 15.7 | 19.6 | 66.4 | stretch, missed at the hot corners |
 | thd | thd.thd_dbc (dBc) | <= -40 | -50.1 | -52.5 | -59.3 | -50.8 | -50.6 | met |
