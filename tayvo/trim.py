@@ -17,7 +17,6 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 INPUTS_UA = (8.0, 10.0, 12.0)
 STEP_UA = 0.1
-TIMEOUT_S = 1800
 
 
 def ideal_gain(code):
@@ -132,7 +131,7 @@ class Session:
             self.log.close()
 
 
-def sweep_commands(name, code, trim, vdd, input_ua):
+def sweep_commands(name, code, trim, input_ua):
     commands = pin_sources(code, trim)
     low = (input_ua - STEP_UA) * 1e-6
     high = (input_ua + STEP_UA) * 1e-6
@@ -141,12 +140,12 @@ def sweep_commands(name, code, trim, vdd, input_ua):
     return commands
 
 
-def measure_gains(session, label, codes, trim, vdd, input_ua):
+def measure_gains(session, label, codes, trim, input_ua):
     commands = ["set wr_singlescale"]
     names = {}
     for code in codes:
         names[code] = f"{label}_t{trim}_c{code}_{input_ua:g}ua.txt"
-        commands += sweep_commands(names[code], code, trim, vdd, input_ua)
+        commands += sweep_commands(names[code], code, trim, input_ua)
     session.run(commands)
     results = {code: chord_gain(os.path.join(session.folder, name)) for code, name in names.items()}
     return {code: gain for code, (gain, ib) in results.items()}, results[codes[0]][1]
@@ -169,13 +168,13 @@ def bench():
         # default transient fallback: a trim point whose operating point fails ends the run at once
         session.run(["optran 1 1 1 100n 10u 0"])
         condition(session, TRIM_VDD, TRIM_TEMP)
-        chosen, _ = search_trim(lambda trim: measure_gains(session, "search", (0, 3), trim, TRIM_VDD, 10.0)[0])
+        chosen, _ = search_trim(lambda trim: measure_gains(session, "search", (0, 3), trim, 10.0)[0])
 
         condition(session, vdd, temp)
-        untrimmed, _ = measure_gains(session, "untrimmed", (0, 1, 2, 3), NOMINAL_TRIM, vdd, 10.0)
+        untrimmed, _ = measure_gains(session, "untrimmed", (0, 1, 2, 3), NOMINAL_TRIM, 10.0)
         trimmed = {}
         for input_ua in INPUTS_UA:
-            trimmed[input_ua], ib = measure_gains(session, "trimmed", (0, 1, 2, 3), chosen, vdd, input_ua)
+            trimmed[input_ua], ib = measure_gains(session, "trimmed", (0, 1, 2, 3), chosen, input_ua)
             if input_ua == 10.0:
                 bias = ib
     finally:
