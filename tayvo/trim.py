@@ -1,13 +1,22 @@
 """VC1 trim procedure of Tayvo and its testbench.
 
 The trim code is chosen from the gains at 0 and 12 dB measured at 1.2 V and 27 C, and is then
-held while all four codes are measured at the corner's own supply and temperature. Both steps run
-in one ngspice session, so that a mismatch sample is the same throughout.
+held while all four codes are measured at the corner's own supply and temperature.
+
+Every measurement starts from a state reached the way a tester reaches it: the amplifier is
+woken out of power-down in a transient, which then steps the trim from code to code, and at
+each stop its node voltages are written with wrnodev and become the nodesets of continued dc
+sweeps of the input and the gain code. A cold operating point of this circuit can stop or land
+on a wrong state, so each state is checked before any gain counts. The transient and the sweeps
+are separate ngspice processes of the same deck and seed, so they draw the same mismatch sample.
 """
 
 import os
+import resource
 import subprocess
 import sys
+
+import numpy as np
 
 from tayvo import measure
 
@@ -15,8 +24,37 @@ TRIM_CODES = range(32)
 NOMINAL_TRIM = 16
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
+
+# tap counts of spice/ladder.spice: VC1 sits at tap TAP_FIRST + trim, nominal TAP_NOMINAL
+TAP_FIRST = 109
+TAP_NOMINAL = 125
+
 INPUTS_UA = (8.0, 10.0, 12.0)
 STEP_UA = 0.1
+WAKE_US = 2.0
+VISIT_US = 0.3
+TRAN_STEP = "100n"
+MAX_TRIM_POINTS = 12
+RAMP_US = 0.2
+RELEASE_US = 0.3
+
+# state check limits
+IN_OFFSET_MV = 3.0
+G_FLOOR_V = 0.25
+G_HEADROOM_V = 0.1
+NODE_AGREEMENT_MV = 2.0
+
+NODES = {
+    "in": "in",
+    "vc1": "xrig.xdut.xamp.vc1",
+    "g": "xrig.xdut.g",
+    "x": "xrig.xdut.x",
+    "rdy": "xrig.xdut.xamp.rdy",
+    "pdi": "xrig.xdut.xamp.pdi",
+    "iout": "iout",
+}
+COLUMNS = ("i(v.xrig.vout)", "v(in)", "v(xrig.xdut.xamp.vc1)", "v(xrig.xdut.g)",
+           "v(xrig.xdut.xamp.rdy)", "v(xrig.xdut.xamp.pdi)")
 
 
 def ideal_gain(code):
@@ -25,6 +63,11 @@ def ideal_gain(code):
 
 def error_pct(gain, code):
     return 100.0 * (gain / ideal_gain(code) - 1)
+
+
+def worst_error_pct(gains):
+    """Signed error of the code with the largest error magnitude."""
+    return measure.worst_abs(error_pct(gain, code) for code, gain in gains.items())
 
 
 def choose_trim(table):
@@ -42,85 +85,274 @@ def choose_trim(table):
     return min(scores, key=lambda trim: (round(scores[trim], 9), abs(trim - NOMINAL_TRIM), trim))
 
 
-def search_trim(gains_of, coarse_step=4):
-    """Trim code chosen from a coarse grid of codes and the codes around its best one.
+def predict_trim(gains):
+    """Trim code expected to balance the 0 and 12 dB errors, from the gains at nominal trim.
 
-    The worse of the 0 and 12 dB errors falls and then rises along the trim codes, because every
-    code scales VC1 the same way, so the grid and its neighbourhood hold the best code of all 32.
-    gains_of(trim) returns {gain code: gain} for codes 0 and 3.
+    Every gain scales as 1/VC1 and VC1 as the tap count, so scaling the gains by s leaves the
+    errors s*r0 - 1 and s*r3 - 1, where r is the gain over its ideal value. Their worse magnitude
+    is smallest at s = 2/(r0 + r3), reached at the tap TAP_NOMINAL*(r0 + r3)/2.
     """
-    table = {}
-    for trim in sorted(set(range(0, len(TRIM_CODES), coarse_step)) | {len(TRIM_CODES) - 1}):
-        table[trim] = gains_of(trim)
-    best = choose_trim(table)
-    for trim in range(max(0, best - coarse_step + 1), min(len(TRIM_CODES) - 1, best + coarse_step - 1) + 1):
-        if trim not in table:
-            table[trim] = gains_of(trim)
-    return choose_trim(table), table
+    if 0 not in gains or 3 not in gains:
+        raise measure.MeasureError("the 0 or 12 dB gain at nominal trim is missing")
+    ratios = [gains[code] / ideal_gain(code) for code in (0, 3)]
+    if min(ratios) <= 0:
+        raise measure.MeasureError(f"gain at nominal trim is not positive: {gains}")
+    tap = TAP_NOMINAL * sum(ratios) / 2
+    return int(min(max(round(tap) - TAP_FIRST, TRIM_CODES[0]), TRIM_CODES[-1]))
 
 
-def worst_error_pct(gains):
-    """Signed error of the code with the largest error magnitude."""
-    return measure.worst_abs(error_pct(gain, code) for code, gain in gains.items())
+def neighbours(trim):
+    return [code for code in (trim - 1, trim, trim + 1) if code in TRIM_CODES]
 
 
-def pin_sources(code, trim):
-    """Commands that set the gain and trim pins through the bench's level sources."""
+def select(code, trim):
+    """Value of the bench's select source for a gain code and a trim code.
+
+    The codes run up through an even trim and down through an odd one, so neighbouring values
+    differ in one gain step or one trim step.
+    """
     if not 0 <= code <= 3 or trim not in TRIM_CODES:
         raise ValueError("code or trim out of range")
-    return [f"alter vcode dc={code}", f"alter vtrim dc={trim}"]
+    return 4 * trim + (code if trim % 2 == 0 else 3 - code)
 
 
-def chord_gain(path):
-    """Gain from a two-point dc sweep of the input: columns input, output current, M3 current."""
-    sweep, iout, ib = measure.read_table(path, 3)
-    if len(sweep) != 2 or sweep[1] <= sweep[0]:
-        raise measure.MeasureError(f"{path}: expected a rising two-point sweep")
-    return (iout[1] - iout[0]) / (sweep[1] - sweep[0]), 0.5 * (ib[0] + ib[1])
+def unselect(value):
+    """Gain code and trim code of a select value."""
+    trim, position = divmod(int(value), 4)
+    return (position if trim % 2 == 0 else 3 - position), trim
 
 
-DECK = """tayvo trim search
+def read_nodes(path):
+    """Node voltages of a wrnodev file, keyed by node name."""
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no node file, the wake did not reach its end")
+    nodes = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("*"):
+                continue
+            try:
+                left, value = text.split("=")
+                if not left.startswith(".ic v(") or not left.rstrip().endswith(")"):
+                    raise ValueError
+                number_value = float(value)
+                if not np.isfinite(number_value):
+                    raise ValueError
+                nodes[left.strip()[6:-1]] = number_value
+            except ValueError:
+                raise measure.MeasureError(f"{path}:{number}: not a node voltage: {text}")
+    if not nodes:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return nodes
+
+
+def check_state(state, supply):
+    """Reason why a state is not the working one, or None.
+
+    state holds the voltages of rdy, pdi, in, vc1 and g.
+    """
+    if state["rdy"] < 0.8 * supply:
+        return f"bias not ready: RDY at {state['rdy']:.3f} V"
+    if state["pdi"] > 0.2 * supply:
+        return f"still powered down: PDI at {state['pdi']:.3f} V"
+    offset_mv = 1e3 * (state["in"] - state["vc1"])
+    if abs(offset_mv) > IN_OFFSET_MV:
+        return f"IN is {offset_mv:+.2f} mV from VC1"
+    if not G_FLOOR_V <= state["g"] <= supply - G_HEADROOM_V:
+        return f"G at {state['g']:.3f} V is out of its range"
+    return None
+
+
+def woken_state(nodes):
+    try:
+        return {name: nodes[node] for name, node in NODES.items()}
+    except KeyError as missing:
+        raise measure.MeasureError(f"node {missing} is not in the woken state")
+
+
+DECK = """tayvo trim {label}
 .include {header}
 .include {netlist}
 .include {root}/spice/core.spice
 .include {root}/spice/amp.spice
 .include {root}/spice/tayvo.spice
 .include {root}/benches/board.inc
-.param code=0 trim=16 iinv=10u iamp=0
-.include {root}/benches/pins.inc
-vdd vdd 0 {{vdd}}
+{nodeset}
+vdd vdd 0 {vdd}
 vss vss 0 0
-vpdn pds 0 0
+vref vrefs 0 {{vref}}
+vpdn pds 0 {pd}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
-.save i(v.xrig.vout) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+
+* gain and trim pins from one select source, so that one sweep steps both; the code runs up
+* through an even trim and down through an odd one, so each step moves one pin setting
+elevel level 0 vdd 0 1
+vsel selv 0 {select}
+btrim trimv 0 v=floor((v(selv)+0.25)/4)
+bcode codev 0 v=(v(selv)-4*v(trimv))+(3-2*(v(selv)-4*v(trimv)))*(v(trimv)-2*floor((v(trimv)+0.25)/2))
+bg1 g1r 0 v=v(level)*floor((v(codev)+0.25)/2)
+bg0 g0r 0 v=v(level)*(floor(v(codev)+0.25)-2*floor((v(codev)+0.25)/2))
+bt4 t4r 0 v=v(level)*(floor((v(trimv)+0.25)/16)-2*floor((v(trimv)+0.25)/32))
+bt3 t3r 0 v=v(level)*(floor((v(trimv)+0.25)/8)-2*floor((v(trimv)+0.25)/16))
+bt2 t2r 0 v=v(level)*(floor((v(trimv)+0.25)/4)-2*floor((v(trimv)+0.25)/8))
+bt1 t1r 0 v=v(level)*(floor((v(trimv)+0.25)/2)-2*floor((v(trimv)+0.25)/4))
+bt0 t0r 0 v=v(level)*(floor(v(trimv)+0.25)-2*floor((v(trimv)+0.25)/2))
+
+* the pins move with 10 ns edges, as a tester drives them: a step on every trim pin at once
+* stops the transient on 'timestep too small'
+rg1 g1r g1s 1k
+rg0 g0r g0s 1k
+rt4 t4r t4s 1k
+rt3 t3r t3s 1k
+rt2 t2r t2s 1k
+rt1 t1r t1s 1k
+rt0 t0r t0s 1k
+cg1 g1s 0 10p
+cg0 g0s 0 10p
+ct4 t4s 0 10p
+ct3 t3s 0 10p
+ct2 t2s 0 10p
+ct1 t1s 0 10p
+ct0 t0s 0 10p
+
+* photodiode
+iin 0 pdn dc 10u
+vpd pdn in 0
+cpd in 0 200f
 .end
 """
+
+class Bench:
+    """The trim testbench of one corner and mismatch sample, in one run folder."""
+
+    def __init__(self, folder, header, netlist, root):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.root = root
+
+    def deck(self, label, vdd, select_value, pd, nodeset=""):
+        path = os.path.join(self.folder, f"trim_{label}.sp")
+        with open(path, "w") as handle:
+            handle.write(DECK.format(label=label, header=self.header, netlist=self.netlist,
+                                     root=self.root, nodeset=nodeset, vdd=vdd, pd=pd,
+                                     select=select_value))
+        return path
+
+    def sweeps(self, label, supply, temp, trim, nodes):
+        """A pipe session whose operating points start from the woken node voltages."""
+        nodeset = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in nodes.items()
+                            if name not in ("selv", "level", "pds", "pdn"))
+        deck = self.deck(label, f"{supply:g}", select(0, trim), 0, nodeset=nodeset)
+        session = Session(deck, self.folder, label)
+        session.run([f"option temp={temp}", "set wr_singlescale",
+                     f"save {' '.join(COLUMNS)} v({NODES['x']}) v({NODES['iout']})"])
+        return session
+
+
+class Wake:
+    """A transient out of power-down that stops to write its state and can then move the trim.
+
+    The supply ramps up with PD held high and PD is then released, as on a tester. Starting
+    from zero volts skips the power-down operating point, whose floating nodes send ngspice
+    through gmin and source stepping for seconds at some corners.
+
+    Moving the trim inside a dc sweep makes ngspice restart its operating point from scratch
+    (the tap switches leave nodes of the tap tree floating between codes), which costs seconds
+    a step. In the transient the trim settles in a fraction of a microsecond instead.
+    """
+
+    def __init__(self, bench, label, supply, temp, trim, visits):
+        self.bench = bench
+        self.label = label
+        self.trim = trim
+        self.count = 0
+        vdd = f"pwl(0 0 {RAMP_US}u {supply:g})"
+        pd = f"pwl(0 0 {RAMP_US}u {supply:g} {RELEASE_US}u {supply:g} {RELEASE_US + 0.002:g}u 0)"
+        deck = bench.deck(f"{label}_wake", vdd, select(0, trim), pd)
+        self.session = Session(deck, bench.folder, f"{label}_wake")
+        end = RELEASE_US + WAKE_US
+        self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
+        commands = [f"option temp={temp}", f"save v({NODES['in']})"]
+        commands += [f"stop when time={stop:.6g}" for stop in self.stops]
+        commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
+        try:
+            self.session.run(commands)
+            self.state = self.write()
+        except Exception:
+            self.close()
+            raise
+
+    def write(self):
+        self.count += 1
+        name = f"trim_{self.label}_state{self.count}.txt"
+        path = os.path.join(self.bench.folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+        self.session.run([f"wrnodev {name}"])
+        return read_nodes(path)
+
+    def visit(self, trim):
+        """Move to another trim code at 0 dB and return the state it settles to."""
+        if self.count >= len(self.stops):
+            raise measure.MeasureError(f"{self.label}: no stop left for trim {trim}")
+        self.session.run([f"alter vsel dc={select(0, trim)}", "resume"])
+        self.trim = trim
+        self.state = self.write()
+        return self.state
+
+    def close(self):
+        self.session.close()
 
 
 class Session:
     """One ngspice process in pipe mode, driven command by command."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, label):
         self.folder = folder
+        self.label = label
         self.count = 0
+        self.log = open(os.path.join(folder, f"trim_{label}.log"), "w")
         self.process = subprocess.Popen(
-            ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+            ["ngspice", "-p", os.path.basename(deck)], cwd=folder, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.log = open(os.path.join(folder, "trim.log"), "w")
 
     def run(self, commands):
+        """Send commands and return the lines ngspice printed for them."""
         self.count += 1
         marker = f"trim_step_{self.count}_done"
         for command in commands + [f"echo {marker}"]:
             self.process.stdin.write(command + "\n")
         self.process.stdin.flush()
+        lines = []
         for line in self.process.stdout:
             self.log.write(line)
-            if "error" in line.lower() and "doing analysis" not in line.lower():
-                raise measure.MeasureError(f"ngspice: {line.strip()}")
+            lowered = line.lower()
+            if ("error" in lowered and "doing analysis" not in lowered) or "too small" in lowered \
+                    or "aborted" in lowered:
+                raise measure.MeasureError(f"{self.label}: ngspice: {line.strip()}")
             if line.strip() == marker:
-                return
-        raise measure.MeasureError("ngspice ended before the step was done")
+                return lines
+            lines.append(line)
+        raise measure.MeasureError(f"{self.label}: ngspice ended before the step was done")
+
+    def sweep(self, name, inputs_ua, start, stop):
+        """Incremental gain at each input and select value from start to stop, with the state.
+
+        One nested dc sweep, the input inside and the select outside. Start at the select of
+        the woken state: a first point away from it can miss the nodesets and fall into gmin
+        stepping. Returns {(select, input_ua): (gain, state)}.
+        """
+        low = min(inputs_ua) - STEP_UA
+        high = max(inputs_ua) + STEP_UA
+        step = 2 * STEP_UA
+        count = int(round((high - low) / step)) + 1
+        direction = 1 if stop >= start else -1
+        path = os.path.join(self.folder, name)
+        self.run([f"dc iin {low * 1e-6:.6g} {high * 1e-6:.6g} {step * 1e-6:.6g} vsel {start} {stop} {direction}",
+                  f"wrdata {name} {' '.join(COLUMNS)}"])
+        return sweep_gains(path, count, list(range(start, stop + direction, direction)), inputs_ua, low)
 
     def close(self):
         try:
@@ -131,63 +363,138 @@ class Session:
             self.log.close()
 
 
-def sweep_commands(name, code, trim, input_ua):
-    commands = pin_sources(code, trim)
-    low = (input_ua - STEP_UA) * 1e-6
-    high = (input_ua + STEP_UA) * 1e-6
-    commands.append(f"dc iin {low:.6g} {high:.6g} {high - low:.6g}")
-    commands.append(f"wrdata {name} i(v.xrig.vout) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]")
-    return commands
+def sweep_gains(path, count, selects, inputs_ua, low_ua):
+    """Chord gains of a nested sweep written by wrdata: the input inside, the select outside."""
+    table = measure.read_table(path, 1 + len(COLUMNS))
+    sweep, iout = table[0], table[1]
+    if len(sweep) != count * len(selects):
+        raise measure.MeasureError(f"{path}: {len(sweep)} points, expected {count * len(selects)}")
+    step = 2 * STEP_UA * 1e-6
+    grid = low_ua * 1e-6 + step * np.arange(count)
+    results = {}
+    for block, value in enumerate(selects):
+        rows = slice(block * count, (block + 1) * count)
+        if not np.allclose(sweep[rows], grid, rtol=0, atol=step * 1e-3):
+            raise measure.MeasureError(f"{path}: the input does not follow its sweep")
+        current = iout[rows]
+        states = table[2:, rows]
+        for input_ua in inputs_ua:
+            k = int(round((input_ua * 1e-6 - STEP_UA * 1e-6 - grid[0]) / step))
+            if not 0 <= k < count - 1 or abs(grid[k] + STEP_UA * 1e-6 - input_ua * 1e-6) > step * 1e-3:
+                raise ValueError(f"{input_ua} uA does not sit on the sweep grid")
+            gain = (current[k + 1] - current[k]) / step
+            state = {name: float(states[index, k:k + 2].mean())
+                     for index, name in enumerate(("in", "vc1", "g", "rdy", "pdi"))}
+            results[(value, input_ua)] = (gain, state)
+    return results
 
 
-def measure_gains(session, label, codes, trim, input_ua):
-    commands = ["set wr_singlescale"]
-    names = {}
-    for code in codes:
-        names[code] = f"{label}_t{trim}_c{code}_{input_ua:g}ua.txt"
-        commands += sweep_commands(names[code], code, trim, input_ua)
-    session.run(commands)
-    results = {code: chord_gain(os.path.join(session.folder, name)) for code, name in names.items()}
-    return {code: gain for code, (gain, ib) in results.items()}, results[codes[0]][1]
+def counted(results, supply, where):
+    """Gains of a sweep, after the state at every point has passed its check."""
+    gains = {}
+    for (value, input_ua), (gain, state) in sorted(results.items()):
+        reason = check_state(state, supply)
+        if reason:
+            code, trim = unselect(value)
+            raise measure.MeasureError(f"{where}, trim {trim}, code {code}, {input_ua:g} uA: {reason}")
+        gains[(value, input_ua)] = gain
+    return gains
 
 
-def condition(session, vdd, temp):
-    session.run([f"option temp={temp}", f"alter vdd dc={vdd}", f"alter vlevel dc={vdd}", f"alter vref dc={os.environ.get('SIGNOFF_VREF', '0.5')}"])
+def agree(woken, session, where):
+    """The operating point from the nodesets must be the woken state itself."""
+    lines = session.run(["op", f"print {' '.join('v(' + NODES[name] + ')' for name in ('in', 'g', 'x', 'iout'))}"])
+    values = {}
+    for name in ("in", "g", "x", "iout"):
+        key = f"v({NODES[name]})"
+        found = [line for line in lines if line.strip().startswith(key + " =")]
+        if not found:
+            raise measure.MeasureError(f"{where}: the operating point printed no {key}")
+        values[name] = float(found[-1].split("=")[1])
+    for name, value in values.items():
+        if abs(value - woken[name]) > NODE_AGREEMENT_MV * 1e-3:
+            raise measure.MeasureError(
+                f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
+
+
+def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua):
+    """Gains of the four codes at one trim, from a state the wake reached and checked.
+
+    Returns {(code, input_ua): gain}.
+    """
+    woken = woken_state(nodes)
+    reason = check_state(woken, supply)
+    if reason:
+        raise measure.MeasureError(f"{label}: woken state refused: {reason}")
+    session = bench.sweeps(label, supply, temp, trim, nodes)
+    try:
+        agree(woken, session, label)
+        results = session.sweep(f"trim_{label}_sweep.txt", inputs_ua, select(0, trim), select(3, trim))
+    finally:
+        session.close()
+    gains = counted(results, supply, label)
+    return {(code, input_ua): gains[(select(code, trim), input_ua)]
+            for code in range(4) for input_ua in inputs_ua}
+
+
+def trim_search(bench):
+    """Trim code from the 0 and 12 dB gains at nominal trim, checked against its neighbours.
+
+    The chosen code always has both of its neighbours measured.
+    """
+    table = {}
+    wake = Wake(bench, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, MAX_TRIM_POINTS - 1)
+    try:
+        def measure_trim(trim, nodes):
+            gains = gains_at(bench, f"trim{trim}", TRIM_VDD, TRIM_TEMP, trim, nodes, (10.0,))
+            table[trim] = {code: gains[(code, 10.0)] for code in (0, 3)}
+
+        measure_trim(NOMINAL_TRIM, wake.state)
+        predicted = predict_trim(table[NOMINAL_TRIM])
+        chosen = predicted
+        while len(table) < MAX_TRIM_POINTS:
+            missing = [trim for trim in neighbours(chosen) if trim not in table]
+            if not missing:
+                break
+            for trim in missing:
+                measure_trim(trim, wake.visit(trim))
+            chosen = choose_trim(table)
+    finally:
+        wake.close()
+    return chosen, predicted, table
 
 
 def bench():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    deck = os.path.join(folder, "trim.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"],
-                                 netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd()))
-    session = Session(deck, folder)
-    try:
-        # default transient fallback: a trim point whose operating point fails ends the run at once
-        session.run(["optran 1 1 1 100n 10u 0"])
-        condition(session, TRIM_VDD, TRIM_TEMP)
-        chosen, _ = search_trim(lambda trim: measure_gains(session, "search", (0, 3), trim, 10.0)[0])
+    sim = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
 
-        condition(session, vdd, temp)
-        untrimmed, _ = measure_gains(session, "untrimmed", (0, 1, 2, 3), NOMINAL_TRIM, 10.0)
-        trimmed = {}
-        for input_ua in INPUTS_UA:
-            trimmed[input_ua], ib = measure_gains(session, "trimmed", (0, 1, 2, 3), chosen, input_ua)
-            if input_ua == 10.0:
-                bias = ib
+    chosen, predicted, table = trim_search(sim)
+
+    wake = Wake(sim, "corner", vdd, temp, chosen, 1)
+    try:
+        trimmed = gains_at(sim, "corner", vdd, temp, chosen, wake.state, INPUTS_UA)
+        if chosen == NOMINAL_TRIM:
+            untrimmed = trimmed
+        else:
+            untrimmed = gains_at(sim, "untrimmed", vdd, temp, NOMINAL_TRIM,
+                                 wake.visit(NOMINAL_TRIM), (10.0,))
     finally:
-        session.close()
+        wake.close()
+
+    def at(gains, input_ua):
+        return {code: gains[(code, input_ua)] for code in range(4)}
 
     yield "code", chosen
-    for code in range(4):
-        yield f"error_code{code}_pct", error_pct(trimmed[10.0][code], code)
-    yield "error_pct", abs(worst_error_pct(trimmed[10.0]))
-    yield "error_untrimmed_pct", abs(worst_error_pct(untrimmed))
-    yield "error_8ua_pct", abs(worst_error_pct(trimmed[8.0]))
-    yield "error_12ua_pct", abs(worst_error_pct(trimmed[12.0]))
-    yield "ib_ua", 1e6 * bias
+    yield "code_predicted", predicted
+    yield "trim_points", len(table)
+    for code, gain in at(trimmed, 10.0).items():
+        yield f"error_code{code}_pct", error_pct(gain, code)
+    yield "error_pct", abs(worst_error_pct(at(trimmed, 10.0)))
+    yield "error_untrimmed_pct", abs(worst_error_pct(at(untrimmed, 10.0)))
+    yield "error_8ua_pct", abs(worst_error_pct(at(trimmed, 8.0)))
+    yield "error_12ua_pct", abs(worst_error_pct(at(trimmed, 12.0)))
 
 
 def main():
@@ -197,6 +504,9 @@ def main():
     except (measure.MeasureError, KeyError, OSError) as error:
         print(f"trim error: {error}", file=sys.stderr)
         return 1
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        measure.emit("cpu_s", usage.ru_utime + usage.ru_stime)
     return 0
 
 
