@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG = signoff/tayvo.toml
+CONFIGS = core tayvo
 
-.PHONY: setup typical test unit signoff ladder corners clean
+.PHONY: setup typical test unit signoff ladder corners clean layout
 
 setup:
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -14,13 +15,24 @@ typical: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# every check of both configurations; each simulation is timed by tools/timed/ngspice
+signoff: setup layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+		PATH="$(CURDIR)/tools/timed:$$PATH" signoff run signoff/$$config.toml || status=1; \
+	done; \
+	$(PYTHON) tools/cpu_table.py $(addprefix build/signoff/,$(CONFIGS)) || status=1; \
+	exit $$status
 
 test: unit signoff
 
 ladder:
 	$(PYTHON) tools/gen_ladder.py
+
+# core layout, drawn from the kit's pcells by klayout's python
+.PHONY: layout
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/core.py
 
 # one bench at every corner while designing, for example: make corners BENCH=ac
 corners: setup
