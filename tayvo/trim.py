@@ -35,8 +35,8 @@ WAKE_US = 2.0
 VISIT_US = 0.3
 TRAN_STEP = "100n"
 MAX_TRIM_POINTS = 12
-RAMP_US = 0.2
-RELEASE_US = 0.3
+RAMP_US = 0.5
+RELEASE_US = 0.6
 
 # state check limits
 IN_OFFSET_MV = 3.0
