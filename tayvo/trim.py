@@ -34,6 +34,7 @@ STEP_UA = 0.1
 WAKE_US = 2.0
 VISIT_US = 0.3
 TRAN_STEP = "100n"
+WAKE_OPTIONS = "trtol=30"
 MAX_TRIM_POINTS = 12
 RAMP_US = 0.5
 RELEASE_US = 0.6
@@ -181,7 +182,7 @@ DECK = """tayvo trim {label}
 {nodeset}
 vdd vdd 0 {vdd}
 vss vss 0 0
-vref vrefs 0 {{vref}}
+vref vrefs 0 {vref}
 vpdn pds 0 {pd}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
@@ -232,11 +233,11 @@ class Bench:
         self.netlist = netlist
         self.root = root
 
-    def deck(self, label, vdd, select_value, pd, nodeset=""):
+    def deck(self, label, vdd, select_value, pd, nodeset="", vref="{vref}"):
         path = os.path.join(self.folder, f"trim_{label}.sp")
         with open(path, "w") as handle:
             handle.write(DECK.format(label=label, header=self.header, netlist=self.netlist,
-                                     root=self.root, nodeset=nodeset, vdd=vdd, pd=pd,
+                                     root=self.root, nodeset=nodeset, vdd=vdd, vref=vref, pd=pd,
                                      select=select_value))
         return path
 
@@ -270,11 +271,15 @@ class Wake:
         self.count = 0
         vdd = f"pwl(0 0 {RAMP_US}u {supply:g})"
         pd = f"pwl(0 0 {RAMP_US}u {supply:g} {RELEASE_US}u {supply:g} {RELEASE_US + 0.002:g}u 0)"
-        deck = bench.deck(f"{label}_wake", vdd, select(0, trim), pd)
+        # the reference comes up with the supply, as it does on the die
+        vref = f"pwl(0 0 {RAMP_US}u {{vref}})"
+        deck = bench.deck(f"{label}_wake", vdd, select(0, trim), pd, vref=vref)
         self.session = Session(deck, bench.folder, f"{label}_wake")
         end = RELEASE_US + WAKE_US
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
-        commands = [f"option temp={temp}", f"save v({NODES['in']})"]
+        # looser time-step control than the sweeps: the wake only has to reach the working state,
+        # which the operating point of each sweep session then settles exactly
+        commands = [f"option temp={temp}", f"option {WAKE_OPTIONS}", f"save v({NODES['in']})"]
         commands += [f"stop when time={stop:.6g}" for stop in self.stops]
         commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
         try:
