@@ -10,6 +10,7 @@ XPDC PD RDY PDI PDIB VDD VSS pdctl
 XWVC1 VC1 VSS cparasitic c=15f
 XWVC2 VC2 VSS cparasitic c=15f
 XWIB4 IB4 VSS cparasitic c=10f
+XWGC GC VSS cparasitic c=20f $ ib route from ibias to the m3c drain and the m1/m2 gates, about 150 um
 XWIBV IBV VSS cparasitic c=10f
 XWIBC IBC VSS cparasitic c=10f
 XWOUT IOUT VSS cparasitic c=20f
