@@ -31,10 +31,10 @@ TAP_NOMINAL = 125
 
 INPUTS_UA = (8.0, 10.0, 12.0)
 STEP_UA = 0.1
-WAKE_US = 2.0
-VISIT_US = 0.3
+WAKE_US = 1.5
+VISIT_US = 0.4
 TRAN_STEP = "100n"
-WAKE_OPTIONS = "trtol=30"
+EDGE_S = 20e-9
 MAX_TRIM_POINTS = 12
 RAMP_US = 0.5
 RELEASE_US = 0.6
@@ -268,6 +268,7 @@ class Wake:
         self.bench = bench
         self.label = label
         self.trim = trim
+        self.select = select(0, trim)
         self.count = 0
         vdd = f"pwl(0 0 {RAMP_US}u {supply:g})"
         pd = f"pwl(0 0 {RAMP_US}u {supply:g} {RELEASE_US}u {supply:g} {RELEASE_US + 0.002:g}u 0)"
@@ -277,9 +278,7 @@ class Wake:
         self.session = Session(deck, bench.folder, f"{label}_wake")
         end = RELEASE_US + WAKE_US
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
-        # looser time-step control than the sweeps: the wake only has to reach the working state,
-        # which the operating point of each sweep session then settles exactly
-        commands = [f"option temp={temp}", f"option {WAKE_OPTIONS}", f"save v({NODES['in']})"]
+        commands = [f"option temp={temp}", f"save v({NODES['in']})"]
         commands += [f"stop when time={stop:.6g}" for stop in self.stops]
         commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
         try:
@@ -302,7 +301,12 @@ class Wake:
         """Move to another trim code at 0 dB and return the state it settles to."""
         if self.count >= len(self.stops):
             raise measure.MeasureError(f"{self.label}: no stop left for trim {trim}")
-        self.session.run([f"alter vsel dc={select(0, trim)}", "resume"])
+        # a ramp, not a step: a stepped source at a stop point leaves the solver no breakpoint
+        # and stops the transient on 'timestep too small'
+        now = self.stops[self.count - 1]
+        ramp = (f"[ 0 {self.select} {now:.6g} {self.select} {now + EDGE_S:.6g} {select(0, trim)} ]")
+        self.session.run([f"alter @vsel[pwl] = {ramp}", "resume"])
+        self.select = select(0, trim)
         self.trim = trim
         self.state = self.write()
         return self.state
