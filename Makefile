@@ -9,7 +9,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole amplifier at typical: gain at each code
-typical: setup
+typical: setup layout
 	signoff sim $(CONFIG) function --corner tt --samples 0
 
 unit: setup
@@ -34,8 +34,14 @@ ladder:
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/core.py
 
+# wake-up trace at slow_hot from the wakeup testbench, schematic
+.PHONY: wakeup-plot
+wakeup-plot: setup layout
+	signoff sim $(CONFIG) wakeup --corner slow_hot --samples 0 --out build/wakeup-plot
+	$(PYTHON) tools/plot_wakeup.py build/wakeup-plot/spec/wakeup/slow_hot doc/wakeup.png --corner slow_hot --netlist "extracted core"
+
 # one bench at every corner while designing, for example: make corners BENCH=ac
-corners: setup
+corners: setup layout
 	for corner in tt slow_cold slow_hot fast_hot fast_cold; do signoff sim $(CONFIG) $(BENCH) --corner $$corner --samples 0; done
 
 clean:

@@ -12,10 +12,10 @@ vpdn pds 0 {vdd*pdon}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
 .control
-save i(v.xrig.vout) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+save i(v.xrig.vout) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
 op
 set wr_singlescale
-wrdata ac_op.txt @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+wrdata ac_op.txt @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
 alter iin acmag=1
 ac dec 40 10k 2g
 wrdata ac.txt i(v.xrig.vout)

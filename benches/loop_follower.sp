@@ -21,9 +21,8 @@ set vrun = "_v.txt"
 set irun = "_i.txt"
 foreach input 10u
   foreach c 0 1 2 3
-    alterparam iinv=$input
-    alterparam code=$c
-    reset
+    alter iin dc=$input
+    alter vcode dc=$c
     alter vt acmag=1
     alter it acmag=0
     ac dec 40 10k 5g

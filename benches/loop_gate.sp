@@ -19,11 +19,12 @@ set wr_singlescale
 set sep = "_"
 set vrun = "_v.txt"
 set irun = "_i.txt"
-foreach input 8u 10u 12u 0
-  foreach c 0 1 2 3
-    alterparam iinv=$input
-    alterparam code=$c
-    reset
+* the margin falls monotonically towards low input and high code (at every corner the 16 cases of
+* 8, 10, 12 uA, dark and codes 0 to 3 put the worst at 8 uA and code 3), so the ends are enough
+foreach input 8u 12u 0
+  foreach c 0 3
+    alter iin dc=$input
+    alter vcode dc=$c
     alter vt acmag=1
     alter it acmag=0
     ac dec 40 10k 5g

@@ -14,7 +14,7 @@ xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 .control
 op
 set wr_singlescale
-wrdata noise_op.txt @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+wrdata noise_op.txt @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
 alter iin acmag=1
 noise v(iout) iin dec 20 10k 100meg
 setplot noise1

@@ -6,14 +6,17 @@ tayvo current in power-down
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/pins.inc
 
-vdd vdd 0 {vdd}
+* power-up in 0.5 us with pd high, current read over the last microsecond
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 vpdn pds 0 {vdd*pdon}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
 .control
+* the run starts from an unpowered chip, not from a power-down operating point, which the solver
+* finds only through its transient fallback at some corners
 save i(vdd) i(vref)
-tran 10n 5u
+tran 10n 5u uic
 set wr_singlescale
 wrdata powerdown.txt i(vdd) i(vref)
 .endc

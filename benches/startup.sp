@@ -13,9 +13,11 @@ vpdn pds 0 pwl(0 0 15u 0 15.002u {vdd} 18u {vdd} 18.002u 0)
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
 .control
-save v(in) v(pds) v(vdd) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
-tran 5n 24u
+* the run starts from an unpowered chip, not from an operating point at zero supply, which the
+* solver finds only through its transient fallback at slow_cold
+save v(in) v(pds) v(vdd) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
+tran 5n 24u uic
 set wr_singlescale
-wrdata startup.txt v(in) v(pds) v(vdd) @n.xrig.xdut.xamp.xcore.xsh.xm3.nsg13_lv_nmos[ids]
+wrdata startup.txt v(in) v(pds) v(vdd) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
 .endc
 .end

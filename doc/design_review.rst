@@ -43,7 +43,9 @@ fix taken and the testbench or run that covers it. The benches named here are th
    * - R5
      - The gate-loop phase margin falls with the input current, most in the dark.
      - serious
-     - Margin taken at 8, 10 and 12 uA and every code; the dark case printed.
+     - Margin taken at 8 and 12 uA and the dark case, at codes 0 and 3. The 16 cases of 8, 10 and
+       12 uA, dark and every code showed the margin falling monotonically towards low input and
+       high code at all five corners (schematic), so the ends stand for the rest.
      - ``loop_gate`` (``pm_deg`` worst case, ``pm_dark_deg``).
    * - R6
      - The gain-error budget missed the gate-loop error, the follower's finite gain and the larger
@@ -92,7 +94,7 @@ fix taken and the testbench or run that covers it. The benches named here are th
      - The Mx gate needs about 0.8 V at slow_hot, 12 dB, 12 uA, above the OTA output range.
      - serious
      - OTA output range 0.3 to 0.8 V at 1.08 V.
-     - ``window`` prints ``mx_gate_v`` and ``ota_margin_mv``.
+     - ``window`` prints ``mx_gate_low_v``, ``mx_gate_high_v`` and ``ota_margin_mv``.
 
 Second review
 -------------
@@ -128,7 +130,115 @@ shows it, where the part exists.
    * - S3
      - The M3c gain booster is a feedback amplifier whose stability no bench shows.
      - serious
-     - M3c is a plain cascode biased by a stacked diode (M4c), so the shifter has no booster. The
-       shunt loop inside ibias that holds its reference source at VTAP is a feedback amplifier with
-       no break port yet.
-     - The ibias loop has no phase-margin bench yet: listed in ``signoff/pending``.
+     - M3c was first a plain cascode biased by a stacked diode (M4c). A booster came back with D7,
+       and its step response is shown. The shunt loop inside ibias that holds its reference
+       source at VTAP has a break port.
+     - ``shifter_booster`` (``booster_overshoot``) and ``loop_ibias`` (``pm_ibias``,
+       ``gm_ibias``) at every corner.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read block by block and its benches run at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - Wake-up took 2.1 to 3.6 us against 2 us: OTA and bias gate nodes recharged from small
+       currents, and IB4 charged S before the VC1 driver could sink it.
+     - serious
+     - OTA bias nodes keep their charge through power-down; the bias mirror units and cascodes
+       were shrunk so PB and PC settle within about 0.2 us, with a kick while the start-up
+       injects. IB4
+       reaches S when PDI falls, because an added hold delayed the wake more than the excursion
+       of S it avoided.
+     - ``wakeup`` at every corner (1.5 us design target as a stretch row, ``wakeup_cold`` for the
+       first wake after power-up); ``make wakeup-plot`` draws V(IN), V(S) and IOUT at slow_hot.
+   * - D2
+     - Follower offset of 2.31 mV at fast_hot and 0 dB: the fold node sat at a fixed level that
+       did not follow VDSAT, so the sinks left saturation and the OTA gain collapsed at low input
+       level and high temperature.
+     - serious
+     - Gain-boosted NMOS cascodes hold each fold node at the VGS of a small booster, which follows
+       the NMOS threshold as the Mx gate does. Wider PMOS cascodes raise the top of the output range
+       at 1.08 V, and wider Mx and shunt devices keep both OTA outputs 0.1 V inside it at 12 dB
+       (at 0 dB and fast_hot the Mx gate is 66 mV outside, with 66.0 dB in place). The 66 dB
+       range moves with the threshold (0.375 to 0.825 V at slow_cold, 0.325 to 0.775 V at
+       slow_hot); it covers 0.4 to 0.7 V at every corner, where both OTAs sit in place, and in
+       place the follower gain is 75 to 87 dB over the 12 dB window.
+     - ``ota_gain`` on ``ota_dc`` (lowest gain at 30 mV input over a 0.4 to 0.7 V output),
+       ``window_ota_margin``, ``window_follower_gain`` and ``follower_offset_nominal`` at every
+       corner; ``follower_offset`` over 20 samples.
+   * - D3
+     - Extraction will cost the follower 3 to 5 degrees of its 45.7 at fast_cold and 12 dB, and
+       the IB route from ibias to G has no wire load.
+     - serious
+     - A 4 kohm resistor in series with the 0.3 pF compensation and a shorter input pair give 55
+       to 58 degrees on the schematic at every corner. The loop benches step the code and input
+       through the pin sources, so each operating point starts from the last one. A 20 fF wire
+       load stands for the IB route.
+     - ``pm_follower_design`` (55 degrees) at every corner; ``pm_follower``, ``pm_gate``,
+       ``pm_vc1`` and ``bandwidth`` at every corner.
+   * - D4
+     - The ibias start-up was a one-shot latch, so a supply dip with PD low could leave the bias
+       off with RDY high, and in one fast_hot sample RDY rose, fell and rose again.
+     - serious
+     - Static start-up that injects while a copy of the bias current is under a fixed share of a
+       long-NMOS reference; RDY from a second comparison with hysteresis; no ``.nodeset`` on the
+       start-up. In a dip to 0.5 V RDY stays high and the bias restarts through the start-up once
+       VDD returns.
+     - ``supply_dip`` at every corner (IB and IOUT within 1 % in 2 us); ``wakeup_ready_once`` and
+       ``wakeup_ready_once_cold`` (one RDY edge a wake); the block bench ``ibias_unbiased``, whose
+       operating point, steered towards an off bias with RDY high, lands on the biased state at
+       the five corners (run by hand, schematic).
+   * - D5
+     - During a supply ramp with 12 uA in, V(IN) reached 1.2 to 1.6 V.
+     - serious
+     - Diode-connected NMOS clamp from IN to VSS in the shifter.
+     - ``input_clamp_peak`` on ``startup.vin_peak_v`` (0.6 V) at every corner.
+   * - D6
+     - The trim bench lost samples: DC operating points stopped on 'timestep too small' or landed
+       on a wrong state (negative incremental gain, trim driven to the end of its range), while the
+       same samples woke and settled in a transient. A sample cost about 3 minutes of CPU and the
+       whole CI about 5 hours, past the 120-minute limit on a 2-core machine.
+     - fatal
+     - Each state comes from a wake out of power-down in a transient (supply ramped with PD high,
+       then PD released), which also steps the trim code and writes its node voltages with
+       wrnodev at each stop. Each state is checked (RDY high, PDI low, V(IN) within 3 mV of VC1,
+       G in range) and the operating point seeded from it must agree within 2 mV before continued
+       DC sweeps give the gains. The trim is measured at nominal, predicted from the tap
+       arithmetic, and the chosen code has both neighbours measured. A failed or refused sample
+       fails the row with its reason. The bench prints its CPU time (23 to 31 s a sample).
+     - ``trim`` over 20 samples at every corner; ``tests/test_trim.py``; CPU by bench and corner
+       printed by ``make signoff`` (``tools/cpu_table.py``).
+   * - D7
+     - The trimmed gain drifted -2.7 % at ss from 1.2 V and 27 C to 1.08 V and 100 C, all codes
+       together: VGS4 - VGS3 grew hot because M3C and the diode-connected M4C ran at different
+       VDS, IN moved with the input current (gm3 R_G near 430), X moved with I2, and both OTAs
+       lost gain when hot.
+     - fatal
+     - A booster holds the M3 drain at the M4 drain within 1 mV and lifts the shifter side of
+       R_G to about 250 Mohm; Mx is wider (RX at most 1.1 ohm); both OTAs keep 66 dB in place
+       (D2). The code 0 drift is now -0.30 % at slow_hot and +0.81 % at fast_hot. The IB and IB4
+       outputs are regulated cascodes that hold both unit drains at one replica level, which
+       lifts gm3 R_G to 18,600 to 81,000 over the corners (drift bench, nominal, schematic) and
+       matches the IB and IB4 unit drains. Both OTAs keep about 0.1 mV of systematic offset at
+       fast_hot, and the
+       moves between codes (code 3: -1.06 % at slow_cold, +0.66 % at slow_hot) lie outside the
+       four terms. The budget, term by term, is in the drift document. Two more moves were found
+       in the trim runs. The 12 dB gain rose 2 % between 8 and 12 uA at every corner, half from
+       the IOUT mirror units running in triode at fast_hot (now twice as wide with a lower cascode
+       bias) and half from M2 near moderate inversion (M1/M2 now W/L 5.8). The booster offset set
+       the M3 and M4 drains 10 to 12 mV apart in mismatch samples, which moved VGS3 - VGS4 by 0.3
+       to 0.5 mV between tt and fast_hot in opposite directions from sample to sample; its pair
+       and loads now have four to six times the area.
+     - ``drift`` (``rx``, ``m3_m4_drain``, ``gate_loop_gain``), ``shifter_booster``
+       (``booster_overshoot``) and ``ibias_booster`` (``pm_ib_booster``) at every corner; ``function`` at the corners; ``trim`` over 20
+       samples at every corner.

@@ -79,3 +79,225 @@ nodes that float while the bias generator is off. An absolute current tolerance 
 The operating point of the whole amplifier failed at random cases (fast_cold, or one code in a loop
 sweep), and ngspice's transient fallback with its 100 ns default step failed too. The start-up
 latch and the two main loops got ``.nodeset`` hints, and the fallback now starts from 1 ns steps.
+
+Core layout
+-----------
+
+The first core layout failed DRC with two TopMetal1 spaces of 1.33 um (TM1.b asks 1.64 um) in the
+capacitor row, because the TopMetal1 tab that takes each MIM top plate out reached towards the
+next capacitor's plate. The capacitor unit was widened by 0.4 um.
+
+When the OTA load cascodes grew to 12 um fingers, the top of their row lay 26 um from its n-well
+tie, and DRC reported LU.a (P+ active in an n-well within 20 um of a tie) four times. A row whose
+devices reach more than 15 um above its tie now gets a second tie above its gate tracks.
+
+With the extracted core in the amplifier, the OTA boosters (XBA/XBB with XDA/XDB) went into a limit
+cycle after the timed wake from power-down. IOUT swung between about 30 and 140 uA to the end of
+the 4 us record at slow_cold and fast_cold, and settled only after 2.4 us at tt, where the
+schematic settles in 0.5 to 0.8 us. Taking the 10 fF between the ga and gb spines out of the
+extracted netlist cleared fast_cold. The spines of ga and gb, and of fa and fb, now keep 6 um
+apart, their tracks have a free track between them, and every track is on a 0.8 um pitch. With
+that layout slow_cold still oscillated. It settled in 0.77 us once the wiring capacitance of fa,
+fb, ga and gb (about 68 and 27 fF a node) was halved in the extracted netlist, or with booster
+capacitors of 7 by 7 um in place of 10 by 10 um, while 14 by 14 um did not help. After the later
+shifter changes the timed wake of the present layout settles in 0.56 to 1.25 us at every corner
+(nominal, no mismatch samples). The booster loops themselves showed 78 to 82 degrees, but their
+crossover sat just above the follower's and cost the follower its design margin on the extracted
+core. Booster capacitors of 6 by 6 um fixed it (see OTA cascode boosters), and the timed wake then
+settled at slow_cold and fast_cold in two mismatch samples each (0.51 to 0.75 us, extracted core).
+
+Trim testbench
+--------------
+
+The first trim bench took each sample's state from a cold operating point, and most fast-corner
+samples landed on wrong DC states (30 to 440 % errors) or stopped on 'timestep too small'. Each
+state now comes from a wake out of power-down in a transient and is checked before a gain counts.
+
+Continued DC sweeps that stepped the trim code fell into gmin stepping at every trim step (4 to 13 s
+each), because the tap switches leave nodes of the tap tree floating between codes, and a ramped
+trim pin was worse, because the pin decoders pass through their thresholds. The wake transient now
+moves the trim itself, stopping 0.3 us after each step to write its node voltages for the sweeps.
+
+A trim step on all pins at once stopped the transient on 'timestep too small', and the node file
+written after that held NaN. The bench drives its pins through 10 ns RC edges, and a NaN state or
+an aborted transient fails the sample with its reason.
+
+The power-down operating point at the start of the wake needed gmin and source stepping and then
+ngspice's transient fallback at ss (12 s a sample). The wake now starts at zero volts and ramps the
+supply with PD held high, which skips that operating point.
+
+With the supply ramped from zero, some samples stopped on 'timestep too small' at the reference
+pin, because VREF stood at 0.5 V while VDD was still near zero and forward-biased the ladder's
+switch junctions. VREF now ramps with the supply over 0.5 us. A looser truncation-error
+tolerance in the wake (trtol 30) cut its CPU by a third but stopped fast_cold samples on 'timestep
+too small' half a microsecond after the PD release, so the wake keeps the default tolerance.
+
+Moving the trim by altering the select source at a stop point stopped the transient on 'timestep
+too small' at that instant, because a stepped source leaves the solver no breakpoint. The select
+source now takes a 20 ns ramp as a new PWL at each stop. A jump of five trim codes left G 3.5 mV from
+its settled value 0.3 us later, so each visit now lasts 0.4 us.
+
+Bias start-up and wake-up
+-------------------------
+
+The wake took 1.75 us at slow_hot and 1.57 us at fast_hot (wakeup bench, nominal, schematic),
+against a design target of 1.5 us. IB4 was steered to VSS until a slow hold signal fell, about
+1.2 us after the release at slow_hot, so G sat at VDD and IOUT near 106 uA while the conveyor was
+already up, and the late arrival of IB4 pulled S and IN away for another 0.5 us. The hold was
+removed. IB4 now reaches S when PDI falls and the shifter lets go of B4, and the VC1 driver slews
+into it while the conveyor is still waking. The wake takes 0.51 to 1.12 us over the five corners
+(wakeup bench, nominal, schematic).
+
+During a supply ramp with 12 uA in, V(IN) reached 1.2 to 1.6 V, because the only clamp went to
+VDD and M1 cannot sink the photodiode current below about 0.5 V of supply. The clamp is now a
+diode-connected NMOS from IN to VSS in the shifter, and V(IN) peaks at 0.29 to 0.42 V over the five
+corners (startup bench, nominal, schematic).
+
+The IB and IB4 outputs showed only 3 to 35 Mohm at 0.7 V (ibias block bench), which held gm3 R_G
+to 1234 at slow_hot (drift bench, nominal, schematic), and the two outputs differed by up to 0.8 %
+at slow_cold because their drains sit 0.3 V apart. The cascode bias left the mirror units only 0.11
+to 0.14 V, at the edge of saturation. A weaker PC diode (1.5/3 um) gives the units about 0.18 V,
+which raises the output resistance four to six times, brings the IB to IB4 difference within
+0.25 % and lifts gm3 R_G to 4105 at slow_hot (same bench). A longer output cascode was tried first
+and lowered both IB and its output resistance, because the shared PC then left the units even
+less.
+
+The operating points in power-down (wakeup and supply_dip at slow_cold) and at zero supply
+(startup at slow_cold) converged only through ngspice's transient fallback once the shifter's
+cascode got its booster. These testbenches now start from an unpowered chip (``uic``) and ramp the
+supply with PD held high.
+
+The first phase margin read from the ibias shunt loop was 432 degrees, because the return ratio
+starts at 180 degrees. With the shunt gate held, the reference core feeds S a current that rises
+with S, so S is a negative resistance and the open loop has one right-half-plane pole. The closed
+loop is stable with one counterclockwise turn of the Nyquist curve about -1. The loop_ibias
+testbench reads the phase margin where the curve meets the unit circle, modulo a full turn, and
+the gain the loop can lose before its last crossing of the negative real axis below the crossover
+passes -1.
+
+With intermediate versions of the conveyor and OTA, taken while those cells were being changed,
+IOUT had not recovered 4 us after a supply dip at fast_cold, with X held near 50 mV against a VC2
+of 120 mV. The cause was not isolated. With the present cells it recovers in 0.55 us, and the
+supply_dip row holds the recovery at every corner.
+
+OTA output range
+----------------
+
+At 1.08 V the OTA kept 66 dB only up to 0.725 V (slow_hot) and 0.8 V (slow_cold), while the Mx
+gate reached 0.70 V and 0.78 V at 12 dB, 12 uA and tap 109, so the follower lost its gain at the top
+of the window. The PMOS cascodes ran out of VDS and the narrow Mx needed a large overdrive. The
+cascodes were made four times wider, Mx grew from 6 to 28 um and the VC1 shunt from 2 to 2.4 um;
+both gates now keep at least 0.1 V from where the OTA output cascodes leave saturation. Making the
+PMOS loads shorter and wider instead cost 4 degrees of follower margin and was dropped.
+
+The fold nodes follow the NMOS threshold through their boosters, so the 66 dB range moves with
+the corner. It starts at 0.325 V at tt and 0.375 V at slow_cold and ends at 0.775 V at slow_hot,
+so the fixed 0.3 to 0.8 V range of the plan is met only at the fast corners.
+
+The wider Mx moves its gate down at every code. At 0 dB, 8 uA, tap 140 and fast_hot it now sits at
+0.248 V, 66 mV below where the follower output cascode leaves saturation (the 6 um device gave
+0.328 V, about 14 mV above it), and the follower keeps 66.0 dB in place. The Mx gate spans 0.2 V
+over codes and input at one corner, so no single width gives 0.1 V at both ends; the OTA output
+range at fast_hot would have to reach lower.
+
+VC1 shift over temperature
+--------------------------
+
+VGS4 - VGS3 moved from 29 uV at tt to 312 uV at slow_hot and 545 uV at fast_hot (-1.0 and -1.5 %
+of gain), because the M3 and M4 drains differed by up to 9.6 mV. M3C ran at 0.43 V of VDS while
+the diode-connected M4C ran at its VGS of 0.30 V, and with gm3/gds3 near 30 each mV between the
+drains moves VC1 by about 30 uV. Longer cascodes alone left 5.8 mV. A booster now holds the M3
+drain at the M4 drain, within 1 mV at every corner.
+
+The first booster, a PMOS pair on a plain NMOS mirror, left 8 to 30 mV between the drains,
+because its two input devices ran at very different VDS. Its load is now a cascoded mirror of
+scaled copies of M3C and M4, so both sides of the pair sit at about the same drain voltage.
+
+Gate-loop gain
+--------------
+
+With a plain M3C of 0.5 um, gm3 R_G was 600 at tt and 430 at slow_hot, so IN moved 20 to 44 ohm
+times the input current and the gain fell 1.4 to 2.5 %, most of it hot. The booster raises the
+shifter side of R_G to about 250 Mohm, and the IB output of ibias then set R_G (3 to 13 Mohm at
+first). With the ibias of that time, gm3 R_G was 4100 at slow_hot and 6700 at slow_cold against 1e4
+(the regulated IB output below lifted it).
+
+IB output resistance
+--------------------
+
+The IB output gave G only 35 Mohm at slow_hot (ibias block bench, 0.7 V), which held gm3 R_G to
+4107 there (drift bench, nominal, schematic). G leaves 0.36 V below VDD at slow_hot, and the shared
+PC gave the output cascode 0.125 V of VDS against a VDSAT of 0.15 V, so no split of that headroom
+lets a plain cascode reach the 100 Mohm the row needs. The gate of each output cascode (IB and IB4)
+is now driven by a folded NMOS pair that holds the unit drains at a replica level XR, about 0.18 V
+below VDD at the slow corners. The IB output rises to about 480 Mohm at slow_hot, gm3 R_G to 18600
+(fast_hot) to 81400 (tt) over the corners, and IB and IB4 see the same unit drain voltage whatever
+their loads. The pair gains only 24 to 29 dB, because the 2 um NMOS mirror has a gds near 0.3 uS,
+which is enough here.
+
+With the booster on the cascode gate, the gate-loop margin fell from 58.6 to 54.5 degrees at
+fast_cold (loop_gate bench, nominal, schematic), because the XPIBC0 gate-drain charge moved the now
+soft gate node near the gate-loop crossover. A 0.2 pF MIM capacitor from each cascode gate to VDD
+brings it back to 58.8 degrees and lengthens the timed wake at slow_hot from 1.20 to 1.24 us.
+
+The first booster margin, taken from the impedance matrix at the cascode gate and the unit drain,
+read 40 degrees at slow_hot, because the cascode gate-source capacitance couples those two nodes
+both ways. A Tian probe in a copy of the netlist gave 66 degrees and a small step gave 6 % overshoot.
+The ibias_booster testbench now drives XR, which the pair compares against the unit drain, so a
+swing on XR acts as a series source at the booster input (61 degrees without the capacitor).
+
+With the boosters in place, the gate-loop testbench at tt lost its operating point at 12 dB: gmin
+stepping failed, the transient fallback saved one code and stopped on the next (loop_gate,
+schematic). The two boosted cascode gates are high-impedance nodes that had no DC hint. A nodeset
+of 0.5 V on both gates in ibias lets every code converge without the fallback.
+
+Loop testbenches
+----------------
+
+The follower loop bench lost its operating point at fast_cold after a size change (gmin and
+source stepping and the transient fallback all failed on floating nodes of the tap tree), because
+each code was set by ``alterparam`` and ``reset``, which solves every point from scratch. The loop
+benches now step the code and the input through the pin sources with ``alter``, so each point
+starts from the last one, and none needs the fallback.
+
+The first in-place OTA gain of the window bench, taken from a small step of VREF, read 57 dB at
+fast_hot. VREF also moves the ladder tap that sets every bias, so the bias shift showed up as
+input error. An input-current step moves no bias and reads 75 dB.
+
+Gain over the input range and between samples
+---------------------------------------------
+
+The first wake-based trim runs showed the 12 dB gain rising by about 2 % between 8 and 12 uA at
+every corner, so the trimmed error missed 2.5 % at 12 uA (fast_hot, 4.9 %) or at 8 uA (slow_cold,
+3.5 %). Half of the slope came from the IOUT mirror: at fast_hot and 70 uA its units ran in triode
+(VDS 0.18 V against a VDSAT of 0.24 V), so the 6 mV between the two cascode sources set the ratio.
+The units are now twice as wide and the cascode bias 0.05 V lower. The other half came from M2 near
+moderate inversion, and M1/M2 went from W/L 7 to 5.8 (L 0.6 um). W/L 5 left no G headroom at
+slow_hot.
+
+The trimmed gain of all four codes then moved by +1.7 % in one fast_hot sample and -1.4 % in
+another. The offset of the shifter's booster pair held the M3 and M4 drains 10 to 12 mV apart,
+and the VGS3 - VGS4 error that this leaves moved by 0.3 to 0.5 mV between tt and fast_hot. The pair
+and its loads got four to six times the area, which halves the drain mismatch.
+
+OTA cascode boosters
+--------------------
+
+The boosters of the OTA cascodes (XBA/XBB with XDA/XDB) had no testbench, and the 12 dB gain
+margin written beside XDA had never been measured. The ota_booster testbench now takes the return
+ratio of XBA and XBB on the schematic OTA with the extracted core's wiring loads on fa, fb, ga, gb
+and da. With 10 by 10 um capacitors each booster kept 78 to 82 degrees and its phase never reached
+-180 degrees below 20 GHz (runs otab b2, schematic), so the local loops were sound. Their crossover
+(16 to 31 MHz), however, lay just above the follower's (20 MHz at slow_cold, 24 MHz at fast_cold),
+and on the extracted core the follower loop kept only 52.9 degrees at fast_hot and 54.0 degrees at
+fast_cold, short of pm_follower_design (runs otab lf). The booster capacitors are now 6 by 6 um,
+which moves the booster crossover to 27 to 53 MHz with 67 degrees or more, and the extracted
+follower loop to 55.2 degrees at fast_hot and 56.0 degrees at fast_cold (runs otab lf6). With
+7 by 7 um fast_hot stayed at 54.7 degrees, and 5 by 5 um added only 0.4 degree there while the
+booster margin fell to 64 degrees. The timed wake of the extracted core settles in 0.75 us at
+slow_cold and 0.52 us at fast_cold, nominal and two mismatch samples alike (runs otab wake6).
+
+An rppd drawn as ten bars in series extracts about 2 % above one resistor of the same total length,
+because each bar adds its ends. In the OTA, XRP (54 kohm) sets the PMOS cascode bias, and the extra
+2 % took 4 mV off the follower's top margin at slow_cold, 99.6 mV against the window row's 100 mV
+on the extracted core. XRP is now 102 um long, which the layout draws as ten bars of 10.2 um.

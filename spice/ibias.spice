@@ -1,4 +1,4 @@
-.subckt ibias IB IB4 IBV IBC VTAP PD RDY VDD VSS
+.subckt ibias_open IB IB4 IBV IBC VTAP PD RDY OUT SHG VDD VSS
 
 * power-down inverter
 XPDP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -29,27 +29,27 @@ XPB8 XB PB HB VDD sg13_lv_pmos w=8u l=4u ng=1
 XPB9 XB PB HB VDD sg13_lv_pmos w=8u l=4u ng=1
 XPB10 XB PB HB VDD sg13_lv_pmos w=8u l=4u ng=1
 XPB11 XB PB HB VDD sg13_lv_pmos w=8u l=4u ng=1
-XPBC0 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4 $ weak inversion, low vdsat
-XPBC1 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC2 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC3 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC4 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC5 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC6 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC7 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC8 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC9 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC10 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
-XPBC11 PB PC XB VDD sg13_lv_pmos w=32u l=2u ng=4
+XPBC0 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1 $ weak inversion, low vdsat, small gate area so pc settles fast
+XPBC1 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC2 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC3 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC4 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC5 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC6 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC7 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC8 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC9 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC10 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPBC11 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XSA HA PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XPA0 XA PB HA VDD sg13_lv_pmos w=8u l=4u ng=1
 XPA1 XA PB HA VDD sg13_lv_pmos w=8u l=4u ng=1
 XPA2 XA PB HA VDD sg13_lv_pmos w=8u l=4u ng=1
 XPA3 XA PB HA VDD sg13_lv_pmos w=8u l=4u ng=1
-XPAC0 VG PC XA VDD sg13_lv_pmos w=32u l=2u ng=4
-XPAC1 VG PC XA VDD sg13_lv_pmos w=32u l=2u ng=4
-XPAC2 VG PC XA VDD sg13_lv_pmos w=32u l=2u ng=4
-XPAC3 VG PC XA VDD sg13_lv_pmos w=32u l=2u ng=4
+XPAC0 VG PC XA VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPAC1 VG PC XA VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPAC2 VG PC XA VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPAC3 VG PC XA VDD sg13_lv_pmos w=8u l=0.5u ng=1
 
 * shunt loop holding s at vtap
 XST HT PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -59,16 +59,16 @@ XPI1 OUT VTAP TAIL VDD sg13_lv_pmos w=16u l=4u ng=1
 XPI2 OD S TAIL VDD sg13_lv_pmos w=16u l=4u ng=1
 XNL1 OD OD VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XNL2 OUT OD VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-XSH S OUT VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ sinks ia at 0.2 v drain
+XSH S SHG VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ sinks ia at 0.2 v drain
 XCC OUT S cap_cmim w=20u l=20u
 
 * cascode bias
-XPCB PC PC VDD VDD sg13_lv_pmos w=3u l=2u ng=1 $ leaves about 0.15 v across the mirror units
+XPCB PC PC VDD VDD sg13_lv_pmos w=1.5u l=3u ng=1 $ weak diode, about 0.3 v across the mirror units
 XNCS PC VG HNCS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 $ about 1 ua, pc is not critical
 XSNCS HNCS PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSNCB HNCB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XPNCB0 XNCB PB HNCB VDD sg13_lv_pmos w=8u l=4u ng=1
-XPNCBC0 NC PC XNCB VDD sg13_lv_pmos w=32u l=2u ng=4
+XPNCBC0 NC PC XNCB VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XNCB NC NC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 
 * nmos reference
@@ -76,9 +76,9 @@ XSNR HNR PD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XPNR0 XNR PB HNR VDD sg13_lv_pmos w=8u l=4u ng=1
 XPNR1 XNR PB HNR VDD sg13_lv_pmos w=8u l=4u ng=1
 XPNR2 XNR PB HNR VDD sg13_lv_pmos w=8u l=4u ng=1
-XPNRC0 NB PC XNR VDD sg13_lv_pmos w=32u l=2u ng=4
-XPNRC1 NB PC XNR VDD sg13_lv_pmos w=32u l=2u ng=4
-XPNRC2 NB PC XNR VDD sg13_lv_pmos w=32u l=2u ng=4
+XPNRC0 NB PC XNR VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPNRC1 NB PC XNR VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPNRC2 NB PC XNR VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XNNRC0 NB NC YNR VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNNRC1 NB NC YNR VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNNRC2 NB NC YNR VSS sg13_lv_nmos w=4u l=0.5u ng=1
@@ -89,33 +89,33 @@ XTNR LNR PDB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * outputs
 XSIB HIB PD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1
-XPIB0 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2 $ same w/l as the core units, four times the area for matching
-XPIB1 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB2 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB3 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB4 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB5 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB6 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB7 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB8 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB9 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB10 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB11 XIB PB HIB VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIBC0 IB PC XIB VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
+XPIB0 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1 $ core unit; 384 um2 a side holds the ib/ib4 drift to about 0.1 % of gain, and pb charges in time
+XPIB1 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB2 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB3 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB4 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB5 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB6 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB7 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB8 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB9 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB10 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB11 XIB PB HIB VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIBC0 IB CIB XIB VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
 XSIB4 HIB4 PD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1
-XPIB40 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB41 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB42 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB43 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB44 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB45 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB46 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB47 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB48 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB49 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB410 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB411 XIB4 PB HIB4 VDD sg13_lv_pmos w=16u l=8u ng=2
-XPIB4C0 IB4 PC XIB4 VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
+XPIB40 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB41 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB42 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB43 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB44 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB45 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB46 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB47 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB48 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB49 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB410 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB411 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
+XPIB4C0 IB4 CIB4 XIB4 VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
 XNIBVC0 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC1 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC2 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
@@ -159,47 +159,75 @@ XNIBC8 YIBC NB LIBC VSS sg13_lv_nmos w=2u l=2u ng=1
 XNIBC9 YIBC NB LIBC VSS sg13_lv_nmos w=2u l=2u ng=1
 XTIBC LIBC PDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 
-* ready detector
+* regulated ib and ib4 cascodes
+* a folded nmos pair for each output holds the unit drains at the replica level xr, so ib and ib4
+* see the same unit vds whatever their loads, and g sees hundreds of mohm with 0.36 v of headroom
+XSBR HBR PD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XPR0 XR PB HBR VDD sg13_lv_pmos w=8u l=4u ng=1 $ replica unit
+XPRC0 RR PC XR VDD sg13_lv_pmos w=1u l=1u ng=1 $ four times the current density of xpibc0, so the units keep about 30 mv over vdsat at the slow corners
+XTR RR PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTBB LBB PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XBT TB NB LBB VSS sg13_lv_nmos w=1.5u l=2u ng=1 $ tail, about 0.75 of a unit
+XBA FO XIB TB VSS sg13_lv_nmos w=2u l=1u ng=1 $ weak inversion, 2 um2 of gate on xib
+XBB FD XR TB VSS sg13_lv_nmos w=2u l=1u ng=1
+XBFO FO PB HBR VDD sg13_lv_pmos w=4u l=1u ng=1 $ about 1.1 units, so a fold never starves when the pair is switched
+XBFD FD PB HBR VDD sg13_lv_pmos w=4u l=1u ng=1
+XBCO CIB PC FO VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ as the unit cascodes
+XBCD BD PC FD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XBND BD BD LBB VSS sg13_lv_nmos w=1u l=2u ng=1 $ about 0.3 v of vgs, so cib can go down to 0.2 v
+XBNO CIB BD LBB VSS sg13_lv_nmos w=1u l=2u ng=1
+XKCIB CIB PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ cascode off in power-down
+XCCIB CIB VDD cap_cmim w=11.5u l=11.5u $ 0.2 pf keeps cib still at the gate-loop crossover, where the xpibc0 gate-drain charge otherwise cost 4 degrees
+XBT4 TB4 NB LBB VSS sg13_lv_nmos w=1.5u l=2u ng=1
+XBA4 FO4 XIB4 TB4 VSS sg13_lv_nmos w=2u l=1u ng=1
+XBB4 FD4 XR TB4 VSS sg13_lv_nmos w=2u l=1u ng=1
+XBFO4 FO4 PB HBR VDD sg13_lv_pmos w=4u l=1u ng=1
+XBFD4 FD4 PB HBR VDD sg13_lv_pmos w=4u l=1u ng=1
+XBCO4 CIB4 PC FO4 VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XBCD4 BD4 PC FD4 VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XBND4 BD4 BD4 LBB VSS sg13_lv_nmos w=1u l=2u ng=1
+XBNO4 CIB4 BD4 LBB VSS sg13_lv_nmos w=1u l=2u ng=1
+XKCIB4 CIB4 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XCCIB4 CIB4 VDD cap_cmim w=11.5u l=11.5u
+
+* bias level detectors
+* each compares a copy of the mirror unit current with long nmos sinks whose current follows mobility like
+* the bias itself, so the trip points sit at a fixed share of the final current at every corner
 XSRP HRP PD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XPRP0 XRP PB HRP VDD sg13_lv_pmos w=8u l=4u ng=1
 XPRP1 XRP PB HRP VDD sg13_lv_pmos w=8u l=4u ng=1
 XPRP2 XRP PB HRP VDD sg13_lv_pmos w=8u l=4u ng=1
-XPRPC0 RQ PC XRP VDD sg13_lv_pmos w=32u l=2u ng=4
-XPRPC1 RQ PC XRP VDD sg13_lv_pmos w=32u l=2u ng=4
-XPRPC2 RQ PC XRP VDD sg13_lv_pmos w=32u l=2u ng=4
-XRN0 RQ VG RN1 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1 $ copy of the mb stack, about 0.75 of the pmos side once settled
-XRN1 RN1 VG RN2 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
-XRN2 RN2 VG RN3 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
-XRN3 RN3 VG RN4 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
-XRN4 RN4 VG RN5 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
-XRN5 RN5 VG RN6 VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
-XRN6 RN6 VG LRN VSS sg13_lv_nmos w=0.35u l=0.5u ng=1
-XTRN LRN PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPRPC0 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPRPC1 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPRPC2 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XRW0 RQ VDD RW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 $ each pair sinks about half a unit current
+XRW1 RW1 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XRW2 RQ VDD RW3 VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XRW3 RW3 VDD RWH VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XRWS RWH RDYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ hysteresis: the second pair counts only until ready
 XCRQ RQ VSS cap_cmim w=5u l=5u
 XRIP RQB RQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRIN RQB RQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XQIP QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XQIN QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRNP1 RM RQB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ ready needs start-up done as well
-XRNP2 RDY QB RM VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XRNN1 RDY RQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRNN2 RDY QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRDP RDY RQB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRDN RDY RQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRBP RDYB RDY VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRBN RDYB RDY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* start-up
+* start-up: injects while the bias is under about a quarter of its final value
 XSQ HQ PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XPQ0 XQ PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
 XPQ1 XQ PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
-XPQC0 Q PC XQ VDD sg13_lv_pmos w=32u l=2u ng=4 $ cascoded like the outputs, so q waits for pc as well
-XPQC1 Q PC XQ VDD sg13_lv_pmos w=32u l=2u ng=4
-XQD1 Q ST QM VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ weaker than the q pull-up
-XQD2 QM ST VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
-XCQ Q VSS cap_cmim w=5u l=5u
+XPQC0 Q PC XQ VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XPQC1 Q PC XQ VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XQW0 Q VDD QW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XQW1 QW1 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XSTP1 STM Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSTP2 ST PD STM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSTN1 ST Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XSTN2 ST PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XINJ VDD ST VG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lifts vg until q is charged
+XINJ VDD ST VG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lifts vg
 XINJC PC ST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ opens the cascodes during start-up
+XKICK PB ST VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ 30 to 60 ua, slews the pb gate area in about 0.1 us
 
 * power-down clamps
 XKPB PB PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -208,9 +236,13 @@ XKVG VG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKOUT OUT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKNB NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKNC NC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XKQ Q PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XKRQ RQ PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* dc hint: the start-up latch also has an unstarted dc solution, so operating points start from the started one
-.nodeset v(Q)=1.2 v(RDY)=1.2
-.ends
+* dc hint: the boosted cascode gates start near their working point, or the operating point
+* at some gain codes falls back to a transient
+.nodeset v(CIB)=0.5 v(CIB4)=0.5
+.ends ibias_open
+
+* shunt loop closed; ibias_open leaves it broken at the shunt gate for benches/loop_ibias.sp
+.subckt ibias IB IB4 IBV IBC VTAP PD RDY VDD VSS
+XLOOP IB IB4 IBV IBC VTAP PD RDY SH SH VDD VSS ibias_open
+.ends ibias

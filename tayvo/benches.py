@@ -19,9 +19,9 @@ def supply_voltage():
 
 
 def bias_ua(folder, name):
-    """IB read as the M3 drain current at the operating point the deck wrote."""
+    """IB read as the current of the ibias output cascode at the operating point the deck wrote."""
     columns = measure.read_single(path(folder, name))
-    return 1e6 * columns[-1]
+    return 1e6 * abs(columns[-1])
 
 
 def function(folder):
@@ -57,6 +57,7 @@ def average_tail(t, y, span):
 
 def supply(folder):
     t, idd, iref, ib = measure.read_table(path(folder, "supply.txt"), 4)
+    ib = np.abs(ib)
     # ngspice counts a source's current into its positive node, so a load is negative
     yield "idd_ua", -1e6 * average_tail(t, idd + iref, 1e-6)
     yield "ib_ua", 1e6 * average_tail(t, ib, 1e-6)
@@ -81,6 +82,7 @@ def wakeup(folder):
 
 def startup(folder):
     t, vin, vpd, vdd, ib = measure.read_table(path(folder, "startup.txt"), 5)
+    ib = np.abs(ib)
     level = supply_voltage()
     sleep = measure.rising_edge(t, vpd, level / 2)
     release = measure.falling_edge(t, vpd, level / 2, after=sleep)
@@ -133,7 +135,7 @@ def loop_figures(folder, bench, dark=None, expected=None):
 
 
 def loop_gate(folder):
-    return loop_figures(folder, "loop_gate", dark="0", expected=16)
+    return loop_figures(folder, "loop_gate", dark="0", expected=6)
 
 
 def loop_follower(folder):
@@ -146,6 +148,7 @@ def loop_vc1(folder):
 
 def offset(folder):
     code, x, y, ib = measure.read_table(path(folder, "offset.txt"), 4)
+    ib = np.abs(ib)
     if list(np.round(code)) != [0, 1, 2, 3]:
         raise measure.MeasureError("offset sweep does not cover codes 0 to 3")
     offsets = 1e3 * (x - y)
@@ -163,17 +166,6 @@ def noise(folder):
     yield "ib_ua", bias_ua(folder, "noise_op.txt")
 
 
-def window(folder):
-    vdd, gate, vdss, vds, mx_gate, ib = measure.read_single(path(folder, "window_0.txt"))
-    yield "m2_margin_mv", 1e3 * (vdss - vds)
-    yield "ib_low_ua", 1e6 * ib
-    vdd, gate, vdss, vds, mx_gate, ib = measure.read_single(path(folder, "window_1.txt"))
-    yield "g_headroom_mv", 1e3 * (vdd - 0.2 - gate)
-    yield "mx_gate_v", mx_gate
-    yield "ota_margin_mv", 1e3 * (0.8 - mx_gate)
-    yield "ib_high_ua", 1e6 * ib
-
-
 FIGURES = {
     "function": function,
     "ac": ac,
@@ -187,5 +179,4 @@ FIGURES = {
     "loop_vc1": loop_vc1,
     "offset": offset,
     "noise": noise,
-    "window": window,
 }

@@ -41,7 +41,6 @@ vbg bg 0 0.6
 vbd bd 0 0.03
 xbeta bd bg vss vss sg13_lv_nmos w=3.5u l=0.5u ng=2
 
-.nodeset v(xdut.q)={vdd} v(xdut2.q)={vdd} v(xdut.vg)=0.7 v(xdut2.vg)=0.7
 .control
 op
 let ib = i(vmib)*1e6
@@ -53,7 +52,7 @@ let idd = (-i(vdd) - i(vmib) - i(vmib4))*1e6
 let vg = v(g)
 let vb4 = v(b4)
 let vt = v(vtap)
-let vs = v(xdut.s)
+let vs = v(xdut.xloop.s)
 let rdy = v(rdy)
 echo "ib_ua = $&ib"
 setplot const
@@ -69,9 +68,13 @@ echo "v_b4 = $&vb4"
 echo "v_tap = $&vt"
 echo "v_s = $&vs"
 echo "v_rdy = $&rdy"
-let irep = @n.xdut.xrn6.nsg13_lv_nmos[ids]
-let rth = irep/(ib/4)*1e6
-echo "rdy_threshold_frac = $&rth"
+let vq = v(xdut.xloop.q)
+echo "v_start = $&vq"
+let isink = @n.xdut.xloop.xqw0.nsg13_lv_nmos[ids]*1e6
+let share_start = isink/(2*ib/12)
+let share_ready = 4*share_start/3
+echo "start_share = $&share_start"
+echo "ready_share = $&share_ready"
 
 * ib forced to 0.7 v
 let ibf = i(vforce)*1e6
@@ -88,7 +91,7 @@ let n = length(ibs) - 1
 let ibtop = ibs[n]*1e6
 let ib05 = ibs[0]*1e6
 let routtop = -1/gout[n]/1e6
-let xv = v(xdut2.xib)
+let xv = v(xdut2.xloop.xib)
 let vds1 = v(vdd2)[n] - xv[n]
 echo "ib_at_0p5_ua = $&ib05"
 echo "ib_at_top_ua = $&ibtop"
