@@ -128,7 +128,11 @@ supply with PD held high, which skips that operating point.
 
 With the supply ramped from zero, some samples stopped on 'timestep too small' at the reference
 pin, because VREF stood at 0.5 V while VDD was still near zero and forward-biased the ladder's
-switch junctions. VREF now ramps with the supply over 0.5 us. A looser truncation-error
+switch junctions. VREF now ramps with the supply. With a 0.5 us ramp, 2 of 20 slow_cold samples (extracted core)
+still stopped on 'timestep too small' when the supply passed 0.39 V, whatever VREF did, and a
+10 pF decoupling capacitor on VREF did not help. A 1 us ramp goes through them, and the wake now
+uses it, but it stops slow_hot sample 5 in the same way 0.24 us into the ramp. The cause was not
+found, and the sample counts as failed (listed in the open items). A looser truncation-error
 tolerance in the wake (trtol 30) cut its CPU by a third but stopped fast_cold samples on 'timestep
 too small' half a microsecond after the PD release, so the wake keeps the default tolerance.
 

@@ -101,7 +101,8 @@ The two halves of the OTA are kept apart where they would run side by side. The 
 booster outputs (ga, gb) and of the fold nodes (fa, fb) keep at least 6 um from each other, and
 their tracks have a free track between them. With 10 fF between ga and gb, the boosters went into
 a limit cycle after a wake from power-down at fast_cold, and the separation brings that coupling
-to 2.6 fF. The boosters have little margin against it (Design failures, Core layout).
+to 2.6 fF. The booster loops, with the extracted wiring loads added, show 67 to 73 degrees of
+phase margin at every corner (ota_booster bench, schematic OTA with those loads).
 
 Ports are text labels in the top cell, on the spine of their net or, for a net within one row, on
 its Metal1 or Metal2 track. G and GC, and X and XS, are separate ports that the amplifier joins.

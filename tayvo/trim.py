@@ -36,8 +36,8 @@ VISIT_US = 0.4
 TRAN_STEP = "100n"
 EDGE_S = 20e-9
 MAX_TRIM_POINTS = 12
-RAMP_US = 0.5
-RELEASE_US = 0.6
+RAMP_US = 1.0
+RELEASE_US = 1.1
 
 # state check limits
 IN_OFFSET_MV = 3.0
