@@ -90,9 +90,9 @@ samples of the same run, the worst incremental gain error after trim is (least t
 
 The trim bench takes 35 to 65 s of CPU a sample, and up to 266 s at slow_cold.
 
-The core is 74.7 by 368.9 um (27,549 um2 as LVS reports it) with 1,146 fF of extracted wiring
+The core is 74.7 by 368.9 um (27,549 um2 as LVS reports it) with 1,142 fF of extracted wiring
 capacitance (`signoff run signoff/core.toml`); its follower offset over 20 samples at every corner
-is at most 1.03 mV against 1.5 mV (core_offset bench, extracted). The layout, its matching and the
+is at most 1.25 mV against 1.5 mV (core_offset bench, extracted, same CI run). The layout, its matching and the
 rules that signoff's DRC covers are described in `doc/layout.rst`.
 
 Open items, with their best figures, are in `signoff/pending`, which CI prints: the trimmed gain
