@@ -46,3 +46,33 @@ corners: setup layout
 
 clean:
 	rm -rf build
+
+# datasheet tables and plots, from the last sign-off of both configurations (make signoff) and
+# short runs of its own. Codes 0 to 2 miss the 12 dB bandwidth row, so signoff exits 1 on the ac
+# sweep; tools/datasheet.py checks each code's response against the bandwidth its post printed.
+DATASHEET = build/datasheet
+GAIN_CORNERS = tt slow_hot fast_hot
+TIMED = PATH="$(CURDIR)/tools/timed:$$PATH"
+SIM = $(TIMED) signoff sim $(CONFIG) -j 2 --samples 0
+
+.PHONY: datasheet
+datasheet: setup
+	$(PYTHON) tools/datasheet.py --check
+	test -f build/gds/core.gds || $(MAKE) layout
+	for corner in $(GAIN_CORNERS); do $(SIM) trim --corner $$corner --out $(DATASHEET)/trim_$$corner || exit 1; done
+	-$(SIM) ac --corner slow_hot --at code=0,1,2,3 --out $(DATASHEET)/ac_slow_hot
+	$(SIM) thd --corner fast_cold --out $(DATASHEET)/thd_fast_cold
+	$(SIM) noise --corner tt --out $(DATASHEET)/noise_tt
+	$(SIM) wakeup --corner slow_hot --out $(DATASHEET)/wakeup_slow_hot
+	$(TIMED) $(PYTHON) tools/plot_gain.py doc/gain.png $(addprefix $(DATASHEET)/trim_,$(GAIN_CORNERS))
+	$(PYTHON) tools/plot_wakeup.py $(DATASHEET)/wakeup_slow_hot/spec/wakeup/slow_hot doc/wakeup.png --corner slow_hot --netlist "extracted core"
+	$(PYTHON) tools/datasheet.py --gain-corners $(GAIN_CORNERS)
+
+# model records, not in CI: gain and pedestal over 0 to 20 uA at tt, and trimmed gain error over
+# 1,000 mismatch draws a corner; both write their tables into doc/model.rst
+.PHONY: linearity yield
+linearity: setup layout
+	$(PYTHON) -m tayvo.model_records linearity
+
+yield: setup layout
+	$(PYTHON) -m tayvo.model_records yield

@@ -141,6 +141,23 @@ too small' at that instant, because a stepped source leaves the solver no breakp
 source now takes a 20 ns ramp as a new PWL at each stop. A jump of five trim codes left G 3.5 mV from
 its settled value 0.3 us later, so each visit now lasts 0.4 us.
 
+The supply-ramp stops at the reference pin came back at other samples whatever VREF did (held at
+zero until 0.6 us, 1 pF on the pin, a looser reltol). Below threshold every switch of the ladder
+and the pin decoders is open, so their nodes float and Newton fails. The wake now runs with 1e12
+ohm from every node to ground (ngspice's rshunt), which goes through tt sample 3 and ss sample 5
+(both ss corners, extracted core), the samples that had stopped. The dc path runs without it.
+
+With the trim no longer swept, the gain codes were still stepped inside the dc sweeps, and at the
+slow corners each step went into gmin stepping (12 to 25 s), and at slow_cold sample 12 into
+ngspice's transient fallback (150 s). Three causes were found. Two bias-detector nodes in ibias
+(the hysteresis stack of the ready detector and the start-up pull-up) were held only by leakage
+once the bias was ready, so the wake left them 0.1 to 0.2 V from their DC values. The switch of
+each stack is now on its supply side, so the inner nodes sit on a rail. A gain pin ramped over
+several dc points left the ladder's pin inverter at its trip point, where Newton fails, so the path
+now moves a pin from rail to rail in one step. With both, the first point and the code steps of
+the sweeps converge directly in most samples (ss, 6 samples a corner, extracted core). Where a
+first point still needs gmin stepping it costs 10 to 15 s.
+
 Bias start-up and wake-up
 -------------------------
 
@@ -305,3 +322,63 @@ An rppd drawn as ten bars in series extracts about 2 % above one resistor of the
 because each bar adds its ends. In the OTA, XRP (54 kohm) sets the PMOS cascode bias, and the extra
 2 % took 4 mV off the follower's top margin at slow_cold, 99.6 mV against the window row's 100 mV
 on the extracted core. XRP is now 102 um long, which the layout draws as ten bars of 10.2 um.
+
+Model testbench
+---------------
+
+The first M1/M2 deck of the model testbench held the core powered down so that IN and X carried the
+M1 and M2 currents alone. At slow_cold every point of its dc sweep failed gmin and source stepping
+and fell back to a transient operating point, because the powered-down OTA and booster nodes are
+held only by leakage at -10 C. The deck now keeps the core powered with its biases from sources,
+takes the M3 current from GC off the IN current and holds Y at VSS so that Mx is off.
+
+Offset testbench
+----------------
+
+The offset bench took its four codes from a DC sweep whose first operating point converged, in one
+20-sample run on the extracted core, only through ngspice's transient fallback, and the sweep cost
+11 to 17 s of CPU a run. The bench now reads X - VC2 at the end of each code in one transient that
+starts from zero volts without an operating point, wakes the amplifier out of power-down and steps
+the gain code from 0 to 3. At tt without mismatch the reads agree with the old sweep within 0.01 uV
+at every code (signoff sim, extracted core).
+
+A gain-code step pulls IB up to 1 uA off, and X - VC2 follows IB back with a time constant of about
+0.2 us at slow_hot and fast_hot. With 1.3 us a code and a 1.5 us wake, the hot reads still moved by
+up to 19 uV (90 uV after the wake) over their last 0.2 us. The wake now lasts 2.5 us and each code
+2 us, and a read that still moves by more than 3 uV over its last 0.2 us fails the run.
+
+X moves within a nanosecond of a gain-pin edge, through the gate capacitance of the ladder
+switches, so a read that ended when a pin left 5 % of its rail took in 30 uV of the next edge.
+Each read now ends at the last sample with both pins within a thousandth of the supply.
+
+With reltol 1e-3 and time steps up to 50 or 100 ns, runs stopped on 'timestep too small' in the
+supply ramp (0.26 us at tt, 0.45 to 0.56 us in slow_cold samples) and after the PD release (1.6 to
+1.75 us at tt and fast_cold). Every stop named the reference pin node, whose voltage moved by
+microvolts. The 1 pF on VREF in the board file did not change the stop at tt, and supply corners
+every 50 ns did not help. A capacitance of 1 fF on every node (ngspice's cshunt) cleared the ramp
+stops, and a 20 ns step limit cleared those after the release. The cause was not found.
+
+Input noise
+-----------
+
+The input noise at 1 MHz and 12 dB is 21.8 pA/rtHz at tt (noise testbench and model testbench,
+extracted core), against the 5 pA/rtHz stretch row. The per-device contributions of .noise show
+why: the voltage noise at IN (29 nV/rtHz) reaches the input through the M1 drain conductance of
+about I1/V(IN) = 0.74 mS. The VC1 driver gives 14.3 pA/rtHz of it, the bias generator 10.3, the
+VC1 tap of the ladder 9.8 and M3/M4 6.6. Meeting the row would need IN about four times quieter
+at the same VC1, or a higher VC1, so nothing was changed for this stretch row.
+
+A second .noise with per-device contributions in the same ngspice run stopped on 'incomplete
+CKTunsetup' or a segmentation fault, with or without a reset between the analyses. The model
+testbench now runs each noise output in its own deck, seeded with the woken state.
+
+Yield after trim
+----------------
+
+The yield record of the model (``make yield``, 1,000 draws a corner with sigmas from 8 kit
+samples) puts 7.9 % of parts at slow_hot and 5.7 % at fast_hot outside the 2.5 % gain error after
+trim, worst 3.70 % and 3.41 %. The errors that the trim cannot take out are the follower offset,
+which moves the 0 dB gain by 3.3 % a millivolt at VC2 = 30 mV (1.4 % for one sigma), and the M1/M2
+beta mismatch. At the hot corners the median error is also higher, because the gains move away
+from their values at the trim temperature. No fix has been made yet. The 12 uA trim row of the
+20-sample transistor runs misses at the same two corners.

@@ -202,9 +202,9 @@ XPRPC1 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPRPC2 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XRW0 RQ VDD RW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 $ each pair sinks about half a unit current
 XRW1 RW1 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
-XRW2 RQ VDD RW3 VSS sg13_lv_nmos w=0.15u l=20u ng=1
-XRW3 RW3 VDD RWH VSS sg13_lv_nmos w=0.15u l=20u ng=1
-XRWS RWH RDYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ hysteresis: the second pair counts only until ready
+XRWS RQ RDYB RWT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ hysteresis: the second pair counts only until ready
+XRW2 RWT VDD RW3 VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XRW3 RW3 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XCRQ RQ VSS cap_cmim w=5u l=5u
 XRIP RQB RQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRIN RQB RQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -221,8 +221,8 @@ XPQC0 Q PC XQ VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPQC1 Q PC XQ VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XQW0 Q VDD QW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XQW1 QW1 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
-XSTP1 STM Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XSTP2 ST PD STM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSTP2 STM PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pd on the supply side, so stm sits at vdd while awake
+XSTP1 ST Q STM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSTN1 ST Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XSTN2 ST PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XINJ VDD ST VG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lifts vg

@@ -9,8 +9,13 @@ each stop its node voltages are written with wrnodev and become the nodesets of 
 sweeps of the input and the gain code. A cold operating point of this circuit can stop or land
 on a wrong state, so each state is checked before any gain counts. The transient and the sweeps
 are separate ngspice processes of the same deck and seed, so they draw the same mismatch sample.
+
+On measured parts, `python3 -m tayvo.trim --measured FILE` chooses the code from a CSV of
+trim code, gain code and gain.
 """
 
+import argparse
+import csv
 import os
 import resource
 import subprocess
@@ -55,7 +60,8 @@ NODES = {
     "iout": "iout",
 }
 COLUMNS = ("i(v.xrig.vout)", "v(in)", "v(xrig.xdut.xamp.vc1)", "v(xrig.xdut.g)",
-           "v(xrig.xdut.xamp.rdy)", "v(xrig.xdut.xamp.pdi)")
+           "v(xrig.xdut.xamp.rdy)", "v(xrig.xdut.xamp.pdi)", "v(xrig.xdut.x)", "v(iout)")
+STATE = ("in", "vc1", "g", "rdy", "pdi", "x", "iout")
 
 
 def ideal_gain(code):
@@ -224,6 +230,88 @@ cpd in 0 200f
 .end
 """
 
+DC_DECK = """tayvo trim {label} dc
+.include {header}
+.include {netlist}
+.include {root}/spice/core.spice
+.include {root}/spice/amp.spice
+.include {root}/spice/tayvo.spice
+.include {root}/benches/board.inc
+{nodeset}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref vrefs 0 {{vref}}
+vpdn pds 0 0
+xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
+
+* one sweep of vpath walks the input and the gain pins along the path
+vpath path 0 0
+bg1 g1s 0 v=v(vdd)*pwl(v(path), {g1})
+bg0 g0s 0 v=v(vdd)*pwl(v(path), {g0})
+et4 t4s 0 vdd 0 {t4}
+et3 t3s 0 vdd 0 {t3}
+et2 t2s 0 vdd 0 {t2}
+et1 t1s 0 vdd 0 {t1}
+et0 t0s 0 vdd 0 {t0}
+
+* photodiode
+biin 0 pdn i=pwl(v(path), {iin})
+vpd pdn in 0
+cpd in 0 200f
+.end
+"""
+
+# nodes of the wake deck that the dc deck does not have
+WAKE_ONLY = {"selv", "level", "trimv", "codev", "g1r", "g0r", "t4r", "t3r", "t2r", "t1r", "t0r"}
+
+# gain codes in gray order, so each move between codes ramps one gain pin
+GAIN_ORDER = (0, 1, 3, 2)
+START_UA = 10.0
+
+# a gain pin moves from rail to rail in one dc step: held between the rails it leaves the
+# ladder's pin inverters at their trip point, where newton fails and gmin stepping takes over
+PIN_STEPS = 1
+
+
+def gain_pins(code):
+    return (code >> 1) & 1, code & 1
+
+
+def dc_path(codes, inputs_ua):
+    """Points of the dc path and the point pairs that give each gain.
+
+    The path starts at the woken state (code codes[0], START_UA), measures each input of one
+    code by a chord of two points, then moves one gain pin to the next code, whose inputs run
+    the other way. Returns ([(iin_ua, g1, g0)], {(code, input_ua): (low index, high index)}).
+    """
+    points = [(START_UA, *gain_pins(codes[0]))]
+    pairs = {}
+    rising = True
+    for number, code in enumerate(codes):
+        if number:
+            here = points[-1]
+            start, end = np.array(here[1:], float), np.array(gain_pins(code), float)
+            for step in range(1, PIN_STEPS + 1):
+                level = start + (end - start) * step / PIN_STEPS
+                points.append((here[0], float(level[0]), float(level[1])))
+        for input_ua in sorted(inputs_ua, reverse=not rising):
+            chord = (input_ua - STEP_UA, input_ua + STEP_UA)
+            if not rising:
+                chord = chord[::-1]
+            indices = []
+            for current in chord:
+                points.append((current, *gain_pins(code)))
+                indices.append(len(points) - 1)
+            pairs[(code, input_ua)] = (min(indices, key=lambda i: points[i][0]),
+                                       max(indices, key=lambda i: points[i][0]))
+        rising = not rising
+    return points, pairs
+
+
+def pwl_pairs(values):
+    return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
+
+
 class Bench:
     """The trim testbench of one corner and mismatch sample, in one run folder."""
 
@@ -241,14 +329,26 @@ class Bench:
                                      select=select_value))
         return path
 
-    def sweeps(self, label, supply, temp, trim, nodes):
-        """A pipe session whose operating points start from the woken node voltages."""
+    def dc_deck(self, label, vdd, trim, points, nodes):
         nodeset = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in nodes.items()
-                            if name not in ("selv", "level", "pds", "pdn"))
-        deck = self.deck(label, f"{supply:g}", select(0, trim), 0, nodeset=nodeset)
+                            if name not in WAKE_ONLY)
+        bits = {f"t{bit}": (trim >> bit) & 1 for bit in range(5)}
+        path = os.path.join(self.folder, f"trim_{label}.sp")
+        with open(path, "w") as handle:
+            handle.write(DC_DECK.format(
+                label=label, header=self.header, netlist=self.netlist, root=self.root,
+                nodeset=nodeset, vdd=vdd, **bits,
+                g1=pwl_pairs([point[1] for point in points]),
+                g0=pwl_pairs([point[2] for point in points]),
+                iin=pwl_pairs([point[0] * 1e-6 for point in points])))
+        return path
+
+    def sweeps(self, label, supply, temp, trim, nodes, points):
+        """A pipe session whose operating points start from the woken node voltages."""
+        deck = self.dc_deck(label, f"{supply:g}", trim, points, nodes)
         session = Session(deck, self.folder, label)
         session.run([f"option temp={temp}", "set wr_singlescale",
-                     f"save {' '.join(COLUMNS)} v({NODES['x']}) v({NODES['iout']})"])
+                     f"save {' '.join(COLUMNS)}"])
         return session
 
 
@@ -278,7 +378,9 @@ class Wake:
         self.session = Session(deck, bench.folder, f"{label}_wake")
         end = RELEASE_US + WAKE_US
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
-        commands = [f"option temp={temp}", f"save v({NODES['in']})"]
+        # below threshold every switch is open and its nodes float, which stops the supply ramp
+        # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
+        commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']})"]
         commands += [f"stop when time={stop:.6g}" for stop in self.stops]
         commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
         try:
@@ -346,22 +448,14 @@ class Session:
             lines.append(line)
         raise measure.MeasureError(f"{self.label}: ngspice ended before the step was done")
 
-    def sweep(self, name, inputs_ua, start, stop):
-        """Incremental gain at each input and select value from start to stop, with the state.
-
-        One nested dc sweep, the input inside and the select outside. Start at the select of
-        the woken state: a first point away from it can miss the nodesets and fall into gmin
-        stepping. Returns {(select, input_ua): (gain, state)}.
-        """
-        low = min(inputs_ua) - STEP_UA
-        high = max(inputs_ua) + STEP_UA
-        step = 2 * STEP_UA
-        count = int(round((high - low) / step)) + 1
-        direction = 1 if stop >= start else -1
+    def sweep(self, name, count):
+        """Run the dc path of count points and return its table, one row a column."""
         path = os.path.join(self.folder, name)
-        self.run([f"dc iin {low * 1e-6:.6g} {high * 1e-6:.6g} {step * 1e-6:.6g} vsel {start} {stop} {direction}",
-                  f"wrdata {name} {' '.join(COLUMNS)}"])
-        return sweep_gains(path, count, list(range(start, stop + direction, direction)), inputs_ua, low)
+        self.run([f"dc vpath 0 {count - 1} 1", f"wrdata {name} {' '.join(COLUMNS)}"])
+        table = measure.read_table(path, 1 + len(COLUMNS))
+        if table.shape[1] != count or not np.allclose(table[0], np.arange(count), atol=1e-6):
+            raise measure.MeasureError(f"{path}: the path does not follow its {count} points")
+        return table
 
     def close(self):
         try:
@@ -372,62 +466,44 @@ class Session:
             self.log.close()
 
 
-def sweep_gains(path, count, selects, inputs_ua, low_ua):
-    """Chord gains of a nested sweep written by wrdata: the input inside, the select outside."""
-    table = measure.read_table(path, 1 + len(COLUMNS))
-    sweep, iout = table[0], table[1]
-    if len(sweep) != count * len(selects):
-        raise measure.MeasureError(f"{path}: {len(sweep)} points, expected {count * len(selects)}")
-    step = 2 * STEP_UA * 1e-6
-    grid = low_ua * 1e-6 + step * np.arange(count)
+def path_gains(table, points, pairs):
+    """Chord gains of a dc path, with the state between the two points of each chord.
+
+    Returns {(code, input_ua): (gain, state)}.
+    """
     results = {}
-    for block, value in enumerate(selects):
-        rows = slice(block * count, (block + 1) * count)
-        if not np.allclose(sweep[rows], grid, rtol=0, atol=step * 1e-3):
-            raise measure.MeasureError(f"{path}: the input does not follow its sweep")
-        current = iout[rows]
-        states = table[2:, rows]
-        for input_ua in inputs_ua:
-            k = int(round((input_ua * 1e-6 - STEP_UA * 1e-6 - grid[0]) / step))
-            if not 0 <= k < count - 1 or abs(grid[k] + STEP_UA * 1e-6 - input_ua * 1e-6) > step * 1e-3:
-                raise ValueError(f"{input_ua} uA does not sit on the sweep grid")
-            gain = (current[k + 1] - current[k]) / step
-            state = {name: float(states[index, k:k + 2].mean())
-                     for index, name in enumerate(("in", "vc1", "g", "rdy", "pdi"))}
-            results[(value, input_ua)] = (gain, state)
+    for key, (low, high) in pairs.items():
+        step = (points[high][0] - points[low][0]) * 1e-6
+        if step <= 0:
+            raise measure.MeasureError(f"{key}: the chord has no width")
+        gain = (table[1, high] - table[1, low]) / step
+        state = {name: float(table[2 + index, [low, high]].mean()) for index, name in enumerate(STATE)}
+        results[key] = (gain, state)
     return results
 
 
 def counted(results, supply, where):
-    """Gains of a sweep, after the state at every point has passed its check."""
+    """Gains of a path, after the state at every chord has passed its check."""
     gains = {}
-    for (value, input_ua), (gain, state) in sorted(results.items()):
+    for (code, input_ua), (gain, state) in sorted(results.items()):
         reason = check_state(state, supply)
         if reason:
-            code, trim = unselect(value)
-            raise measure.MeasureError(f"{where}, trim {trim}, code {code}, {input_ua:g} uA: {reason}")
-        gains[(value, input_ua)] = gain
+            raise measure.MeasureError(f"{where}, code {code}, {input_ua:g} uA: {reason}")
+        gains[(code, input_ua)] = gain
     return gains
 
 
-def agree(woken, session, where):
-    """The operating point from the nodesets must be the woken state itself."""
-    lines = session.run(["op", f"print {' '.join('v(' + NODES[name] + ')' for name in ('in', 'g', 'x', 'iout'))}"])
-    values = {}
+def agree(woken, table, where):
+    """The first point of the path, at the woken code and input, must be the woken state itself."""
     for name in ("in", "g", "x", "iout"):
-        key = f"v({NODES[name]})"
-        found = [line for line in lines if line.strip().startswith(key + " =")]
-        if not found:
-            raise measure.MeasureError(f"{where}: the operating point printed no {key}")
-        values[name] = float(found[-1].split("=")[1])
-    for name, value in values.items():
+        value = table[2 + STATE.index(name), 0]
         if abs(value - woken[name]) > NODE_AGREEMENT_MV * 1e-3:
             raise measure.MeasureError(
                 f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
 
 
-def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua):
-    """Gains of the four codes at one trim, from a state the wake reached and checked.
+def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, codes=GAIN_ORDER):
+    """Gains at one trim, from a state the wake reached at code 0 and 10 uA and checked.
 
     Returns {(code, input_ua): gain}.
     """
@@ -435,41 +511,38 @@ def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua):
     reason = check_state(woken, supply)
     if reason:
         raise measure.MeasureError(f"{label}: woken state refused: {reason}")
-    session = bench.sweeps(label, supply, temp, trim, nodes)
+    points, pairs = dc_path(codes, inputs_ua)
+    session = bench.sweeps(label, supply, temp, trim, nodes, points)
     try:
-        agree(woken, session, label)
-        results = session.sweep(f"trim_{label}_sweep.txt", inputs_ua, select(0, trim), select(3, trim))
+        table = session.sweep(f"trim_{label}_sweep.txt", len(points))
     finally:
         session.close()
-    gains = counted(results, supply, label)
-    return {(code, input_ua): gains[(select(code, trim), input_ua)]
-            for code in range(4) for input_ua in inputs_ua}
+    agree(woken, table, label)
+    return counted(path_gains(table, points, pairs), supply, label)
 
 
-def trim_search(bench):
+def trim_search(bench, wake):
     """Trim code from the 0 and 12 dB gains at nominal trim, checked against its neighbours.
 
-    The chosen code always has both of its neighbours measured.
+    The wake starts at nominal trim. The chosen code always has both of its neighbours measured.
     """
     table = {}
-    wake = Wake(bench, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, MAX_TRIM_POINTS - 1)
-    try:
-        def measure_trim(trim, nodes):
-            gains = gains_at(bench, f"trim{trim}", TRIM_VDD, TRIM_TEMP, trim, nodes, (10.0,))
-            table[trim] = {code: gains[(code, 10.0)] for code in (0, 3)}
 
-        measure_trim(NOMINAL_TRIM, wake.state)
-        predicted = predict_trim(table[NOMINAL_TRIM])
-        chosen = predicted
-        while len(table) < MAX_TRIM_POINTS:
-            missing = [trim for trim in neighbours(chosen) if trim not in table]
-            if not missing:
-                break
-            for trim in missing:
-                measure_trim(trim, wake.visit(trim))
-            chosen = choose_trim(table)
-    finally:
-        wake.close()
+    def measure_trim(trim, nodes):
+        gains = gains_at(bench, f"trim{trim}", TRIM_VDD, TRIM_TEMP, trim, nodes, (10.0,),
+                         codes=(0, 1, 3))
+        table[trim] = {code: gains[(code, 10.0)] for code in (0, 3)}
+
+    measure_trim(NOMINAL_TRIM, wake.state)
+    predicted = predict_trim(table[NOMINAL_TRIM])
+    chosen = predicted
+    while len(table) < MAX_TRIM_POINTS:
+        missing = [trim for trim in neighbours(chosen) if trim not in table]
+        if not missing:
+            break
+        for trim in missing:
+            measure_trim(trim, wake.visit(trim))
+        chosen = choose_trim(table)
     return chosen, predicted, table
 
 
@@ -479,18 +552,27 @@ def bench():
     temp = float(os.environ["SIGNOFF_TEMP"])
     sim = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
 
-    chosen, predicted, table = trim_search(sim)
-
-    wake = Wake(sim, "corner", vdd, temp, chosen, 1)
+    # at the trim's own supply and temperature the same wake carries on to the corner's codes
+    same = vdd == TRIM_VDD and temp == TRIM_TEMP
+    wake = Wake(sim, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, MAX_TRIM_POINTS + 1)
     try:
-        trimmed = gains_at(sim, "corner", vdd, temp, chosen, wake.state, INPUTS_UA)
+        chosen, predicted, table = trim_search(sim, wake)
+        if not same:
+            wake.close()
+            wake = None
+            wake = Wake(sim, "corner", vdd, temp, chosen, 1)
+            state = wake.state
+        else:
+            state = wake.visit(chosen)
+        trimmed = gains_at(sim, "corner", vdd, temp, chosen, state, INPUTS_UA)
         if chosen == NOMINAL_TRIM:
             untrimmed = trimmed
         else:
             untrimmed = gains_at(sim, "untrimmed", vdd, temp, NOMINAL_TRIM,
                                  wake.visit(NOMINAL_TRIM), (10.0,))
     finally:
-        wake.close()
+        if wake:
+            wake.close()
 
     def at(gains, input_ua):
         return {code: gains[(code, input_ua)] for code in range(4)}
@@ -506,7 +588,65 @@ def bench():
     yield "error_12ua_pct", abs(worst_error_pct(at(trimmed, 12.0)))
 
 
-def main():
+def read_measured(path):
+    """Measured gains of a CSV with rows of trim code, gain code, gain; {trim: {code: gain}}.
+
+    A header row trim,code,gain is allowed. Every trim listed needs its 0 and 12 dB gains.
+    """
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no such file")
+    table = {}
+    with open(path, newline="") as handle:
+        rows = [(number, row) for number, row in enumerate(csv.reader(handle), 1)
+                if any(field.strip() for field in row)]
+    if rows and [field.strip().lower() for field in rows[0][1]] == ["trim", "code", "gain"]:
+        rows = rows[1:]
+    if not rows:
+        raise measure.MeasureError(f"{path}: no measured gains")
+    for number, row in rows:
+        try:
+            if len(row) != 3:
+                raise ValueError
+            trim, code, gain = int(row[0]), int(row[1]), float(row[2])
+            if trim not in TRIM_CODES or not 0 <= code <= 3 or not np.isfinite(gain) or gain <= 0:
+                raise ValueError
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: not a trim code, gain code and positive gain: {','.join(row)}")
+        if code in table.setdefault(trim, {}):
+            raise measure.MeasureError(f"{path}:{number}: trim {trim}, code {code} is given twice")
+        table[trim][code] = gain
+    for trim, gains in sorted(table.items()):
+        missing = [str(code) for code in (0, 3) if code not in gains]
+        if missing:
+            raise measure.MeasureError(f"{path}: trim {trim} has no gain for code {' or '.join(missing)}")
+    return table
+
+
+def trim_measured(path):
+    """Chosen trim code and the worst error of the codes measured at it."""
+    table = read_measured(path)
+    chosen = choose_trim(table)
+    gains = table[chosen]
+    return chosen, worst_error_pct(gains), sorted(gains)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m tayvo.trim",
+        description="Choose Tayvo's trim code. With no option, run the trim testbench in a signoff run folder.")
+    parser.add_argument("--measured", metavar="FILE",
+                        help="CSV of trim code, gain code (0 to 3 for 0 to 12 dB) and measured gain")
+    args = parser.parse_args(argv)
+    if args.measured:
+        try:
+            chosen, worst, codes = trim_measured(args.measured)
+        except measure.MeasureError as error:
+            print(f"trim error: {error}", file=sys.stderr)
+            return 1
+        print(f"trim code: {chosen}")
+        print(f"expected worst error: {worst:+.2f} % (gain codes {', '.join(map(str, codes))} at that trim)")
+        return 0
+
     try:
         for name, value in bench():
             measure.emit(name, value)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from tayvo import measure, trim
@@ -112,52 +113,87 @@ def test_check_state_reasons():
         assert reason is not None and word in reason
 
 
-def write_sweep(path, gains, selects, low_ua=9.9, count=2, state=None):
-    """A nested sweep file as wrdata writes it: the input inside, the select outside."""
-    state = state or good_state()
-    lines = []
-    for value, gain in zip(selects, gains):
-        for k in range(count):
-            current = (low_ua + 0.2 * k) * 1e-6
-            row = [current, gain * current + 1e-6 * value, state["in"], state["vc1"], state["g"],
-                   state["rdy"], state["pdi"]]
-            lines.append(" ".join(f"{x:.12e}" for x in row))
-    path.write_text("\n".join(lines) + "\n")
+def path_table(points, gains, state=None, offset_ua=0.0):
+    """A dc path as wrdata writes it, from an amplifier of known gain at each code."""
+    state = dict(state or good_state(), x=0.03, iout=0.05)
+    rows = []
+    for index, (current, g1, g0) in enumerate(points):
+        code = 2 * round(g1) + round(g0)
+        iout = gains[code] * (current + offset_ua) * 1e-6
+        rows.append([index, iout] + [state[name] for name in trim.STATE])
+    return np.array(rows).T
 
 
-def test_sweep_gains_known_answer(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, (1.0, 1.585, 2.512, 3.981), (64, 65, 66, 67))
-    results = trim.sweep_gains(str(path), 2, [64, 65, 66, 67], (10.0,), 9.9)
-    assert results[(64, 10.0)][0] == pytest.approx(1.0, rel=1e-6)
-    assert results[(67, 10.0)][0] == pytest.approx(3.981, rel=1e-6)
-    assert results[(65, 10.0)][1]["g"] == pytest.approx(0.6)
-    # the select order of an odd trim runs down
-    write_sweep(path, (3.981, 2.512), (60, 61))
-    results = trim.sweep_gains(str(path), 2, [60, 61], (10.0,), 9.9)
-    assert results[(60, 10.0)][0] == pytest.approx(3.981, rel=1e-6)
+def test_dc_path_starts_at_the_woken_state():
+    points, pairs = trim.dc_path(trim.GAIN_ORDER, trim.INPUTS_UA)
+    assert points[0] == (trim.START_UA, 0, 0)
+    assert set(pairs) == {(code, current) for code in range(4) for current in trim.INPUTS_UA}
+    for (code, current), (low, high) in pairs.items():
+        assert points[low][0] == pytest.approx(current - trim.STEP_UA)
+        assert points[high][0] == pytest.approx(current + trim.STEP_UA)
+        assert trim.gain_pins(code) == points[low][1:] == points[high][1:]
 
 
-def test_sweep_gains_wrong_file_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, (1.0, 1.585), (64, 65))
+def test_dc_path_moves_one_pin_in_small_steps():
+    points, _ = trim.dc_path(trim.GAIN_ORDER, trim.INPUTS_UA)
+    for before, after in zip(points, points[1:]):
+        moved = [abs(a - b) for a, b in zip(before[1:], after[1:])]
+        assert max(moved) <= 1 / trim.PIN_STEPS + 1e-9
+        assert min(moved) == 0
+        if max(moved):
+            assert before[0] == after[0]
+
+
+def test_path_gains_known_answer():
+    gains = (1.0, 1.585, 2.512, 3.981)
+    points, pairs = trim.dc_path(trim.GAIN_ORDER, trim.INPUTS_UA)
+    results = trim.path_gains(path_table(points, gains, offset_ua=0.3), points, pairs)
+    for code in range(4):
+        for current in trim.INPUTS_UA:
+            assert results[(code, current)][0] == pytest.approx(gains[code], rel=1e-9)
+    assert results[(2, 8.0)][1]["g"] == pytest.approx(0.6)
+    # codes 2 and 3 swapped in the amplifier must show as swapped gains
+    swapped = trim.path_gains(path_table(points, (1.0, 1.585, 3.981, 2.512)), points, pairs)
+    assert swapped[(3, 10.0)][0] == pytest.approx(2.512, rel=1e-9)
+
+
+def test_sweep_fails_on_a_short_or_garbled_path(tmp_path):
+    points, _ = trim.dc_path((0, 1), (10.0,))
+    table = path_table(points, (1.0, 1.585, 2.512, 3.981))
+    path = tmp_path / "trim_x_sweep.txt"
+    np.savetxt(path, table[:, :-1].T)
+
+    class FakeSession(trim.Session):
+        def __init__(self):
+            self.folder = str(tmp_path)
+
+        def run(self, commands):
+            return []
+
     with pytest.raises(measure.MeasureError):
-        trim.sweep_gains(str(path), 2, [64, 65, 66], (10.0,), 9.9)
-    write_sweep(path, (1.0, 1.585), (64, 65), low_ua=8.0)
-    with pytest.raises(measure.MeasureError):
-        trim.sweep_gains(str(path), 2, [64, 65], (10.0,), 9.9)
+        FakeSession().sweep("trim_x_sweep.txt", len(points))
     path.write_text("1 2 3\n")
     with pytest.raises(measure.MeasureError):
-        trim.sweep_gains(str(path), 2, [64], (10.0,), 9.9)
+        FakeSession().sweep("trim_x_sweep.txt", len(points))
+
+
+def test_agree_refuses_a_moved_state():
+    points, _ = trim.dc_path((0, 1), (10.0,))
+    table = path_table(points, (1.0, 1.585, 2.512, 3.981))
+    woken = dict(good_state(), x=0.03, iout=0.05)
+    trim.agree(woken, table, "test")
+    woken["g"] += 0.01
+    with pytest.raises(measure.MeasureError, match="g at"):
+        trim.agree(woken, table, "test")
 
 
 def test_counted_refuses_a_bad_state():
-    results = {(64, 10.0): (1.0, good_state())}
-    assert trim.counted(results, 1.2, "test") == {(64, 10.0): 1.0}
+    results = {(0, 10.0): (1.0, good_state())}
+    assert trim.counted(results, 1.2, "test") == {(0, 10.0): 1.0}
     state = good_state()
     state["rdy"] = 0.0
-    results[(62, 10.0)] = (1.585, state)
-    with pytest.raises(measure.MeasureError, match="trim 15, code 1"):
+    results[(1, 10.0)] = (1.585, state)
+    with pytest.raises(measure.MeasureError, match="code 1"):
         trim.counted(results, 1.2, "test")
 
 
@@ -179,13 +215,57 @@ def test_trim_search_matches_full_table(monkeypatch):
             def close(self):
                 pass
 
-        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua):
+        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua, codes=None):
             assert nodes == code_trim
             return {(code, 10.0): table[code_trim][code] for code in range(4)}
 
-        monkeypatch.setattr(trim, "Wake", FakeWake)
         monkeypatch.setattr(trim, "gains_at", fake_gains)
-        chosen, predicted, measured = trim.trim_search(None)
+        chosen, predicted, measured = trim.trim_search(
+            None, FakeWake(None, "trim", 1.2, 27, trim.NOMINAL_TRIM, trim.MAX_TRIM_POINTS - 1))
         assert chosen == trim.choose_trim(table)
         assert all(code in measured for code in trim.neighbours(chosen))
         assert len(measured) <= trim.MAX_TRIM_POINTS
+
+
+def test_measured_example_known_answer(capsys):
+    assert trim.main(["--measured", "tests/cases/trim_measured.csv"]) == 0
+    printed = capsys.readouterr().out
+    # trim 20: 0 dB at -0.65 %, 4 dB at -0.63 %, 8 dB at -0.40 %, 12 dB at +0.88 %
+    assert "trim code: 20" in printed
+    assert "+0.88 %" in printed
+
+
+def write_csv(path, rows):
+    path.write_text("".join(f"{row}\n" for row in rows))
+    return str(path)
+
+
+def test_measured_picks_the_smaller_worst_in_both_orders(tmp_path):
+    rows = ["10,0,1.02", "10,3,3.90", "11,0,1.00", "11,3,4.10"]
+    # trim 10: +2.0 and -2.0 %; trim 11: 0 and +3.0 %
+    for order in (rows, rows[::-1]):
+        chosen, worst, codes = trim.trim_measured(write_csv(tmp_path / "m.csv", order))
+        assert chosen == 10
+        assert abs(worst) == pytest.approx(2.0, abs=0.05)
+        assert codes == [0, 3]
+
+
+def test_measured_bad_files_fail_and_print_nothing(tmp_path, capsys):
+    cases = {
+        "empty": [],
+        "header only": ["trim,code,gain"],
+        "missing 12 dB": ["16,0,1.0", "17,0,1.0", "17,3,4.0"],
+        "garbled": ["16,0,1.0", "16,3,four"],
+        "short line": ["16,0", "16,3,4.0"],
+        "code out of range": ["16,0,1.0", "16,3,4.0", "16,4,6.3"],
+        "trim out of range": ["32,0,1.0", "32,3,4.0"],
+        "negative gain": ["16,0,-1.0", "16,3,4.0"],
+        "twice": ["16,0,1.0", "16,0,1.01", "16,3,4.0"],
+    }
+    for name, rows in cases.items():
+        path = write_csv(tmp_path / "bad.csv", rows)
+        assert trim.main(["--measured", path]) == 1, name
+        captured = capsys.readouterr()
+        assert captured.out == "", name
+        assert "trim error" in captured.err, name
+    assert trim.main(["--measured", str(tmp_path / "missing.csv")]) == 1

@@ -1,0 +1,203 @@
+Gain model
+==========
+
+The model in ``tayvo/model.py`` gives the incremental gain and the output pedestal of each gain
+code from the resistive-mirror expressions. Its parameters are fitted at each corner from block
+simulations of the extracted core and of the schematic ladder, bias generator and VC1 driver, and
+the same testbench then measures the whole amplifier, so the two gains meet in one run.
+
+Equations
+---------
+
+M1 and M2 share the gate G. M1 carries the input current and the bias current that M3 brings into
+IN, at the drain level V(IN); M2 carries I2 at V(X)::
+
+    I1 = IB + Iin
+    V(IN) = VC1 + Vos,driver + Vos,shifter + R_IN Iin
+    V(X) = VC2 + Vos,follower - RX I2
+
+Both devices follow the charge-sheet triode current, with VP = (VG - VT)/n and
+q(V) = 2 UT ln(1 + exp((VP - V)/(2 UT)))::
+
+    ID = (beta n/2)(q(0)^2 - q(VD)^2) / (1 + theta n (q(0) + q(VD))/2)
+
+Far above threshold this is beta((VG - VT) VD - n VD^2/2)/(1 + theta(VG - VT - n VD/2)), whose
+transconductance is beta VD, so square-law devices give exactly VC2/VC1. The incremental gain
+follows "CMOS controllable current amplifier optimized for opto-electronic information and
+communication technologies" (section 2.3, equation 6), with the gate loop and the follower
+written as the movement of IN and X::
+
+    dIOUT/dIin = k (gm2/gm1) (1 - gds1 R_IN) / (1 + gds2 RX)
+    IOUT = k I2 + I0
+
+G is found from I1 at V(IN), I2 from G at V(X), and the pedestal is IOUT at zero input. Mismatch
+enters through the separate fits of M1 and M2 (beta, VT), the offsets of the follower, the VC1
+driver and M3/M4, and the ratio k of the conveyor mirror.
+
+Parameters and their fit
+------------------------
+
+=================  ==========================================================================
+parameter          block simulation (benches/blocks/model_*.sp)
+=================  ==========================================================================
+VC1, VC2           ladder alone, pins by sources, VC1 at nominal trim, VC2 at each code
+IB                 bias generator woken from power-down in a transient, mean over its last 0.3 us
+beta, VT, n,       M1 and M2 in the powered core, G swept over 80 mV around the working point and
+theta              the drain from 20 to 140 mV; the IN current less the M3 current from GC, less
+                   the clamp current with G at VSS
+Vos,driver,        core and VC1 driver with both loops closed, biases and taps from sources,
+Vos,shifter, R_IN  10 uA into IN with a 0.2 uA step
+Vos,follower, RX,  core with M1/M2 off and a current drawn from X over 10 % around each code's I2,
+k, I0              IOUT into the ADC load
+=================  ==========================================================================
+
+The device fit is local: relative errors of current and transconductance, with equal weight, over
+the gate window of the working point. Over that window the ratio of transconductances at two drain
+levels is held within about 0.6 %, which sets most of the remaining disagreement at 12 dB. A fit
+over a wider gate range misses that ratio by 1 to 4 %, so the window is kept narrow.
+
+The model testbench (``python3 -m tayvo.model_bench``, bench ``model`` of signoff/tayvo.toml) fits
+the parameters, then wakes the amplifier at nominal trim with the trim testbench's wake and sweeps,
+and prints the model and transistor gains of each code at 10 uA, the fitted parameters and
+``gain_delta_db``, the worst |20 log10(G_model/G_transistors)|. It fails on any simulation error,
+a missing value, a fit worse than 1 % rms or a bias generator that is not ready.
+
+Results
+-------
+
+Runs of ``signoff sim signoff/tayvo.toml model --corner CORNER --samples 0``, extracted core,
+nominal devices. Gains are model over transistors at 10 uA and nominal trim.
+
+=========  ===============  ===============  ===============  ===============  ========  =====
+corner     0 dB             4 dB             8 dB             12 dB            delta dB  CPU s
+=========  ===============  ===============  ===============  ===============  ========  =====
+tt         1.0008 / 1.0007  1.5917 / 1.5931  2.5402 / 2.5415  4.0649 / 4.0458  0.041     33
+slow_cold  1.0014 / 1.0012  1.5909 / 1.5929  2.5263 / 2.5280  4.0164 / 3.9890  0.060     48
+slow_hot   1.0018 / 1.0015  1.5960 / 1.5963  2.5484 / 2.5481  4.0869 / 4.0715  0.033     35
+fast_hot   1.0137 / 1.0135  1.6058 / 1.6067  2.5554 / 2.5560  4.1043 / 4.0919  0.026     33
+fast_cold  1.0042 / 1.0042  1.5916 / 1.5938  2.5350 / 2.5375  4.0643 / 4.0432  0.045     41
+=========  ===============  ===============  ===============  ===============  ========  =====
+
+The model reads high at 12 dB at every corner (0.3 to 0.7 %), which is the device fit at the
+highest drain level. The conveyor mirror ratio k lies within 0.75 % of one at every code and
+corner, and the ``output_mirror`` row holds it within 2 %.
+
+Input noise
+-----------
+
+The model estimates the input-referred current noise at 1 MHz and 12 dB from the .noise
+contributions of the blocks in front of the mirror (``model.input_noise``)::
+
+    in^2 = (I1/V(IN))^2 (vtap^2 + vdriver^2 + vM3M4^2) + (I1/V(X))^2 vfollower^2 + iIB^2
+
+The first term is the noise voltage at IN from the VC1 tap of the ladder, the VC1 driver and the
+M3/M4 shifter with its cascodes and booster. Deep in triode gds1 = I1/V(IN), so the gate loop
+turns that voltage into an input current. The second term is the follower's noise voltage at X,
+referred back through gds2 and the gain. The last term is the bias generator's share of the
+input noise, because IB flows through M3 into M1 beside the input and also sets the M4 level.
+The sources are taken as uncorrelated. M1, M2, the conveyor mirror and the load are left out.
+
+At tt the model testbench runs three .noise analyses of the whole amplifier at 12 dB and 1 MHz,
+with the output at IOUT, IN and X, each in its own deck because ngspice stops on any analysis
+that follows a .noise with per-device contributions. Their operating points start from the woken
+state of the gain comparison. The devices are grouped by block, and by the hierarchical net
+names that Magic gives the extracted core. The testbench fails when the device contributions do
+not add up to the analysis total within 0.1 %, or when a group has no noise.
+
+The testbench prints ``noise_pa_rthz`` (the .noise figure of the amplifier, the same as
+``noise.input_pa_rthz``), ``noise_estimate_pa_rthz`` and each block's share of the .noise
+figure. Run ``signoff sim signoff/tayvo.toml model --corner tt --samples 0``, extracted core:
+
+=====================================  =============
+figure                                 pA/rtHz
+=====================================  =============
+.noise of the amplifier                21.78
+model estimate                         22.49
+share of the VC1 driver                14.29
+share of the bias generator            10.34
+share of the VC1 tap                   9.80
+share of M3/M4                         6.60
+share of M1 and M2                     3.82
+share of the follower                  2.24
+share of the rest                      2.02
+=====================================  =============
+
+The estimate reads 3 % high. Its IN terms are each about 5 % above their shares, because gds1 is
+below I1/V(IN), and its follower term is 60 % above, because at 121 mV gds2 is well below I2/V(X).
+The noise part adds about 8 s of CPU time at tt and does not run at the other corners.
+
+Linearity
+---------
+
+.. begin linearity
+
+Written by ``make linearity`` from the model, with the parameters that the model testbench fitted at tt (extracted core, nominal devices). Columns give the incremental gain at each input, the output current at zero input, and the largest departure of IOUT from the straight line through its values at 0 and 20 uA, in percent of that span.
+
+=====  ======  ======  ======  ======  ======  ===========  =====
+code   0 uA    5 uA    10 uA   15 uA   20 uA   pedestal uA  INL %
+=====  ======  ======  ======  ======  ======  ===========  =====
+0 dB   1.0009  1.0009  1.0008  1.0007  1.0006  12.336       0.005
+4 dB   1.5871  1.5932  1.5917  1.5901  1.5891  18.413       0.031
+8 dB   2.5045  2.5438  2.5402  2.5334  2.5296  26.340       0.067
+12 dB  3.8305  4.0514  4.0649  4.0443  4.0302  34.894       0.395
+=====  ======  ======  ======  ======  ======  ===========  =====
+
+Failures: none.
+
+CPU time of the record: 34 s.
+
+.. end linearity
+
+Yield after trim
+----------------
+
+The yield record draws the mismatch terms of the model as independent normal deviates about
+each corner's fit: the beta ratio and VT difference of M2 against M1, the offsets of the VC1
+driver, the shifter and the follower, the conveyor mirror ratio and the ladder ratio VC2/VC1.
+Their sigmas are the spread of the same terms, fitted by the model testbench's block decks with
+the kit's mismatch libraries, over a few seeds at tt and 1.2 V, 27 C, about the nominal fit.
+
+.. begin yield
+
+Written by ``make yield`` from the model. Each corner's parameters come from the model testbench at that corner (extracted core, nominal devices), and the trim code of each draw is chosen by the trim procedure from the model's 0 and 12 dB gains with the parameters of the same process at 1.2 V and 27 C. 1000 draws a corner, seed 1. Errors are the worst of the four codes at 10 uA, in percent.
+
+Mismatch sigmas from 8 kit samples at tt:
+
+=====================  ========
+term                   sigma
+=====================  ========
+M2 over M1 beta        0.647 %
+M2 minus M1 VT         2.789 mV
+VC1 driver offset      0.332 mV
+M3/M4 offset           0.538 mV
+follower offset        0.420 mV
+conveyor mirror ratio  0.227 %
+ladder ratio VC2/VC1   0.079 %
+=====================  ========
+
+=========  ================  =======  =====  =====  =====  ==========
+corner     within 2.5 % (%)  worst %  p50 %  p90 %  p99 %  trim codes
+=========  ================  =======  =====  =====  =====  ==========
+tt         98.9              2.98     1.21   1.86   2.50   10 to 26
+slow_cold  99.9              2.56     0.91   1.54   2.08   9 to 26
+slow_hot   92.1              3.70     1.71   2.44   3.11   9 to 26
+fast_hot   94.3              3.41     1.60   2.32   2.95   10 to 27
+fast_cold  99.5              2.66     1.24   1.77   2.44   10 to 27
+=========  ================  =======  =====  =====  =====  ==========
+
+Failures: none.
+
+CPU time of the record: 418 s.
+
+.. end yield
+
+Limitations
+-----------
+
+The block decks and the amplifier deck are separate ngspice runs with different netlists, so under
+mismatch they do not draw the same device values. The agreement row is judged on nominal devices,
+and a mismatch run of this testbench compares two different samples.
+
+The noise estimate is an estimate: ngspice has no noise in transient, and the figure rests on
+.noise at one operating point. The yield record uses sigmas from few kit samples, so its tails
+are known only roughly.
