@@ -158,6 +158,13 @@ now moves a pin from rail to rail in one step. With both, the first point and th
 the sweeps converge directly in most samples (ss, 6 samples a corner, extracted core). Where a
 first point still needs gmin stepping it costs 10 to 15 s.
 
+The rshunt wake went through the samples that had stopped, but in the 20-sample CI run the corner
+wake of slow_cold sample 16 stopped in the same way, and so did the model testbench's wake at
+slow_cold with the planted mirror fault. ngspice names the first node of the matrix that holds
+NaN, and the reference pin is the first node of the rig, so the device behind these stops is still
+unknown. A wake that stops is now powered up once more with a 1.3 us ramp, as a tester would
+cycle the supply, and a second stop fails the sample.
+
 Bias start-up and wake-up
 -------------------------
 
@@ -357,6 +364,11 @@ supply ramp (0.26 us at tt, 0.45 to 0.56 us in slow_cold samples) and after the 
 microvolts. The 1 pF on VREF in the board file did not change the stop at tt, and supply corners
 every 50 ns did not help. A capacitance of 1 fF on every node (ngspice's cshunt) cleared the ramp
 stops, and a 20 ns step limit cleared those after the release. The cause was not found.
+
+In the 20-sample CI run this transient version still stopped on 'timestep too small' at two
+slow_cold samples (sample 5 at 1.17 us, extracted core), so the row had no value there. The offset
+testbench is back to its dc sweep from nodesets, which met the row at every sample and whose one
+transient-fallback operating point stays an open item.
 
 Input noise
 -----------

@@ -146,77 +146,16 @@ def loop_vc1(folder):
     return loop_figures(folder, "loop_vc1", expected=2)
 
 
-# offset reads, at the end of each gain code; the deck holds codes 1 to 3 for 1.98 us
-READ_SPAN_S = 0.2e-6
-CODE_DWELL_S = 1.9e-6
-SETTLE_UV = 3.0
-
-
-def code_stretches(t, g1, g0, vdd):
-    """First and last sample of the stretch over which both gain pins sit at a rail, by code.
-
-    The pins are ideal sources, and an edge reaches X through the gate capacitance of the
-    ladder switches within a nanosecond, so a pin more than a thousandth of the supply off its
-    rail ends the stretch. Codes 0 to 3 must each hold once, in that order, for CODE_DWELL_S,
-    so a record cut short fails.
-    """
-    def at_rail(pin):
-        return (pin < 1e-3 * vdd) | (pin > (1 - 1e-3) * vdd)
-
-    steady = at_rail(g1) & at_rail(g0)
-    codes = np.where(steady, 2 * (g1 > vdd / 2) + (g0 > vdd / 2), -1)
-    stretches = []
-    for first, last in measure.plateaus(t, codes, 0.5):
-        if codes[first] >= 0:
-            stretches.append((int(codes[first]), first, last))
-    found = [code for code, _, _ in stretches]
-    if found != [0, 1, 2, 3]:
-        raise measure.MeasureError(f"gain codes {found} in the record, expected 0, 1, 2, 3 once each")
-    for code, first, last in stretches:
-        if t[last] - t[first] < CODE_DWELL_S:
-            raise measure.MeasureError(
-                f"code {code} held for {1e6 * (t[last] - t[first]):.3f} us only, the record is cut short")
-    return {code: (first, last) for code, first, last in stretches}
-
-
-def settled_read(t, y, first, last):
-    """Value of y at the end of a stretch, after checking that it no longer moves."""
-    begin = t[last] - READ_SPAN_S
-    if begin < t[first] or np.count_nonzero((t >= begin) & (t <= t[last])) < 2:
-        raise measure.MeasureError("too few points to judge the settling")
-    drift = y[last] - np.interp(begin, t, y)
-    if abs(drift) > SETTLE_UV * 1e-6:
-        raise measure.MeasureError(
-            f"still moving by {1e6 * drift:+.2f} uV over the last {1e6 * READ_SPAN_S:g} us")
-    return float(y[last])
-
-
-def check_woken(t, rdy, pdi, first, last, vdd):
-    """The bias must be ready and the amplifier out of power-down over the read span."""
-    keep = slice(first, last + 1)
-    window = (t[keep] >= t[last] - READ_SPAN_S)
-    if rdy[keep][window].min() < 0.8 * vdd:
-        raise measure.MeasureError(f"bias not ready: RDY down to {rdy[keep][window].min():.3f} V")
-    if pdi[keep][window].max() > 0.2 * vdd:
-        raise measure.MeasureError(f"still powered down: PDI up to {pdi[keep][window].max():.3f} V")
-
-
 def offset(folder):
-    t, x, y, ib, rdy, pdi, g1, g0 = measure.read_table(path(folder, "offset.txt"), 8)
-    vdd = supply_voltage()
-    stretches = code_stretches(t, g1, g0, vdd)
-    offsets = []
-    for code in range(4):
-        first, last = stretches[code]
-        try:
-            check_woken(t, rdy, pdi, first, last, vdd)
-            offsets.append(1e3 * settled_read(t, x - y, first, last))
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"code {code}: {error}")
-    for code in range(4):
-        yield f"offset_code{code}_mv", offsets[code]
+    code, x, y, ib = measure.read_table(path(folder, "offset.txt"), 4)
+    ib = np.abs(ib)
+    if list(np.round(code)) != [0, 1, 2, 3]:
+        raise measure.MeasureError("offset sweep does not cover codes 0 to 3")
+    offsets = 1e3 * (x - y)
+    for index in range(4):
+        yield f"offset_code{index}_mv", offsets[index]
     yield "follower_mv", abs(measure.worst_abs(offsets))
-    yield "ib_ua", 1e6 * abs(ib[stretches[0][1]])
+    yield "ib_ua", 1e6 * ib[0]
 
 
 def noise(folder):

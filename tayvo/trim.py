@@ -42,6 +42,7 @@ TRAN_STEP = "100n"
 EDGE_S = 20e-9
 MAX_TRIM_POINTS = 12
 RAMP_US = 1.0
+RAMPS_US = (RAMP_US, 1.3)
 RELEASE_US = 1.1
 
 # state check limits
@@ -369,14 +370,26 @@ class Wake:
         self.label = label
         self.trim = trim
         self.select = select(0, trim)
+        # a wake that stops on 'timestep too small' is powered up once more with a slower ramp,
+        # as a tester would cycle the supply; a second stop fails the sample
+        for attempt, ramp_us in enumerate(RAMPS_US):
+            try:
+                self.start(supply, temp, visits, ramp_us, f"{label}_wake" + ("" if not attempt else f"{attempt + 1}"))
+                return
+            except measure.MeasureError as error:
+                if "too small" not in str(error) or attempt == len(RAMPS_US) - 1:
+                    raise
+
+    def start(self, supply, temp, visits, ramp_us, name):
         self.count = 0
-        vdd = f"pwl(0 0 {RAMP_US}u {supply:g})"
-        pd = f"pwl(0 0 {RAMP_US}u {supply:g} {RELEASE_US}u {supply:g} {RELEASE_US + 0.002:g}u 0)"
+        release_us = ramp_us + RELEASE_US - RAMP_US
+        vdd = f"pwl(0 0 {ramp_us}u {supply:g})"
+        pd = f"pwl(0 0 {ramp_us}u {supply:g} {release_us:g}u {supply:g} {release_us + 0.002:g}u 0)"
         # the reference comes up with the supply, as it does on the die
-        vref = f"pwl(0 0 {RAMP_US}u {{vref}})"
-        deck = bench.deck(f"{label}_wake", vdd, select(0, trim), pd, vref=vref)
-        self.session = Session(deck, bench.folder, f"{label}_wake")
-        end = RELEASE_US + WAKE_US
+        vref = f"pwl(0 0 {ramp_us}u {{vref}})"
+        deck = self.bench.deck(name, vdd, select(0, self.trim), pd, vref=vref)
+        self.session = Session(deck, self.bench.folder, name)
+        end = release_us + WAKE_US
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
         # below threshold every switch is open and its nodes float, which stops the supply ramp
         # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
