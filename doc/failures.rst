@@ -158,12 +158,15 @@ now moves a pin from rail to rail in one step. With both, the first point and th
 the sweeps converge directly in most samples (ss, 6 samples a corner, extracted core). Where a
 first point still needs gmin stepping it costs 10 to 15 s.
 
-The rshunt wake went through the samples that had stopped, but in the 20-sample CI run the corner
-wake of slow_cold sample 16 stopped in the same way, and so did the model testbench's wake at
-slow_cold with the planted mirror fault. ngspice names the first node of the matrix that holds
-NaN, and the reference pin is the first node of the rig, so the device behind these stops is still
-unknown. A wake that stops is now powered up once more with a 1.3 us ramp, as a tester would
-cycle the supply, and a second stop fails the sample.
+The rshunt wake went through the samples that had stopped, but in the 20-sample CI run the model
+testbench's wake at slow_cold with the planted mirror fault stopped in its supply ramp. ngspice
+names the first node of the matrix that holds NaN, and the reference pin is the first node of the
+rig, so the device behind these stops is still unknown. A wake that stops is now powered up once
+more with a 1.3 us ramp, as a tester would cycle the supply, and a second stop fails the sample;
+the faulted model run goes through on the second ramp. Slow_cold sample 16 of the trim testbench
+stops elsewhere, at 2.6 us, when the corner wake is resumed to move the trim back to nominal for
+the untrimmed gain. The retry does not cover a stop after the wake, so that sample still gives no
+value.
 
 Bias start-up and wake-up
 -------------------------

@@ -80,8 +80,8 @@ specification's) and `signoff/tayvo.toml` (the project's design rows).
 | window_m2_margin | mV | 153.3 | 131.5 | 200.5 | 200.2 | 133.9 | schematic |
 | window_ota_margin | mV | 144.9 | 103.2 | 140.3 | 103.1 | 143 | schematic |
 
-The trim rows have no table entry because slow_cold sample 16 gives no value (its corner wake
-stops in ngspice). Over the other samples of the same run, the worst incremental gain error after
+The trim rows have no table entry because slow_cold sample 16 gives no value (ngspice stops when
+its corner wake moves the trim). Over the other samples of the same run, the worst incremental gain error after
 trim is at most 2.44 % at 10 uA, 2.98 % at 8 uA (slow_cold) and 3.43 % at 12 uA (slow_hot), and
 the model agrees with the transistors within 0.026 to 0.060 dB at the five corners.
 
