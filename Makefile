@@ -68,6 +68,14 @@ datasheet: setup
 	$(PYTHON) tools/plot_wakeup.py $(DATASHEET)/wakeup_slow_hot/spec/wakeup/slow_hot doc/wakeup.png --corner slow_hot --netlist "extracted core"
 	$(PYTHON) tools/datasheet.py --gain-corners $(GAIN_CORNERS)
 
+# nodesets of the plain decks (benches/nodesets*.inc), from wakes of the nominal amplifier at
+# the corners that tools/nodesets.py names; run again after a change of the circuit
+NODESET_CORNERS = tt slow_hot fast_hot
+.PHONY: nodesets
+nodesets: setup layout
+	$(SIM) trim --corner $(shell echo $(NODESET_CORNERS) | tr ' ' ',') --out build/nodesets
+	$(TIMED) $(PYTHON) tools/nodesets.py $(addprefix build/nodesets/spec/trim/,$(NODESET_CORNERS))
+
 # model records, not in CI: gain and pedestal over 0 to 20 uA at tt, and trimmed gain error over
 # 1,000 mismatch draws a corner; both write their tables into doc/model.rst
 .PHONY: linearity yield

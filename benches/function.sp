@@ -20,6 +20,9 @@ vt4 t4s 0 {vdd}
 
 xrig in g1s g0s t4s 0 0 0 0 0 vrefs iout vdd vss rig
 
+* operating points start from the woken amplifier (tools/nodesets.py)
+.include $ROOT/benches/nodesets.inc
+
 .option method=gear reltol=1e-4
 .control
 tran 5n 16u

@@ -14,6 +14,9 @@ vt g gc dc 0 ac 0
 it 0 g dc 0 ac 0
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout gc g x x s s vdd vss rig_open
 
+* operating points start from the woken amplifier (tools/nodesets.py)
+.include $ROOT/benches/nodesets_open.inc
+
 .control
 set wr_singlescale
 set sep = "_"

@@ -11,11 +11,40 @@ vss vss 0 0
 vpdn pds 0 {vdd*pdon}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
-.nodeset v(xrig.xdut.xamp.xcore.xcc_gx)=0.5 v(xrig.xdut.x)=0.03
+* operating points start from the woken amplifier (tools/nodesets.py)
+.include $ROOT/benches/nodesets.inc
+.csparam vdd={vdd}
+.csparam nodeset_celsius={nodeset_celsius}
+
 .control
-save v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
-dc vcode 0 3 1
+save v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids] v(codev)
 set wr_singlescale
-wrdata offset.txt v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
+set columns = "v(xrig.xdut.x) v(xrig.xdut.xamp.vc2) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids] v(codev)"
+* the corner's temperature, which a transient of 2 fs sets without an operating point
+tran 1f 2f uic
+let celsius = @r.xrig.xpin.rg1[temp]
+let step = (celsius - nodeset_celsius)/2
+let away = abs(celsius - nodeset_celsius)
+set corner_c = "$&celsius"
+set from_c = "$&nodeset_celsius"
+set step_c = "$&step"
+* codes 0 and 1, then 2 and 3, each sweep from its own operating point: within a sweep a gain
+* pin only rises, as one that falls in a dc step sends newton into gmin stepping. Away from
+* the temperature of the nodesets each point is reached from that temperature in two steps (at
+* slow_cold the first newton iteration gives NaN from any start, at fast_cold newton fails
+* from the 100 C nodesets), and the rows come in threes, the corner's last
+if away > 1
+  dc temp $from_c $corner_c $step_c vcode 0 1 1
+  wrdata offset.txt $columns
+  set appendwrite
+  dc temp $from_c $corner_c $step_c vcode 2 3 1
+  wrdata offset.txt $columns
+else
+  dc vcode 0 1 1
+  wrdata offset.txt $columns
+  set appendwrite
+  dc vcode 2 3 1
+  wrdata offset.txt $columns
+end
 .endc
 .end

@@ -11,6 +11,9 @@ vss vss 0 0
 vpdn pds 0 {vdd*pdon}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
+* operating points start from the woken amplifier (tools/nodesets.py)
+.include $ROOT/benches/nodesets.inc
+
 .control
 save i(vdd) i(vref) @n.xrig.xdut.xamp.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
 tran 5n 4u

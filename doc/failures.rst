@@ -168,6 +168,34 @@ stops elsewhere, at 2.6 us, when the corner wake is resumed to move the trim bac
 the untrimmed gain. The retry does not cover a stop after the wake, so that sample still gives no
 value.
 
+A move of the trim inside a wake that stops on 'timestep too small' (slow_cold sample 16, at
+2.6 us, moving back to nominal trim for the untrimmed gain) now powers the amplifier down and wakes
+it again at the new code with the next ramp, as a tester would. Hand runs of the trim bench on
+that sample's CI models and netlist then gave a value (0.61 % trimmed, extracted core). A first
+wake at ngspice's default reltol of 1e-3, tried to cut the wake's CPU, stopped on 'timestep too
+small' at five of six samples tried (tt, the slow and the fast corners), so the wakes keep the
+header's tolerance.
+
+CPU of the dc paths. In the CI run on a399be4 the corner and untrimmed dc paths went into gmin
+stepping in 160 of 186 runs, 10 to 20 s each. Two causes were found. A gain pin that falls in a dc
+step (code 3 to 2, or any code back to 0) sends newton into gmin stepping, while a pin that rises,
+or both together, converges in a few iterations (tt sample 3, every pair of codes tried); the four
+codes are now measured on two paths that only raise pins, (0, 1, 3) and (0, 2), each a dc sweep
+that starts again from the woken state. Below about -1 C the first newton iteration of any
+operating point of the amplifier gives NaN in the bias block (slow_cold samples; from -10 to -2 C,
+not at -1 C and above; with or without nodesets, rshunt down to 1 Mohm, other pivot tolerances or
+gmin), which gmin stepping then works through in about 2,000 iterations. Warming the ibias
+devices by 10 C in the same netlist cleared it, warming either half of them did not, so no one
+device was found. Below 0 C each point of a dc path is now reached from the same point at 27 C
+(a nested sweep of the temperature), which converged in every cold sample tried. The trim bench
+then took 37 to 57 s a sample in hand runs of eight samples (tt, slow_cold, fast_cold, fast_hot),
+against 54 to 96 s in the CI run, with the same gains to 0.05 %.
+
+Merging the parallel unit devices of ibias into kit devices with m= cut the device count from 690
+to 589 and the wake's time per newton iteration by about 10 %, but it drew a different mismatch
+sample for every device after it in the netlist: slow_hot sample 2 moved from 2.44 to 2.55 %
+trimmed error and a slow_cold dc operating point stopped. The merge was withdrawn.
+
 Bias start-up and wake-up
 -------------------------
 
@@ -372,6 +400,18 @@ In the 20-sample CI run this transient version still stopped on 'timestep too sm
 slow_cold samples (sample 5 at 1.17 us, extracted core), so the row had no value there. The offset
 testbench is back to its dc sweep from nodesets, which met the row at every sample and whose one
 transient-fallback operating point stays an open item.
+
+The dc sweep itself cost 15 to 30 s a run (1,816 s of CPU for 105 runs in the CI run on a399be4):
+its cold operating point gives NaN at the first newton iteration at every corner and goes through
+gmin stepping, and the code step from 1 to 2 lowers a gain pin, which does it again. The plain
+decks now include nodesets written by tools/nodesets.py from a wake out of power-down of the
+nominal amplifier at tt, slow_hot and fast_hot, chosen by the deck's supply, and the offset bench
+sweeps codes 0 and 1, then 2 and 3. At slow_cold the first iteration still gives NaN, and at
+fast_cold newton fails from the 100 C nodesets, so away from the nodesets' temperature each point
+is reached through a dc sweep of the temperature in two steps. The bench then took 3.5 to 5 s a
+run at all five corners (3 runs a corner, extracted core) with the same offsets to 1 uV. The AC
+benches (loops, ac, window) still go through gmin stepping at the two cold corners, whose AC
+analysis recomputes its own operating point.
 
 Input noise
 -----------

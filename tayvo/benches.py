@@ -147,9 +147,21 @@ def loop_vc1(folder):
 
 
 def offset(folder):
-    code, x, y, ib = measure.read_table(path(folder, "offset.txt"), 4)
+    """Follower offset at each code. Below 0 C the deck reaches each point through a sweep of
+    the temperature, so its rows come in groups, one a code, with the temperature as the first
+    column and the corner's row last."""
+    scale, x, y, ib, code = measure.read_table(path(folder, "offset.txt"), 5)
+    if len(scale) % 4 or not len(scale):
+        raise measure.MeasureError(f"offset sweep has {len(scale)} rows, not a group for each of 4 codes")
+    group = len(scale) // 4
+    if group > 1:
+        last = np.arange(group - 1, len(scale), group)
+        corner = np.isclose(scale, scale[-1])
+        if not corner[last].all() or corner.sum() != 4 or np.ptp(code.reshape(4, group), axis=1).any():
+            raise measure.MeasureError("offset sweep does not end each code's group at the corner's temperature")
+        x, y, ib, code = x[last], y[last], ib[last], code[last]
     ib = np.abs(ib)
-    if list(np.round(code)) != [0, 1, 2, 3]:
+    if list(np.round(code)) != [0, 1, 2, 3] or not np.allclose(code, np.round(code), atol=1e-6):
         raise measure.MeasureError("offset sweep does not cover codes 0 to 3")
     offsets = 1e3 * (x - y)
     for index in range(4):

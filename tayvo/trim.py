@@ -42,7 +42,10 @@ TRAN_STEP = "100n"
 EDGE_S = 20e-9
 MAX_TRIM_POINTS = 12
 RAMP_US = 1.0
-RAMPS_US = (RAMP_US, 1.3)
+# a wake that stops on 'timestep too small' is powered up once more with a slower ramp, as a
+# tester would cycle the supply; a second stop fails the sample. (A first wake at ngspice's
+# default reltol of 1e-3 stopped at five of six samples tried, so the header's tolerance holds.)
+WAKES = ((RAMP_US, ""), (1.3, ""))
 RELEASE_US = 1.1
 
 # state check limits
@@ -63,6 +66,13 @@ NODES = {
 COLUMNS = ("i(v.xrig.vout)", "v(in)", "v(xrig.xdut.xamp.vc1)", "v(xrig.xdut.g)",
            "v(xrig.xdut.xamp.rdy)", "v(xrig.xdut.xamp.pdi)", "v(xrig.xdut.x)", "v(iout)")
 STATE = ("in", "vc1", "g", "rdy", "pdi", "x", "iout")
+
+# Below about -1 C the first newton iteration of a dc operating point gives NaN in the bias
+# block (seen at slow_cold samples, with or without nodesets), and ngspice then spends about
+# 2,000 iterations, 10 s and more, in gmin stepping. Below COLD_C each dc path is therefore swept
+# at TRIM_TEMP and the corner's temperature in turn, point by point, so that every operating
+# point at the corner continues from one at TRIM_TEMP; only the corner's points are kept.
+COLD_C = 0.0
 
 
 def ideal_gain(code):
@@ -265,48 +275,54 @@ cpd in 0 200f
 # nodes of the wake deck that the dc deck does not have
 WAKE_ONLY = {"selv", "level", "trimv", "codev", "g1r", "g0r", "t4r", "t3r", "t2r", "t1r", "t0r"}
 
-# gain codes in gray order, so each move between codes ramps one gain pin
-GAIN_ORDER = (0, 1, 3, 2)
+# Each dc path starts at the woken state (code 0, START_UA) and only raises gain pins, one step
+# from rail to rail: a pin that falls in a dc step sends newton into gmin stepping (about 10 s a
+# time), and a pin held between the rails leaves the ladder's pin inverters at their trip point.
+# Code 2 therefore has a path of its own, which starts again from the woken state.
+GAIN_PATHS = ((0, 1, 3), (0, 2))
 START_UA = 10.0
-
-# a gain pin moves from rail to rail in one dc step: held between the rails it leaves the
-# ladder's pin inverters at their trip point, where newton fails and gmin stepping takes over
-PIN_STEPS = 1
 
 
 def gain_pins(code):
     return (code >> 1) & 1, code & 1
 
 
-def dc_path(codes, inputs_ua):
-    """Points of the dc path and the point pairs that give each gain.
+def dc_path(paths, inputs_ua):
+    """Points of the dc paths, the point pairs that give each gain, and each path's span.
 
-    The path starts at the woken state (code codes[0], START_UA), measures each input of one
-    code by a chord of two points, then moves one gain pin to the next code, whose inputs run
-    the other way. Returns ([(iin_ua, g1, g0)], {(code, input_ua): (low index, high index)}).
+    Every path starts at the woken state (code 0, START_UA) and measures each input of a code
+    not measured before by a chord of two points, then moves to its next code, whose inputs run
+    the other way. Returns ([(iin_ua, g1, g0)], {(code, input_ua): (low index, high index)},
+    [(first index, last index)]), one span a path.
     """
-    points = [(START_UA, *gain_pins(codes[0]))]
-    pairs = {}
-    rising = True
-    for number, code in enumerate(codes):
-        if number:
-            here = points[-1]
-            start, end = np.array(here[1:], float), np.array(gain_pins(code), float)
-            for step in range(1, PIN_STEPS + 1):
-                level = start + (end - start) * step / PIN_STEPS
-                points.append((here[0], float(level[0]), float(level[1])))
-        for input_ua in sorted(inputs_ua, reverse=not rising):
-            chord = (input_ua - STEP_UA, input_ua + STEP_UA)
-            if not rising:
-                chord = chord[::-1]
-            indices = []
-            for current in chord:
-                points.append((current, *gain_pins(code)))
-                indices.append(len(points) - 1)
-            pairs[(code, input_ua)] = (min(indices, key=lambda i: points[i][0]),
-                                       max(indices, key=lambda i: points[i][0]))
-        rising = not rising
-    return points, pairs
+    points, pairs, spans = [], {}, []
+    for codes in paths:
+        if codes[0] != 0:
+            raise ValueError(f"path {codes} does not start at the woken code 0")
+        first = len(points)
+        points.append((START_UA, *gain_pins(0)))
+        rising = True
+        for number, code in enumerate(codes):
+            if number:
+                before, after = gain_pins(codes[number - 1]), gain_pins(code)
+                if any(b > a for b, a in zip(before, after)):
+                    raise ValueError(f"path {codes} lowers a gain pin from code {codes[number - 1]} to {code}")
+                points.append((points[-1][0], *after))
+            if any(key[0] == code for key in pairs):
+                continue
+            for input_ua in sorted(inputs_ua, reverse=not rising):
+                chord = (input_ua - STEP_UA, input_ua + STEP_UA)
+                if not rising:
+                    chord = chord[::-1]
+                indices = []
+                for current in chord:
+                    points.append((current, *gain_pins(code)))
+                    indices.append(len(points) - 1)
+                pairs[(code, input_ua)] = (min(indices, key=lambda i: points[i][0]),
+                                           max(indices, key=lambda i: points[i][0]))
+            rising = not rising
+        spans.append((first, len(points) - 1))
+    return points, pairs, spans
 
 
 def pwl_pairs(values):
@@ -347,9 +363,9 @@ class Bench:
     def sweeps(self, label, supply, temp, trim, nodes, points):
         """A pipe session whose operating points start from the woken node voltages."""
         deck = self.dc_deck(label, f"{supply:g}", trim, points, nodes)
-        session = Session(deck, self.folder, label)
+        session = Session(deck, self.folder, label, temp)
         session.run([f"option temp={temp}", "set wr_singlescale",
-                     f"save {' '.join(COLUMNS)}"])
+                     f"save {' '.join(COLUMNS)} v(path)"])
         return session
 
 
@@ -369,18 +385,27 @@ class Wake:
         self.bench = bench
         self.label = label
         self.trim = trim
-        self.select = select(0, trim)
-        # a wake that stops on 'timestep too small' is powered up once more with a slower ramp,
-        # as a tester would cycle the supply; a second stop fails the sample
-        for attempt, ramp_us in enumerate(RAMPS_US):
+        self.supply = supply
+        self.temp = temp
+        self.attempts = 0
+        self.power_up(visits)
+
+    def power_up(self, visits):
+        """Wake at self.trim; a wake that stops on 'timestep too small' is tried again, the
+        next entry of WAKES each time, and the last stop fails the sample."""
+        self.select = select(0, self.trim)
+        while True:
+            ramp_us, tolerance = WAKES[min(self.attempts, len(WAKES) - 1)]
+            self.attempts += 1
+            name = f"{self.label}_wake" + ("" if self.attempts == 1 else f"{self.attempts}")
             try:
-                self.start(supply, temp, visits, ramp_us, f"{label}_wake" + ("" if not attempt else f"{attempt + 1}"))
+                self.start(self.supply, self.temp, visits, ramp_us, tolerance, name)
                 return
             except measure.MeasureError as error:
-                if "too small" not in str(error) or attempt == len(RAMPS_US) - 1:
+                if "too small" not in str(error) or self.attempts >= len(WAKES):
                     raise
 
-    def start(self, supply, temp, visits, ramp_us, name):
+    def start(self, supply, temp, visits, ramp_us, tolerance, name):
         self.count = 0
         release_us = ramp_us + RELEASE_US - RAMP_US
         vdd = f"pwl(0 0 {ramp_us}u {supply:g})"
@@ -393,7 +418,7 @@ class Wake:
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
         # below threshold every switch is open and its nodes float, which stops the supply ramp
         # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
-        commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']})"]
+        commands = [f"option temp={temp} rshunt=1e12 {tolerance}".strip(), f"save v({NODES['in']})"]
         commands += [f"stop when time={stop:.6g}" for stop in self.stops]
         commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
         try:
@@ -413,14 +438,27 @@ class Wake:
         return read_nodes(path)
 
     def visit(self, trim):
-        """Move to another trim code at 0 dB and return the state it settles to."""
+        """Move to another trim code at 0 dB and return the state it settles to.
+
+        A move that stops on 'timestep too small' powers the amplifier down and wakes it again
+        at the new code, as a tester would, if WAKES has an attempt left.
+        """
         if self.count >= len(self.stops):
             raise measure.MeasureError(f"{self.label}: no stop left for trim {trim}")
         # a ramp, not a step: a stepped source at a stop point leaves the solver no breakpoint
         # and stops the transient on 'timestep too small'
         now = self.stops[self.count - 1]
         ramp = (f"[ 0 {self.select} {now:.6g} {self.select} {now + EDGE_S:.6g} {select(0, trim)} ]")
-        self.session.run([f"alter @vsel[pwl] = {ramp}", "resume"])
+        try:
+            self.session.run([f"alter @vsel[pwl] = {ramp}", "resume"])
+        except measure.MeasureError as error:
+            self.close()
+            if "too small" not in str(error) or self.attempts >= len(WAKES):
+                raise
+            left = len(self.stops) - self.count
+            self.trim = trim
+            self.power_up(left - 1)
+            return self.state
         self.select = select(0, trim)
         self.trim = trim
         self.state = self.write()
@@ -433,9 +471,10 @@ class Wake:
 class Session:
     """One ngspice process in pipe mode, driven command by command."""
 
-    def __init__(self, deck, folder, label):
+    def __init__(self, deck, folder, label, temp=None):
         self.folder = folder
         self.label = label
+        self.temp = temp
         self.count = 0
         self.log = open(os.path.join(folder, f"trim_{label}.log"), "w")
         self.process = subprocess.Popen(
@@ -461,16 +500,40 @@ class Session:
             lines.append(line)
         raise measure.MeasureError(f"{self.label}: ngspice ended before the step was done")
 
-    def sweep(self, name, count):
-        """Run the dc path of count points and return its table, one row a column."""
-        path = os.path.join(self.folder, name)
-        self.run([f"dc vpath 0 {count - 1} 1", f"wrdata {name} {' '.join(COLUMNS)}"])
-        table = measure.read_table(path, 1 + len(COLUMNS))
-        if table.shape[1] != count or not np.allclose(table[0], np.arange(count), atol=1e-6):
-            raise measure.MeasureError(f"{path}: the path does not follow its {count} points")
-        return table
+    def sweep(self, name, spans):
+        """Run each dc path of spans and return their table, one row a column.
+
+        Every path is a dc sweep of its own, whose operating point starts from the nodesets;
+        below COLD_C each point is reached from the same point at TRIM_TEMP.
+        """
+        cold = self.temp is not None and self.temp < COLD_C
+        tables = []
+        for number, (first, last) in enumerate(spans):
+            part = f"{name[:-4]}{number + 1}.txt" if name.endswith(".txt") else f"{name}{number + 1}"
+            path = os.path.join(self.folder, part)
+            if os.path.exists(path):
+                os.remove(path)
+            sweep = f"vpath {first} {last} 1"
+            if cold:
+                sweep = f"temp {TRIM_TEMP:g} {self.temp:g} {self.temp - TRIM_TEMP:g} {sweep}"
+            self.run([f"dc {sweep}", f"wrdata {part} {' '.join(COLUMNS)} v(path)"])
+            table = measure.read_table(path, 2 + len(COLUMNS))
+            count = last - first + 1
+            if cold:
+                corner = np.isclose(table[0], self.temp, atol=1e-6)
+                warm = np.isclose(table[0], TRIM_TEMP, atol=1e-6)
+                if table.shape[1] != 2 * count or not np.array_equal(corner, ~warm) \
+                        or not corner[1::2].all():
+                    raise measure.MeasureError(f"{path}: the path does not alternate {TRIM_TEMP:g} C and {self.temp:g} C")
+                table = table[:, corner]
+            if table.shape[1] != count or not np.allclose(table[-1], np.arange(first, last + 1), atol=1e-6):
+                raise measure.MeasureError(f"{path}: the path does not follow its {count} points")
+            tables.append(np.vstack([table[-1:], table[1:-1]]))
+        return np.concatenate(tables, axis=1)
 
     def close(self):
+        if self.log.closed:
+            return
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
@@ -506,16 +569,17 @@ def counted(results, supply, where):
     return gains
 
 
-def agree(woken, table, where):
-    """The first point of the path, at the woken code and input, must be the woken state itself."""
-    for name in ("in", "g", "x", "iout"):
-        value = table[2 + STATE.index(name), 0]
-        if abs(value - woken[name]) > NODE_AGREEMENT_MV * 1e-3:
-            raise measure.MeasureError(
-                f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
+def agree(woken, table, where, starts=(0,)):
+    """The first point of each path, at the woken code and input, must be the woken state itself."""
+    for start in starts:
+        for name in ("in", "g", "x", "iout"):
+            value = table[2 + STATE.index(name), start]
+            if abs(value - woken[name]) > NODE_AGREEMENT_MV * 1e-3:
+                raise measure.MeasureError(
+                    f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
 
 
-def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, codes=GAIN_ORDER):
+def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATHS):
     """Gains at one trim, from a state the wake reached at code 0 and 10 uA and checked.
 
     Returns {(code, input_ua): gain}.
@@ -524,13 +588,13 @@ def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, codes=GAIN_ORDE
     reason = check_state(woken, supply)
     if reason:
         raise measure.MeasureError(f"{label}: woken state refused: {reason}")
-    points, pairs = dc_path(codes, inputs_ua)
+    points, pairs, spans = dc_path(paths, inputs_ua)
     session = bench.sweeps(label, supply, temp, trim, nodes, points)
     try:
-        table = session.sweep(f"trim_{label}_sweep.txt", len(points))
+        table = session.sweep(f"trim_{label}_sweep.txt", spans)
     finally:
         session.close()
-    agree(woken, table, label)
+    agree(woken, table, label, [first for first, _ in spans])
     return counted(path_gains(table, points, pairs), supply, label)
 
 
@@ -543,7 +607,7 @@ def trim_search(bench, wake):
 
     def measure_trim(trim, nodes):
         gains = gains_at(bench, f"trim{trim}", TRIM_VDD, TRIM_TEMP, trim, nodes, (10.0,),
-                         codes=(0, 1, 3))
+                         paths=((0, 3),))
         table[trim] = {code: gains[(code, 10.0)] for code in (0, 3)}
 
     measure_trim(NOMINAL_TRIM, wake.state)

@@ -125,28 +125,35 @@ def path_table(points, gains, state=None, offset_ua=0.0):
 
 
 def test_dc_path_starts_at_the_woken_state():
-    points, pairs = trim.dc_path(trim.GAIN_ORDER, trim.INPUTS_UA)
-    assert points[0] == (trim.START_UA, 0, 0)
+    points, pairs, spans = trim.dc_path(trim.GAIN_PATHS, trim.INPUTS_UA)
+    assert len(spans) == len(trim.GAIN_PATHS)
+    for first, _ in spans:
+        assert points[first] == (trim.START_UA, 0, 0)
     assert set(pairs) == {(code, current) for code in range(4) for current in trim.INPUTS_UA}
     for (code, current), (low, high) in pairs.items():
         assert points[low][0] == pytest.approx(current - trim.STEP_UA)
         assert points[high][0] == pytest.approx(current + trim.STEP_UA)
         assert trim.gain_pins(code) == points[low][1:] == points[high][1:]
+        assert any(first <= low <= last and first <= high <= last for first, last in spans)
+    assert spans[-1][1] == len(points) - 1
 
 
-def test_dc_path_moves_one_pin_in_small_steps():
-    points, _ = trim.dc_path(trim.GAIN_ORDER, trim.INPUTS_UA)
-    for before, after in zip(points, points[1:]):
-        moved = [abs(a - b) for a, b in zip(before[1:], after[1:])]
-        assert max(moved) <= 1 / trim.PIN_STEPS + 1e-9
-        assert min(moved) == 0
-        if max(moved):
-            assert before[0] == after[0]
+def test_dc_path_only_raises_pins_and_moves_them_at_a_held_input():
+    points, _, spans = trim.dc_path(trim.GAIN_PATHS, trim.INPUTS_UA)
+    for first, last in spans:
+        for before, after in zip(points[first:last], points[first + 1:last + 1]):
+            assert all(a >= b for b, a in zip(before[1:], after[1:]))
+            if before[1:] != after[1:]:
+                assert before[0] == after[0]
+    with pytest.raises(ValueError, match="lowers"):
+        trim.dc_path(((0, 3, 2),), (10.0,))
+    with pytest.raises(ValueError, match="woken"):
+        trim.dc_path(((1, 3),), (10.0,))
 
 
 def test_path_gains_known_answer():
     gains = (1.0, 1.585, 2.512, 3.981)
-    points, pairs = trim.dc_path(trim.GAIN_ORDER, trim.INPUTS_UA)
+    points, pairs, _ = trim.dc_path(trim.GAIN_PATHS, trim.INPUTS_UA)
     results = trim.path_gains(path_table(points, gains, offset_ua=0.3), points, pairs)
     for code in range(4):
         for current in trim.INPUTS_UA:
@@ -157,34 +164,85 @@ def test_path_gains_known_answer():
     assert swapped[(3, 10.0)][0] == pytest.approx(2.512, rel=1e-9)
 
 
-def test_sweep_fails_on_a_short_or_garbled_path(tmp_path):
-    points, _ = trim.dc_path((0, 1), (10.0,))
+def wrdata_rows(table, first, last, temp=None):
+    """The rows wrdata writes for points first to last: scale, COLUMNS, v(path); at a cold
+    corner the scale is the temperature, TRIM_TEMP and the corner's in turn."""
+    part = table[:, first:last + 1]
+    rows = np.vstack([part[:1], part[1:], part[:1]])
+    if temp is None:
+        return rows
+    warm = rows.copy()
+    warm[1] *= 0.9
+    warm[0], rows[0] = trim.TRIM_TEMP, temp
+    both = np.empty((rows.shape[0], 2 * rows.shape[1]))
+    both[:, 0::2], both[:, 1::2] = warm, rows
+    return both
+
+
+def test_sweep_joins_its_paths_and_fails_on_a_short_or_garbled_one(tmp_path):
+    points, _, spans = trim.dc_path(((0, 1), (0, 2)), (10.0,))
     table = path_table(points, (1.0, 1.585, 2.512, 3.981))
-    path = tmp_path / "trim_x_sweep.txt"
-    np.savetxt(path, table[:, :-1].T)
 
     class FakeSession(trim.Session):
-        def __init__(self):
+        """Writes what wrdata would, with the last point cut from path `short` or path
+        `garbled` written as one line; path `missing` writes nothing."""
+
+        def __init__(self, temp=None, short=None, garbled=None, missing=None):
             self.folder = str(tmp_path)
+            self.temp = temp
+            self.faults = {"short": short, "garbled": garbled, "missing": missing}
+            self.commands = []
 
         def run(self, commands):
+            self.commands.append(commands[0])
+            first, last = (int(word) for word in commands[0].split()[-3:-1])
+            number = [span[0] for span in spans].index(first) + 1
+            part = tmp_path / commands[1].split()[1]
+            if number == self.faults["missing"]:
+                return []
+            if number == self.faults["garbled"]:
+                part.write_text("1 2 3\n")
+                return []
+            rows = wrdata_rows(table, first, last, self.temp if self.temp is not None and self.temp < 0 else None)
+            cut = 1 if number == self.faults["short"] else 0
+            np.savetxt(part, rows[:, :rows.shape[1] - cut].T)
             return []
 
-    with pytest.raises(measure.MeasureError):
-        FakeSession().sweep("trim_x_sweep.txt", len(points))
-    path.write_text("1 2 3\n")
-    with pytest.raises(measure.MeasureError):
-        FakeSession().sweep("trim_x_sweep.txt", len(points))
+    for temp in (None, 27.0, 100.0, -10.0):
+        session = FakeSession(temp)
+        assert np.array_equal(session.sweep("trim_x_sweep.txt", spans), table)
+        # below COLD_C each point is reached from TRIM_TEMP, and only the corner's rows count
+        assert all(("dc temp 27 -10 -37 " in command) == (temp == -10.0) for command in session.commands)
+    for temp in (None, -10.0):
+        for fault in ("short", "garbled", "missing"):
+            for number in (1, 2):
+                with pytest.raises(measure.MeasureError):
+                    FakeSession(temp, **{fault: number}).sweep("trim_x_sweep.txt", spans)
+    # a cold session whose rows hold one temperature only must fail
+    class OneTemperature(FakeSession):
+        def run(self, commands):
+            first, last = (int(word) for word in commands[0].split()[-3:-1])
+            np.savetxt(tmp_path / commands[1].split()[1], wrdata_rows(table, first, last).T)
+            return []
+
+    with pytest.raises(measure.MeasureError, match="alternate"):
+        OneTemperature(-10.0).sweep("trim_x_sweep.txt", spans)
 
 
 def test_agree_refuses_a_moved_state():
-    points, _ = trim.dc_path((0, 1), (10.0,))
+    points, _, spans = trim.dc_path(((0, 1), (0, 2)), (10.0,))
     table = path_table(points, (1.0, 1.585, 2.512, 3.981))
+    starts = [first for first, _ in spans]
     woken = dict(good_state(), x=0.03, iout=0.05)
-    trim.agree(woken, table, "test")
+    trim.agree(woken, table, "test", starts)
     woken["g"] += 0.01
     with pytest.raises(measure.MeasureError, match="g at"):
-        trim.agree(woken, table, "test")
+        trim.agree(woken, table, "test", starts)
+    # the second path must start at the woken state too
+    woken["g"] -= 0.01
+    table[2 + trim.STATE.index("x"), starts[1]] += 0.01
+    with pytest.raises(measure.MeasureError, match="x at"):
+        trim.agree(woken, table, "test", starts)
 
 
 def test_counted_refuses_a_bad_state():
@@ -215,7 +273,7 @@ def test_trim_search_matches_full_table(monkeypatch):
             def close(self):
                 pass
 
-        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua, codes=None):
+        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua, paths=None):
             assert nodes == code_trim
             return {(code, 10.0): table[code_trim][code] for code in range(4)}
 

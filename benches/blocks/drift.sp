@@ -11,6 +11,9 @@ vss vss 0 0
 vpdn pds 0 {vdd*pdon}
 xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 
+* operating points start from the woken amplifier (tools/nodesets.py)
+.include $ROOT/benches/nodesets.inc
+
 * replicas of m1 and m2 for their gds
 * the core is simulated from its extraction, where devices are split by finger and renumbered.
 * these kit devices of the schematic size copy the core's terminal voltages through unity vcvs,
