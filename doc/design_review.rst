@@ -215,9 +215,10 @@ The first whole circuit was read block by block and its benches run at the five 
        G in range) and the operating point seeded from it must agree within 2 mV before continued
        DC sweeps give the gains. The trim is measured at nominal, predicted from the tap
        arithmetic, and the chosen code has both neighbours measured. A failed or refused sample
-       fails the row with its reason. The bench prints its CPU time: 23 to 31 s a sample on the
-       schematic, 40 to 60 s on the extracted core, and up to 280 s at slow_cold, where the
-       sweeps of the extracted core fall into gmin stepping (listed in ``signoff/pending``).
+       fails the row with its reason. The dc paths only raise gain pins, and below 0 C reach
+       each point from 27 C, so they no longer fall into gmin stepping. The bench prints its CPU
+       time: 37 s a sample at tt and 49 to 58 s at the other corners on the extracted core (CI
+       run on 799b1db), over the 30 s budget (listed in ``signoff/pending``).
      - ``trim`` over 20 samples at every corner; ``tests/test_trim.py``; CPU by bench and corner
        printed by ``make signoff`` (``tools/cpu_table.py``).
    * - D7
