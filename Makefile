@@ -70,7 +70,7 @@ datasheet: setup
 
 # nodesets of the plain decks (benches/nodesets*.inc), from wakes of the nominal amplifier at
 # the corners that tools/nodesets.py names; run again after a change of the circuit
-NODESET_CORNERS = tt slow_hot fast_hot
+NODESET_CORNERS = tt slow_hot fast_cold
 .PHONY: nodesets
 nodesets: setup layout
 	$(SIM) trim --corner $(shell echo $(NODESET_CORNERS) | tr ' ' ',') --out build/nodesets

@@ -29,11 +29,11 @@ set corner_c = "$&celsius"
 set from_c = "$&nodeset_celsius"
 set step_c = "$&step"
 * codes 0 and 1, then 2 and 3, each sweep from its own operating point: within a sweep a gain
-* pin only rises, as one that falls in a dc step sends newton into gmin stepping. Away from
-* the temperature of the nodesets each point is reached from that temperature in two steps (at
-* slow_cold the first newton iteration gives NaN from any start, at fast_cold newton fails
-* from the 100 C nodesets), and the rows come in threes, the corner's last
-if away > 1
+* pin only rises, as one that falls in a dc step sends newton into gmin stepping. Below 0 C
+* and away from the temperature of the nodesets (slow_cold, where the first newton iteration
+* gives NaN from any start) each point is reached from the nodesets' temperature in two steps,
+* and the rows come in threes, the corner's last
+if celsius < 0 and away > 1
   dc temp $from_c $corner_c $step_c vcode 0 1 1
   wrdata offset.txt $columns
   set appendwrite

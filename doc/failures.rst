@@ -405,13 +405,15 @@ The dc sweep itself cost 15 to 30 s a run (1,816 s of CPU for 105 runs in the CI
 its cold operating point gives NaN at the first newton iteration at every corner and goes through
 gmin stepping, and the code step from 1 to 2 lowers a gain pin, which does it again. The plain
 decks now include nodesets written by tools/nodesets.py from a wake out of power-down of the
-nominal amplifier at tt, slow_hot and fast_hot, chosen by the deck's supply, and the offset bench
-sweeps codes 0 and 1, then 2 and 3. At slow_cold the first iteration still gives NaN, and at
-fast_cold newton fails from the 100 C nodesets, so away from the nodesets' temperature each point
-is reached through a dc sweep of the temperature in two steps. The bench then took 3.5 to 5 s a
-run at all five corners (3 runs a corner, extracted core) with the same offsets to 1 uV. The AC
-benches (loops, ac, window) still go through gmin stepping at the two cold corners, whose AC
-analysis recomputes its own operating point.
+nominal amplifier, chosen by the deck's supply, and the offset bench sweeps codes 0 and 1, then 2
+and 3. Newton failed at fast_cold from nodesets woken at fast_hot, while those woken at fast_cold
+served both fast corners (loop_gate, loop_follower, loop_vc1, ac, offset), so the fast set is
+fast_cold's; the slow set is slow_hot's and tt takes its own. At slow_cold the first iteration
+still gives NaN, so there each point of the offset sweep is reached through a dc sweep of the
+temperature from 100 C in two steps. The bench then took 3 to 5 s a run at all five corners (3
+runs a corner, extracted core) with the same offsets to 1 uV. The AC benches (loops, ac, window)
+still go through gmin stepping at slow_cold, whose AC analysis recomputes its own operating point,
+and window and one loop_gate case still do at the fast corners.
 
 Input noise
 -----------

@@ -31,12 +31,12 @@ def test_opened_moves_the_amplifier_up_and_the_loop_nodes_out():
 
 
 def test_write_picks_a_set_by_supply(tmp_path):
-    sets = {"fast_hot": {"xrig.a": 1.0}, "slow_hot": {"xrig.a": 2.0}, "tt": {"xrig.a": 3.0}}
-    temps = {"fast_hot": 100.0, "slow_hot": 100.0, "tt": 27.0}
+    sets = {"fast_cold": {"xrig.a": 1.0}, "slow_hot": {"xrig.a": 2.0}, "tt": {"xrig.a": 3.0}}
+    temps = {"fast_cold": -10.0, "slow_hot": 100.0, "tt": 27.0}
     path = tmp_path / "n.inc"
     nodesets.write(path, sets, temps, nodesets.closed)
     lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
-    assert lines == [".param nodeset_celsius={vdd > 1.26 ? 100 : vdd < 1.14 ? 100 : 27}",
+    assert lines == [".param nodeset_celsius={vdd > 1.26 ? -10 : vdd < 1.14 ? 100 : 27}",
                      ".if (vdd > 1.26)", ".nodeset v(xrig.a)=1",
                      ".elseif (vdd < 1.14)", ".nodeset v(xrig.a)=2",
                      ".else", ".nodeset v(xrig.a)=3", ".endif"]

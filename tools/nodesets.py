@@ -4,7 +4,7 @@
 Usage: python3 tools/nodesets.py TRIM_FOLDER [TRIM_FOLDER ...]
 
 Each TRIM_FOLDER is the corner's folder, spec/trim/CORNER, of `signoff sim signoff/tayvo.toml
-trim --corner tt,slow_hot,fast_hot --samples 0` (make nodesets). The nominal amplifier is woken out
+trim --corner tt,slow_hot,fast_cold --samples 0` (make nodesets). The nominal amplifier is woken out
 of power-down with the run's own models and netlist, at the corner's supply and temperature, at
 nominal trim, code 0 and 10 uA, as the trim bench wakes it, and its node voltages become the
 nodesets of benches/nodesets.inc (decks on the rig) and benches/nodesets_open.inc (decks on
@@ -14,7 +14,8 @@ A cold operating point of the amplifier starts newton from zero volts, where its
 iteration gives NaN, and ngspice then spends thousands of iterations in gmin stepping, or falls
 back to a transient. From these nodesets newton converges in a few tens of iterations; the
 operating point is still solved in full at each deck's own corner, sample and code. A deck
-picks its set by its supply: 1.32 V takes fast_hot's, 1.08 V slow_hot's, any other tt's, and
+picks its set by its supply: 1.32 V takes fast_cold's (newton failed from fast_hot's at
+fast_cold, while fast_cold's serve both fast corners), 1.08 V slow_hot's, any other tt's, and
 the parameter nodeset_celsius gives the temperature of the wake. At slow_cold the first newton
 iteration gives NaN whatever the nodesets, so a deck there reaches its operating point by a dc
 sweep of the temperature from nodeset_celsius (doc/failures.rst).
@@ -33,7 +34,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import plot_gain  # noqa: E402
 
 # which set a deck takes, by its supply parameter
-CHOICE = (("fast_hot", "vdd > 1.26"), ("slow_hot", "vdd < 1.14"), ("tt", None))
+CHOICE = (("fast_cold", "vdd > 1.26"), ("slow_hot", "vdd < 1.14"), ("tt", None))
 AMP = "xrig.xdut.xamp."
 # tayvo's own nodes, which are the deck's loop nodes on rig_open
 OPEN_PORTS = {"xrig.xdut.g": ("g", "gc"), "xrig.xdut.x": ("x",), "xrig.xdut.s": ("s",)}
