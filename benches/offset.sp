@@ -33,18 +33,14 @@ set step_c = "$&step"
 * and away from the temperature of the nodesets (slow_cold, where the first newton iteration
 * gives NaN from any start) each point is reached from the nodesets' temperature in two steps,
 * and the rows come in threes, the corner's last
+set through = ""
 if celsius < 0 and away > 1
-  dc temp $from_c $corner_c $step_c vcode 0 1 1
-  wrdata offset.txt $columns
-  set appendwrite
-  dc temp $from_c $corner_c $step_c vcode 2 3 1
-  wrdata offset.txt $columns
-else
-  dc vcode 0 1 1
-  wrdata offset.txt $columns
-  set appendwrite
-  dc vcode 2 3 1
-  wrdata offset.txt $columns
+  set through = "temp $from_c $corner_c $step_c"
 end
+dc $through vcode 0 1 1
+wrdata offset.txt $columns
+set appendwrite
+dc $through vcode 2 3 1
+wrdata offset.txt $columns
 .endc
 .end

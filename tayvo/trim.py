@@ -45,7 +45,7 @@ RAMP_US = 1.0
 # a wake that stops on 'timestep too small' is powered up once more with a slower ramp, as a
 # tester would cycle the supply; a second stop fails the sample. (A first wake at ngspice's
 # default reltol of 1e-3 stopped at five of six samples tried, so the header's tolerance holds.)
-WAKES = ((RAMP_US, ""), (1.3, ""))
+RAMPS_US = (RAMP_US, 1.3)
 RELEASE_US = 1.1
 
 # state check limits
@@ -392,20 +392,20 @@ class Wake:
 
     def power_up(self, visits):
         """Wake at self.trim; a wake that stops on 'timestep too small' is tried again, the
-        next entry of WAKES each time, and the last stop fails the sample."""
+        next ramp of RAMPS_US each time, and the last stop fails the sample."""
         self.select = select(0, self.trim)
         while True:
-            ramp_us, tolerance = WAKES[min(self.attempts, len(WAKES) - 1)]
+            ramp_us = RAMPS_US[self.attempts]
             self.attempts += 1
             name = f"{self.label}_wake" + ("" if self.attempts == 1 else f"{self.attempts}")
             try:
-                self.start(self.supply, self.temp, visits, ramp_us, tolerance, name)
+                self.start(self.supply, self.temp, visits, ramp_us, name)
                 return
             except measure.MeasureError as error:
-                if "too small" not in str(error) or self.attempts >= len(WAKES):
+                if "too small" not in str(error) or self.attempts >= len(RAMPS_US):
                     raise
 
-    def start(self, supply, temp, visits, ramp_us, tolerance, name):
+    def start(self, supply, temp, visits, ramp_us, name):
         self.count = 0
         release_us = ramp_us + RELEASE_US - RAMP_US
         vdd = f"pwl(0 0 {ramp_us}u {supply:g})"
@@ -418,7 +418,7 @@ class Wake:
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
         # below threshold every switch is open and its nodes float, which stops the supply ramp
         # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
-        commands = [f"option temp={temp} rshunt=1e12 {tolerance}".strip(), f"save v({NODES['in']})"]
+        commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']})"]
         commands += [f"stop when time={stop:.6g}" for stop in self.stops]
         commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
         try:
@@ -441,7 +441,7 @@ class Wake:
         """Move to another trim code at 0 dB and return the state it settles to.
 
         A move that stops on 'timestep too small' powers the amplifier down and wakes it again
-        at the new code, as a tester would, if WAKES has an attempt left.
+        at the new code, as a tester would, if RAMPS_US has a ramp left.
         """
         if self.count >= len(self.stops):
             raise measure.MeasureError(f"{self.label}: no stop left for trim {trim}")
@@ -453,7 +453,7 @@ class Wake:
             self.session.run([f"alter @vsel[pwl] = {ramp}", "resume"])
         except measure.MeasureError as error:
             self.close()
-            if "too small" not in str(error) or self.attempts >= len(WAKES):
+            if "too small" not in str(error) or self.attempts >= len(RAMPS_US):
                 raise
             left = len(self.stops) - self.count
             self.trim = trim
