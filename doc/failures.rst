@@ -439,3 +439,12 @@ which moves the 0 dB gain by 3.3 % a millivolt at VC2 = 30 mV (1.4 % for one sig
 beta mismatch. At the hot corners the median error is also higher, because the gains move away
 from their values at the trim temperature. No fix has been made yet. The 12 uA trim row of the
 20-sample transistor runs misses at the same two corners.
+
+Layout build
+------------
+
+In the CI run on a928043 the planted fault halved_m2 gave no catch: its layout build stopped with
+FileNotFoundError on /tmp/bondpad_code_pre.py. The kit's cell library writes a preprocessed module
+into the temporary folder at import and deletes it, and signoff builds the two faults' layouts at
+once, so one build deleted the other's file. layout/core.py now gives the library a temporary
+folder of its own. The CI run on the commit with that fix could not finish within this session.

@@ -7,6 +7,15 @@ kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 os.environ.setdefault("KLAYOUT_PATH", kit)
 sys.path[:0] = [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
+import atexit  # noqa: E402
+import shutil  # noqa: E402
+import tempfile  # noqa: E402
+
+# the kit's cell library writes and then deletes a preprocessed module under the temporary
+# folder at import, so two layout builds at once (signoff builds the faults side by side) race on
+# that file; each build gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="tayvo-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
