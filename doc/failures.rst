@@ -447,4 +447,4 @@ In the CI run on a928043 the planted fault halved_m2 gave no catch: its layout b
 FileNotFoundError on /tmp/bondpad_code_pre.py. The kit's cell library writes a preprocessed module
 into the temporary folder at import and deletes it, and signoff builds the two faults' layouts at
 once, so one build deleted the other's file. layout/core.py now gives the library a temporary
-folder of its own. The CI run on the commit with that fix could not finish within this session.
+folder of its own (58b841a).
