@@ -657,8 +657,9 @@ def bench():
     yield "code", chosen
     yield "code_predicted", predicted
     yield "trim_points", len(table)
-    for code, gain in at(trimmed, 10.0).items():
-        yield f"error_code{code}_pct", error_pct(gain, code)
+    for input_ua, suffix in ((10.0, ""), (8.0, "_8ua"), (12.0, "_12ua")):
+        for code, gain in at(trimmed, input_ua).items():
+            yield f"error_code{code}{suffix}_pct", error_pct(gain, code)
     yield "error_pct", abs(worst_error_pct(at(trimmed, 10.0)))
     yield "error_untrimmed_pct", abs(worst_error_pct(at(untrimmed, 10.0)))
     yield "error_8ua_pct", abs(worst_error_pct(at(trimmed, 8.0)))
