@@ -97,21 +97,22 @@ Pins
      - 1
      - 4
      - 1.585
-     - 199
+     - 198
    * - 1
      - 0
      - 8
      - 2.512
-     - 317
+     - 314
    * - 1
      - 1
      - 12
      - 3.981
-     - 506
+     - 500
 
 VC1 sits at tap 109 plus the trim code (tap 125 at the nominal code 16), so one trim step moves
-every gain by about 0.8 % and the 32 codes span -12.8 to +12 %. The VC2 taps are placed slightly
-above the ideal ratio to cancel the typical error of each code.
+every gain by about 0.8 % and the 32 codes span -12.8 to +12 %. The VC2 taps are placed to centre
+the trimmed error of each code over the five corners and the 8 to 12 uA range, from trim runs
+without mismatch (tools/center_taps.py).
 
 Operating conditions
 --------------------

@@ -448,3 +448,16 @@ FileNotFoundError on /tmp/bondpad_code_pre.py. The kit's cell library writes a p
 into the temporary folder at import and deletes it, and signoff builds the two faults' layouts at
 once, so one build deleted the other's file. layout/core.py now gives the library a temporary
 folder of its own (58b841a).
+
+Stale VC2 taps
+--------------
+
+The VC2 taps 199, 317 and 506 were set for the W/L 7 mirror. With the W/L 5.8 mirror they sat
++0.45, +0.96 and +1.68 % above the ideal ratios, so at tt the 12 dB code read 1.56 % above the
+0 dB code after trim and no trim code could centre both. tools/center_taps.py now chooses the taps
+from trim testbench runs without mismatch at the five corners and at the trim point of each
+process, minimising the worst trimmed error over codes and 8, 10 and 12 uA. It chose 198, 314 and
+500. Runs of the trim testbench with the new taps (extracted core, nominal devices, build/taps,
+one run a corner) give a worst trimmed error of 1.89 % (12 dB, 12 uA, slow_hot) and 1.84 % (12 dB,
+8 uA, slow_cold), against 2.26 % and 1.60 % with the old taps, and at most 1.06 % at 10 uA. The
+chosen trim code is 16 at tt and ss, 17 at ff.
