@@ -1,4 +1,4 @@
-tayvo operating point at the overdrive-window extremes, 12 dB
+tayvo operating point at the overdrive-window extremes, 12 dB, and the 0 dB low end
 .param code=3 trim=31 pdon=0 iinv=8u iamp=0
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/amp.spice
@@ -103,6 +103,24 @@ ac lin 1 1k 1k
 let follower_gain = db(v(xrig.xdut.xamp.xcore.xcc_gx)/(v(xrig.xdut.xamp.vc2) - v(xrig.xdut.x)))
 echo "follower_gain_high_db = $&follower_gain"
 set gain_high = "$&follower_gain"
+alter iin acmag=0
+
+* 0 dB at low overdrive: 8 uA and tap 140 put the least current in Mx, so its gate sits lowest
+* and the follower output cascode nearest its saturation edge
+alterparam iinv=8u
+alterparam trim=31
+alterparam code=0
+reset
+op
+let mx_gate = v(xrig.xdut.xamp.xcore.xcc_gx)
+let follower_bottom = (@n.xrcb.nsg13_lv_nmos[vds] - @n.xrcb.nsg13_lv_nmos[vdss])*1e3
+echo "mx_gate_zero_v = $&mx_gate"
+echo "follower_bottom_zero_mv = $&follower_bottom"
+
+alter iin acmag=1
+ac lin 1 1k 1k
+let follower_gain = db(v(xrig.xdut.xamp.xcore.xcc_gx)/(v(xrig.xdut.xamp.vc2) - v(xrig.xdut.x)))
+echo "follower_gain_zero_db = $&follower_gain"
 alter iin acmag=0
 
 let ota_margin_mv = min($margin_low, $margin_high)

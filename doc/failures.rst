@@ -257,7 +257,10 @@ The wider Mx moves its gate down at every code. At 0 dB, 8 uA, tap 140 and fast_
 0.248 V, 66 mV below where the follower output cascode leaves saturation (the 6 um device gave
 0.328 V, about 14 mV above it), and the follower keeps 66.0 dB in place. The Mx gate spans 0.2 V
 over codes and input at one corner, so no single width gives 0.1 V at both ends; the OTA output
-range at fast_hot would have to reach lower.
+range at fast_hot would have to reach lower. The window testbench now also takes this 0 dB point,
+and the project row window_follower_gain_0db holds the follower's gain in place there to the
+66 dB of the 12 dB row at every corner. Without mismatch it gives 66.04 dB at fast_hot and 75.4 to
+85.1 dB at the other corners (signoff sim window, extracted core), so fast_hot keeps no margin.
 
 VC1 shift over temperature
 --------------------------
