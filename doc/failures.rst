@@ -461,3 +461,20 @@ process, minimising the worst trimmed error over codes and 8, 10 and 12 uA. It c
 one run a corner) give a worst trimmed error of 1.89 % (12 dB, 12 uA, slow_hot) and 1.84 % (12 dB,
 8 uA, slow_cold), against 2.26 % and 1.60 % with the old taps, and at most 1.06 % at 10 uA. The
 chosen trim code is 16 at tt and ss, 17 at ff.
+
+Power-down current
+------------------
+
+The power-down current at fast_hot had grown from 0.42 to 0.74 uA (powerdown testbench, CI run on
+aaa7d55). With a zero-volt source in the supply of each block (a copy of the powerdown deck at
+fast_hot, nominal, extracted core) the core drew 397 nA, ibias 205 nA, the VC1 driver 95 nA and the
+ladder and pdctl 34 nA. Two leaks dominated. The power-down headers of the OTAs and of the
+conveyor mirrors were 16 um PMOS of minimum length, each leaking about 90 nA with the full supply
+across it, and in ibias the six long NMOS sinks of the level detectors and of the start-up had
+their gates tied to VDD, so each of their 3 um2 gates passed about 26 nA of tunnelling current in
+power-down too. The headers are now 0.3 um long and twice as wide (the same drop, an eighth of the
+leakage a micron), the ibias headers 0.3 um long at their widths, and the six sinks take their
+gates from PDB, with RQ and Q clamped low while PD is high. The current at fast_hot is 0.416 uA
+(signoff sim powerdown, extracted core, nominal). The wakeup, supply_dip, startup and loop_ibias
+testbenches still meet their rows at the five corners (nominal), and the redrawn core passes DRC
+and LVS.

@@ -7,7 +7,7 @@ XA Y XS gx IBC VDD VSS PDI PDIB ota
 XMX d gx X VSS sg13_lv_nmos w=28u l=0.13u ng=4 ; wide for a low overdrive, so at 12 dB its gate stays 0.1 V inside the ota output range
 
 * power-down header, footer and clamp
-XHD vddm PDI VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; 240 uA peak, shared by every mirror source
+XHD vddm PDI VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 ; 240 uA peak, shared by every mirror source; l 0.3 um leaks an eighth of minimum length in power-down
 XFT vssb PDIB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; bias branches only
 XPU d PDIB vddm vddm sg13_lv_pmos w=1u l=0.13u ng=1 ; clamp only, minimum length
 

@@ -16,7 +16,7 @@ XMB3 MB3 VG MB4 VSS sg13_lv_nmos w=1.75u l=0.5u ng=1
 XMB4 MB4 VG MB5 VSS sg13_lv_nmos w=1.75u l=0.5u ng=1
 XMB5 MB5 VG MB6 VSS sg13_lv_nmos w=1.75u l=0.5u ng=1
 XMB6 MB6 VG VSS VSS sg13_lv_nmos w=1.75u l=0.5u ng=1
-XSB HB PD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1
+XSB HB PD VDD VDD sg13_lv_pmos w=12u l=0.3u ng=1 $ headers 1 um a unit; l 0.3 um leaks an eighth of minimum length in power-down
 XPB0 XB PB HB VDD sg13_lv_pmos w=8u l=4u ng=1 $ one unit carries about 1 ua
 XPB1 XB PB HB VDD sg13_lv_pmos w=8u l=4u ng=1
 XPB2 XB PB HB VDD sg13_lv_pmos w=8u l=4u ng=1
@@ -41,7 +41,7 @@ XPBC8 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPBC9 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPBC10 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPBC11 PB PC XB VDD sg13_lv_pmos w=8u l=0.5u ng=1
-XSA HA PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XSA HA PD VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1
 XPA0 XA PB HA VDD sg13_lv_pmos w=8u l=4u ng=1
 XPA1 XA PB HA VDD sg13_lv_pmos w=8u l=4u ng=1
 XPA2 XA PB HA VDD sg13_lv_pmos w=8u l=4u ng=1
@@ -52,7 +52,7 @@ XPAC2 VG PC XA VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPAC3 VG PC XA VDD sg13_lv_pmos w=8u l=0.5u ng=1
 
 * shunt loop holding s at vtap
-XST HT PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XST HT PD VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 XPT0 TAIL PB HT VDD sg13_lv_pmos w=8u l=4u ng=1
 XPT1 TAIL PB HT VDD sg13_lv_pmos w=8u l=4u ng=1
 XPI1 OUT VTAP TAIL VDD sg13_lv_pmos w=16u l=4u ng=1
@@ -66,13 +66,13 @@ XCC OUT S cap_cmim w=20u l=20u
 XPCB PC PC VDD VDD sg13_lv_pmos w=1.5u l=3u ng=1 $ weak diode, about 0.3 v across the mirror units
 XNCS PC VG HNCS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 $ about 1 ua, pc is not critical
 XSNCS HNCS PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSNCB HNCB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSNCB HNCB PD VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
 XPNCB0 XNCB PB HNCB VDD sg13_lv_pmos w=8u l=4u ng=1
 XPNCBC0 NC PC XNCB VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XNCB NC NC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 
 * nmos reference
-XSNR HNR PD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XSNR HNR PD VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1
 XPNR0 XNR PB HNR VDD sg13_lv_pmos w=8u l=4u ng=1
 XPNR1 XNR PB HNR VDD sg13_lv_pmos w=8u l=4u ng=1
 XPNR2 XNR PB HNR VDD sg13_lv_pmos w=8u l=4u ng=1
@@ -200,11 +200,11 @@ XPRP2 XRP PB HRP VDD sg13_lv_pmos w=8u l=4u ng=1
 XPRPC0 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPRPC1 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPRPC2 RQ PC XRP VDD sg13_lv_pmos w=8u l=0.5u ng=1
-XRW0 RQ VDD RW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 $ each pair sinks about half a unit current
-XRW1 RW1 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XRW0 RQ PDB RW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 $ each pair sinks about half a unit current; gates on pdb, as 3 um2 at vdd leaks 26 nA at fast_hot
+XRW1 RW1 PDB VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XRWS RQ RDYB RWT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ hysteresis: the second pair counts only until ready
-XRW2 RWT VDD RW3 VSS sg13_lv_nmos w=0.15u l=20u ng=1
-XRW3 RW3 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XRW2 RWT PDB RW3 VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XRW3 RW3 PDB VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XCRQ RQ VSS cap_cmim w=5u l=5u
 XRIP RQB RQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRIN RQB RQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -219,8 +219,8 @@ XPQ0 XQ PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
 XPQ1 XQ PB HQ VDD sg13_lv_pmos w=8u l=4u ng=1
 XPQC0 Q PC XQ VDD sg13_lv_pmos w=8u l=0.5u ng=1
 XPQC1 Q PC XQ VDD sg13_lv_pmos w=8u l=0.5u ng=1
-XQW0 Q VDD QW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1
-XQW1 QW1 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XQW0 Q PDB QW1 VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XQW1 QW1 PDB VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XSTP2 STM PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pd on the supply side, so stm sits at vdd while awake
 XSTP1 ST Q STM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSTN1 ST Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -236,6 +236,8 @@ XKVG VG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKOUT OUT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKNB NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKNC NC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XKRQ RQ PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ rq and q low while their sinks are off
+XKQ Q PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * dc hint: the boosted cascode gates start near their working point, or the operating point
 * at some gain codes falls back to a transient

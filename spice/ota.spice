@@ -3,7 +3,7 @@
 .subckt ota INP INN OUT IBIAS VDD VSS PDI PDIB
 
 * power-down switches
-XHD vddsw PDI VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; 9 mV drop at the slow corners, leaves room for the load stack
+XHD vddsw PDI VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 ; 9 mV drop at the slow corners, leaves room for the load stack; l 0.3 um for power-down leakage
 XFT vsssw PDIB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; 2 mV drop, shared by the sinks and the boosters
 XPO OUT PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; turns the driven gate off
 
