@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from tayvo import measure, model, trim
+from tayvo import measure, model, trim, trim_bench
 
 DECKS = os.path.join("benches", "blocks")
 INPUT_UA = 10.0
@@ -381,10 +381,10 @@ def noise(run, netlist, woken):
 
 def amplifier(folder, header, netlist, root, supply, temp):
     """Incremental gain of each code at nominal trim from the woken amplifier."""
-    bench = trim.Bench(folder, header, netlist, root)
-    wake = trim.Wake(bench, "model", supply, temp, trim.NOMINAL_TRIM, 0)
+    bench = trim_bench.Bench(folder, header, netlist, root)
+    wake = trim_bench.Wake(bench, "model", supply, temp, trim.NOMINAL_TRIM, 0)
     try:
-        gains = trim.gains_at(bench, "model", supply, temp, trim.NOMINAL_TRIM, wake.state, (INPUT_UA,))
+        gains = trim_bench.gains_at(bench, "model", supply, temp, trim.NOMINAL_TRIM, wake.state, (INPUT_UA,))
     finally:
         wake.close()
     return [gains[(code, INPUT_UA)] for code in model.CODES], wake.state

@@ -28,7 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tayvo import measure, trim  # noqa: E402
+from tayvo import measure, trim, trim_bench  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tools"))
 import plot_gain  # noqa: E402
@@ -51,11 +51,11 @@ def woken(folder):
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     work = folder / "nodesets"
     work.mkdir(exist_ok=True)
-    bench = trim.Bench(str(work), str((folder / "header.spice").resolve()),
+    bench = trim_bench.Bench(str(work), str((folder / "header.spice").resolve()),
                        str((folder / "cells.spice").resolve()), str(ROOT))
-    wake = trim.Wake(bench, "nodesets", supply, temp, trim.NOMINAL_TRIM, 0)
+    wake = trim_bench.Wake(bench, "nodesets", supply, temp, trim.NOMINAL_TRIM, 0)
     wake.close()
-    reason = trim.check_state(trim.woken_state(wake.state), supply)
+    reason = trim_bench.check_state(trim_bench.woken_state(wake.state), supply)
     if reason:
         raise measure.MeasureError(f"{folder}: woken state refused: {reason}")
     return folder.name, wake.state, temp

@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tayvo import measure, trim  # noqa: E402
+from tayvo import measure, trim, trim_bench  # noqa: E402
 
 INPUTS_UA = tuple(round(8.0 + 0.2 * k, 1) for k in range(21))
 HEADER = ("corner", "trim", "code", "input_ua", "gain")
@@ -69,11 +69,11 @@ def sweep(run):
     work = Path(run) / "gain"
     work.mkdir(exist_ok=True)
     os.environ["SPICE_USERINIT_DIR"] = str((Path(run) / "spice").resolve())
-    bench = trim.Bench(str(work), str((folder / "header.spice").resolve()),
+    bench = trim_bench.Bench(str(work), str((folder / "header.spice").resolve()),
                        str((folder / "cells.spice").resolve()), str(ROOT))
-    wake = trim.Wake(bench, "gain", supply, temp, code, 1)
+    wake = trim_bench.Wake(bench, "gain", supply, temp, code, 1)
     try:
-        gains = trim.gains_at(bench, "gain", supply, temp, code, wake.state, INPUTS_UA)
+        gains = trim_bench.gains_at(bench, "gain", supply, temp, code, wake.state, INPUTS_UA)
     finally:
         wake.close()
     rows = [(folder.name, code, gain_code, input_ua, gains[(gain_code, input_ua)])

@@ -1,0 +1,612 @@
+"""Trim testbench of Tayvo: the simulation that gives the trim procedure its gains.
+
+Every measurement starts from a state reached the way a tester reaches it: the amplifier is
+woken out of power-down in a transient, which then steps the trim from code to code, and at
+each stop its node voltages are written with wrnodev and become the nodesets of continued dc
+sweeps of the input and the gain code. A cold operating point of this circuit can stop or land
+on a wrong state, so each state is checked before any gain counts. The transient and the sweeps
+are separate ngspice processes of the same deck and seed, so they draw the same mismatch sample.
+
+signoff runs it as `python3 -m tayvo.trim_bench` in a run folder.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from tayvo import measure, trim
+from tayvo.trim import NOMINAL_TRIM, TRIM_CODES, TRIM_TEMP, TRIM_VDD
+
+INPUTS_UA = (8.0, 10.0, 12.0)
+STEP_UA = 0.1
+WAKE_US = 1.5
+VISIT_US = 0.4
+TRAN_STEP = "100n"
+EDGE_S = 20e-9
+RAMP_US = 1.0
+# a wake that stops on 'timestep too small' is powered up once more with a slower ramp, as a
+# tester would cycle the supply; a second stop fails the sample. (A first wake at ngspice's
+# default reltol of 1e-3 stopped at five of six samples tried, so the header's tolerance holds.)
+RAMPS_US = (RAMP_US, 1.3)
+RELEASE_US = 1.1
+
+# state check limits
+IN_OFFSET_MV = 3.0
+G_FLOOR_V = 0.25
+G_HEADROOM_V = 0.1
+NODE_AGREEMENT_MV = 2.0
+
+NODES = {
+    "in": "in",
+    "vc1": "xrig.xdut.xamp.vc1",
+    "g": "xrig.xdut.g",
+    "x": "xrig.xdut.x",
+    "rdy": "xrig.xdut.xamp.rdy",
+    "pdi": "xrig.xdut.xamp.pdi",
+    "iout": "iout",
+}
+COLUMNS = ("i(v.xrig.vout)", "v(in)", "v(xrig.xdut.xamp.vc1)", "v(xrig.xdut.g)",
+           "v(xrig.xdut.xamp.rdy)", "v(xrig.xdut.xamp.pdi)", "v(xrig.xdut.x)", "v(iout)")
+STATE = ("in", "vc1", "g", "rdy", "pdi", "x", "iout")
+
+# Below about -1 C the first newton iteration of a dc operating point gives NaN in the bias
+# block (seen at slow_cold samples, with or without nodesets), and ngspice then spends about
+# 2,000 iterations, 10 s and more, in gmin stepping. Below COLD_C each dc path is therefore swept
+# at TRIM_TEMP and the corner's temperature in turn, point by point, so that every operating
+# point at the corner continues from one at TRIM_TEMP; only the corner's points are kept.
+COLD_C = 0.0
+
+
+def select(code, trim):
+    """Value of the bench's select source for a gain code and a trim code.
+
+    The codes run up through an even trim and down through an odd one, so neighbouring values
+    differ in one gain step or one trim step.
+    """
+    if not 0 <= code <= 3 or trim not in TRIM_CODES:
+        raise ValueError("code or trim out of range")
+    return 4 * trim + (code if trim % 2 == 0 else 3 - code)
+
+
+def unselect(value):
+    """Gain code and trim code of a select value."""
+    trim, position = divmod(int(value), 4)
+    return (position if trim % 2 == 0 else 3 - position), trim
+
+
+def read_nodes(path):
+    """Node voltages of a wrnodev file, keyed by node name."""
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no node file, the wake did not reach its end")
+    nodes = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("*"):
+                continue
+            try:
+                left, value = text.split("=")
+                if not left.startswith(".ic v(") or not left.rstrip().endswith(")"):
+                    raise ValueError
+                number_value = float(value)
+                if not np.isfinite(number_value):
+                    raise ValueError
+                nodes[left.strip()[6:-1]] = number_value
+            except ValueError:
+                raise measure.MeasureError(f"{path}:{number}: not a node voltage: {text}")
+    if not nodes:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return nodes
+
+
+def check_state(state, supply):
+    """Reason why a state is not the working one, or None.
+
+    state holds the voltages of rdy, pdi, in, vc1 and g.
+    """
+    if state["rdy"] < 0.8 * supply:
+        return f"bias not ready: RDY at {state['rdy']:.3f} V"
+    if state["pdi"] > 0.2 * supply:
+        return f"still powered down: PDI at {state['pdi']:.3f} V"
+    offset_mv = 1e3 * (state["in"] - state["vc1"])
+    if abs(offset_mv) > IN_OFFSET_MV:
+        return f"IN is {offset_mv:+.2f} mV from VC1"
+    if not G_FLOOR_V <= state["g"] <= supply - G_HEADROOM_V:
+        return f"G at {state['g']:.3f} V is out of its range"
+    return None
+
+
+def woken_state(nodes):
+    try:
+        return {name: nodes[node] for name, node in NODES.items()}
+    except KeyError as missing:
+        raise measure.MeasureError(f"node {missing} is not in the woken state")
+
+
+DECK = """tayvo trim {label}
+.include {header}
+.include {netlist}
+.include {root}/spice/core.spice
+.include {root}/spice/amp.spice
+.include {root}/spice/tayvo.spice
+.include {root}/benches/board.inc
+{nodeset}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref vrefs 0 {vref}
+vpdn pds 0 {pd}
+xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
+
+* gain and trim pins from one select source, so that one sweep steps both; the code runs up
+* through an even trim and down through an odd one, so each step moves one pin setting
+elevel level 0 vdd 0 1
+vsel selv 0 {select}
+btrim trimv 0 v=floor((v(selv)+0.25)/4)
+bcode codev 0 v=(v(selv)-4*v(trimv))+(3-2*(v(selv)-4*v(trimv)))*(v(trimv)-2*floor((v(trimv)+0.25)/2))
+bg1 g1r 0 v=v(level)*floor((v(codev)+0.25)/2)
+bg0 g0r 0 v=v(level)*(floor(v(codev)+0.25)-2*floor((v(codev)+0.25)/2))
+bt4 t4r 0 v=v(level)*(floor((v(trimv)+0.25)/16)-2*floor((v(trimv)+0.25)/32))
+bt3 t3r 0 v=v(level)*(floor((v(trimv)+0.25)/8)-2*floor((v(trimv)+0.25)/16))
+bt2 t2r 0 v=v(level)*(floor((v(trimv)+0.25)/4)-2*floor((v(trimv)+0.25)/8))
+bt1 t1r 0 v=v(level)*(floor((v(trimv)+0.25)/2)-2*floor((v(trimv)+0.25)/4))
+bt0 t0r 0 v=v(level)*(floor(v(trimv)+0.25)-2*floor((v(trimv)+0.25)/2))
+
+* the pins move with 10 ns edges, as a tester drives them: a step on every trim pin at once
+* stops the transient on 'timestep too small'
+rg1 g1r g1s 1k
+rg0 g0r g0s 1k
+rt4 t4r t4s 1k
+rt3 t3r t3s 1k
+rt2 t2r t2s 1k
+rt1 t1r t1s 1k
+rt0 t0r t0s 1k
+cg1 g1s 0 10p
+cg0 g0s 0 10p
+ct4 t4s 0 10p
+ct3 t3s 0 10p
+ct2 t2s 0 10p
+ct1 t1s 0 10p
+ct0 t0s 0 10p
+
+* photodiode
+iin 0 pdn dc 10u
+vpd pdn in 0
+cpd in 0 200f
+.end
+"""
+
+DC_DECK = """tayvo trim {label} dc
+.include {header}
+.include {netlist}
+.include {root}/spice/core.spice
+.include {root}/spice/amp.spice
+.include {root}/spice/tayvo.spice
+.include {root}/benches/board.inc
+{nodeset}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref vrefs 0 {{vref}}
+vpdn pds 0 0
+xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
+
+* one sweep of vpath walks the input and the gain pins along the path
+vpath path 0 0
+bg1 g1s 0 v=v(vdd)*pwl(v(path), {g1})
+bg0 g0s 0 v=v(vdd)*pwl(v(path), {g0})
+et4 t4s 0 vdd 0 {t4}
+et3 t3s 0 vdd 0 {t3}
+et2 t2s 0 vdd 0 {t2}
+et1 t1s 0 vdd 0 {t1}
+et0 t0s 0 vdd 0 {t0}
+
+* photodiode
+biin 0 pdn i=pwl(v(path), {iin})
+vpd pdn in 0
+cpd in 0 200f
+.end
+"""
+
+# nodes of the wake deck that the dc deck does not have
+WAKE_ONLY = {"selv", "level", "trimv", "codev", "g1r", "g0r", "t4r", "t3r", "t2r", "t1r", "t0r"}
+
+# Each dc path starts at the woken state (code 0, START_UA) and only raises gain pins, one step
+# from rail to rail: a pin that falls in a dc step sends newton into gmin stepping (about 10 s a
+# time), and a pin held between the rails leaves the ladder's pin inverters at their trip point.
+# Code 2 therefore has a path of its own, which starts again from the woken state.
+GAIN_PATHS = ((0, 1, 3), (0, 2))
+START_UA = 10.0
+
+
+def gain_pins(code):
+    return (code >> 1) & 1, code & 1
+
+
+def dc_path(paths, inputs_ua):
+    """Points of the dc paths, the point pairs that give each gain, and each path's span.
+
+    Every path starts at the woken state (code 0, START_UA) and measures each input of a code
+    not measured before by a chord of two points, then moves to its next code, whose inputs run
+    the other way. Returns ([(iin_ua, g1, g0)], {(code, input_ua): (low index, high index)},
+    [(first index, last index)]), one span a path.
+    """
+    points, pairs, spans = [], {}, []
+    for codes in paths:
+        if codes[0] != 0:
+            raise ValueError(f"path {codes} does not start at the woken code 0")
+        first = len(points)
+        points.append((START_UA, *gain_pins(0)))
+        rising = True
+        for number, code in enumerate(codes):
+            if number:
+                before, after = gain_pins(codes[number - 1]), gain_pins(code)
+                if any(b > a for b, a in zip(before, after)):
+                    raise ValueError(f"path {codes} lowers a gain pin from code {codes[number - 1]} to {code}")
+                points.append((points[-1][0], *after))
+            if any(key[0] == code for key in pairs):
+                continue
+            for input_ua in sorted(inputs_ua, reverse=not rising):
+                chord = (input_ua - STEP_UA, input_ua + STEP_UA)
+                if not rising:
+                    chord = chord[::-1]
+                indices = []
+                for current in chord:
+                    points.append((current, *gain_pins(code)))
+                    indices.append(len(points) - 1)
+                pairs[(code, input_ua)] = (min(indices, key=lambda i: points[i][0]),
+                                           max(indices, key=lambda i: points[i][0]))
+            rising = not rising
+        spans.append((first, len(points) - 1))
+    return points, pairs, spans
+
+
+def pwl_pairs(values):
+    return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
+
+
+class Bench:
+    """The trim testbench of one corner and mismatch sample, in one run folder."""
+
+    def __init__(self, folder, header, netlist, root):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.root = root
+
+    def deck(self, label, vdd, select_value, pd, nodeset="", vref="{vref}"):
+        path = os.path.join(self.folder, f"trim_{label}.sp")
+        with open(path, "w") as handle:
+            handle.write(DECK.format(label=label, header=self.header, netlist=self.netlist,
+                                     root=self.root, nodeset=nodeset, vdd=vdd, vref=vref, pd=pd,
+                                     select=select_value))
+        return path
+
+    def dc_deck(self, label, vdd, trim, points, nodes):
+        nodeset = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in nodes.items()
+                            if name not in WAKE_ONLY)
+        bits = {f"t{bit}": (trim >> bit) & 1 for bit in range(5)}
+        path = os.path.join(self.folder, f"trim_{label}.sp")
+        with open(path, "w") as handle:
+            handle.write(DC_DECK.format(
+                label=label, header=self.header, netlist=self.netlist, root=self.root,
+                nodeset=nodeset, vdd=vdd, **bits,
+                g1=pwl_pairs([point[1] for point in points]),
+                g0=pwl_pairs([point[2] for point in points]),
+                iin=pwl_pairs([point[0] * 1e-6 for point in points])))
+        return path
+
+    def sweeps(self, label, supply, temp, trim, nodes, points):
+        """A pipe session whose operating points start from the woken node voltages."""
+        deck = self.dc_deck(label, f"{supply:g}", trim, points, nodes)
+        session = Session(deck, self.folder, label, temp)
+        session.run([f"option temp={temp}", "set wr_singlescale",
+                     f"save {' '.join(COLUMNS)} v(path)"])
+        return session
+
+
+class Wake:
+    """A transient out of power-down that stops to write its state and can then move the trim.
+
+    The supply ramps up with PD held high and PD is then released, as on a tester. Starting
+    from zero volts skips the power-down operating point, whose floating nodes send ngspice
+    through gmin and source stepping for seconds at some corners.
+
+    Moving the trim inside a dc sweep makes ngspice restart its operating point from scratch
+    (the tap switches leave nodes of the tap tree floating between codes), which costs seconds
+    a step. In the transient the trim settles in a fraction of a microsecond instead.
+    """
+
+    def __init__(self, bench, label, supply, temp, trim, visits):
+        self.bench = bench
+        self.label = label
+        self.trim = trim
+        self.supply = supply
+        self.temp = temp
+        self.attempts = 0
+        self.power_up(visits)
+
+    def power_up(self, visits):
+        """Wake at self.trim; a wake that stops on 'timestep too small' is tried again, the
+        next ramp of RAMPS_US each time, and the last stop fails the sample."""
+        self.select = select(0, self.trim)
+        while True:
+            ramp_us = RAMPS_US[self.attempts]
+            self.attempts += 1
+            name = f"{self.label}_wake" + ("" if self.attempts == 1 else f"{self.attempts}")
+            try:
+                self.start(self.supply, self.temp, visits, ramp_us, name)
+                return
+            except measure.MeasureError as error:
+                if "too small" not in str(error) or self.attempts >= len(RAMPS_US):
+                    raise
+
+    def start(self, supply, temp, visits, ramp_us, name):
+        self.count = 0
+        release_us = ramp_us + RELEASE_US - RAMP_US
+        vdd = f"pwl(0 0 {ramp_us}u {supply:g})"
+        pd = f"pwl(0 0 {ramp_us}u {supply:g} {release_us:g}u {supply:g} {release_us + 0.002:g}u 0)"
+        # the reference comes up with the supply, as it does on the die
+        vref = f"pwl(0 0 {ramp_us}u {{vref}})"
+        deck = self.bench.deck(name, vdd, select(0, self.trim), pd, vref=vref)
+        self.session = Session(deck, self.bench.folder, name)
+        end = release_us + WAKE_US
+        self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
+        # below threshold every switch is open and its nodes float, which stops the supply ramp
+        # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
+        commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']})"]
+        commands += [f"stop when time={stop:.6g}" for stop in self.stops]
+        commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
+        try:
+            self.session.run(commands)
+            self.state = self.write()
+        except Exception:
+            self.close()
+            raise
+
+    def write(self):
+        self.count += 1
+        name = f"trim_{self.label}_state{self.count}.txt"
+        path = os.path.join(self.bench.folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+        self.session.run([f"wrnodev {name}"])
+        return read_nodes(path)
+
+    def visit(self, trim):
+        """Move to another trim code at 0 dB and return the state it settles to.
+
+        A move that stops on 'timestep too small' powers the amplifier down and wakes it again
+        at the new code, as a tester would, if RAMPS_US has a ramp left.
+        """
+        if self.count >= len(self.stops):
+            raise measure.MeasureError(f"{self.label}: no stop left for trim {trim}")
+        # a ramp, not a step: a stepped source at a stop point leaves the solver no breakpoint
+        # and stops the transient on 'timestep too small'
+        now = self.stops[self.count - 1]
+        ramp = (f"[ 0 {self.select} {now:.6g} {self.select} {now + EDGE_S:.6g} {select(0, trim)} ]")
+        try:
+            self.session.run([f"alter @vsel[pwl] = {ramp}", "resume"])
+        except measure.MeasureError as error:
+            self.close()
+            if "too small" not in str(error) or self.attempts >= len(RAMPS_US):
+                raise
+            left = len(self.stops) - self.count
+            self.trim = trim
+            self.power_up(left - 1)
+            return self.state
+        self.select = select(0, trim)
+        self.trim = trim
+        self.state = self.write()
+        return self.state
+
+    def close(self):
+        self.session.close()
+
+
+class Session:
+    """One ngspice process in pipe mode, driven command by command."""
+
+    def __init__(self, deck, folder, label, temp=None):
+        self.folder = folder
+        self.label = label
+        self.temp = temp
+        self.count = 0
+        self.log = open(os.path.join(folder, f"trim_{label}.log"), "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", os.path.basename(deck)], cwd=folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, commands):
+        """Send commands and return the lines ngspice printed for them."""
+        self.count += 1
+        marker = f"trim_step_{self.count}_done"
+        for command in commands + [f"echo {marker}"]:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            lowered = line.lower()
+            if ("error" in lowered and "doing analysis" not in lowered) or "too small" in lowered \
+                    or "aborted" in lowered:
+                raise measure.MeasureError(f"{self.label}: ngspice: {line.strip()}")
+            if line.strip() == marker:
+                return lines
+            lines.append(line)
+        raise measure.MeasureError(f"{self.label}: ngspice ended before the step was done")
+
+    def sweep(self, name, spans):
+        """Run each dc path of spans and return their table, one row a column.
+
+        Every path is a dc sweep of its own, whose operating point starts from the nodesets;
+        below COLD_C each point is reached from the same point at TRIM_TEMP.
+        """
+        cold = self.temp is not None and self.temp < COLD_C
+        tables = []
+        for number, (first, last) in enumerate(spans):
+            part = f"{name[:-4]}{number + 1}.txt" if name.endswith(".txt") else f"{name}{number + 1}"
+            path = os.path.join(self.folder, part)
+            if os.path.exists(path):
+                os.remove(path)
+            sweep = f"vpath {first} {last} 1"
+            if cold:
+                sweep = f"temp {TRIM_TEMP:g} {self.temp:g} {self.temp - TRIM_TEMP:g} {sweep}"
+            self.run([f"dc {sweep}", f"wrdata {part} {' '.join(COLUMNS)} v(path)"])
+            table = measure.read_table(path, 2 + len(COLUMNS))
+            count = last - first + 1
+            if cold:
+                corner = np.isclose(table[0], self.temp, atol=1e-6)
+                warm = np.isclose(table[0], TRIM_TEMP, atol=1e-6)
+                if table.shape[1] != 2 * count or not np.array_equal(corner, ~warm) \
+                        or not corner[1::2].all():
+                    raise measure.MeasureError(f"{path}: the path does not alternate {TRIM_TEMP:g} C and {self.temp:g} C")
+                table = table[:, corner]
+            if table.shape[1] != count or not np.allclose(table[-1], np.arange(first, last + 1), atol=1e-6):
+                raise measure.MeasureError(f"{path}: the path does not follow its {count} points")
+            tables.append(np.vstack([table[-1:], table[1:-1]]))
+        return np.concatenate(tables, axis=1)
+
+    def close(self):
+        if self.log.closed:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        finally:
+            self.log.close()
+
+
+def path_gains(table, points, pairs):
+    """Chord gains of a dc path, with the state between the two points of each chord.
+
+    Returns {(code, input_ua): (gain, state)}.
+    """
+    results = {}
+    for key, (low, high) in pairs.items():
+        step = (points[high][0] - points[low][0]) * 1e-6
+        if step <= 0:
+            raise measure.MeasureError(f"{key}: the chord has no width")
+        gain = (table[1, high] - table[1, low]) / step
+        state = {name: float(table[2 + index, [low, high]].mean()) for index, name in enumerate(STATE)}
+        results[key] = (gain, state)
+    return results
+
+
+def counted(results, supply, where):
+    """Gains of a path, after the state at every chord has passed its check."""
+    gains = {}
+    for (code, input_ua), (gain, state) in sorted(results.items()):
+        reason = check_state(state, supply)
+        if reason:
+            raise measure.MeasureError(f"{where}, code {code}, {input_ua:g} uA: {reason}")
+        gains[(code, input_ua)] = gain
+    return gains
+
+
+def agree(woken, table, where, starts=(0,)):
+    """The first point of each path, at the woken code and input, must be the woken state itself."""
+    for start in starts:
+        for name in ("in", "g", "x", "iout"):
+            value = table[2 + STATE.index(name), start]
+            if abs(value - woken[name]) > NODE_AGREEMENT_MV * 1e-3:
+                raise measure.MeasureError(
+                    f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
+
+
+def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATHS):
+    """Gains at one trim, from a state the wake reached at code 0 and 10 uA and checked.
+
+    Returns {(code, input_ua): gain}.
+    """
+    woken = woken_state(nodes)
+    reason = check_state(woken, supply)
+    if reason:
+        raise measure.MeasureError(f"{label}: woken state refused: {reason}")
+    points, pairs, spans = dc_path(paths, inputs_ua)
+    session = bench.sweeps(label, supply, temp, trim, nodes, points)
+    try:
+        table = session.sweep(f"trim_{label}_sweep.txt", spans)
+    finally:
+        session.close()
+    agree(woken, table, label, [first for first, _ in spans])
+    return counted(path_gains(table, points, pairs), supply, label)
+
+
+
+def trim_search(bench, wake):
+    """Trim code chosen by the trim procedure from gains that the wake and dc sweeps measure.
+
+    The wake starts at nominal trim and visits each further code the search asks for.
+    """
+    def gains_at_trim(code_trim):
+        nodes = wake.state if code_trim == NOMINAL_TRIM and not visited else wake.visit(code_trim)
+        visited.append(code_trim)
+        gains = gains_at(bench, f"trim{code_trim}", TRIM_VDD, TRIM_TEMP, code_trim, nodes, (10.0,),
+                         paths=((0, 3),))
+        return {code: gains[(code, 10.0)] for code in (0, 3)}
+
+    visited = []
+    return trim.search(gains_at_trim)
+
+
+def run():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    sim = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
+
+    # at the trim's own supply and temperature the same wake carries on to the corner's codes
+    same = vdd == TRIM_VDD and temp == TRIM_TEMP
+    wake = Wake(sim, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, trim.MAX_TRIM_POINTS + 1)
+    try:
+        chosen, predicted, table = trim_search(sim, wake)
+        if not same:
+            wake.close()
+            wake = None
+            wake = Wake(sim, "corner", vdd, temp, chosen, 1)
+            state = wake.state
+        else:
+            state = wake.visit(chosen)
+        trimmed = gains_at(sim, "corner", vdd, temp, chosen, state, INPUTS_UA)
+        if chosen == NOMINAL_TRIM:
+            untrimmed = trimmed
+        else:
+            untrimmed = gains_at(sim, "untrimmed", vdd, temp, NOMINAL_TRIM,
+                                 wake.visit(NOMINAL_TRIM), (10.0,))
+    finally:
+        if wake:
+            wake.close()
+
+    def at(gains, input_ua):
+        return {code: gains[(code, input_ua)] for code in range(4)}
+
+    yield "code", chosen
+    yield "code_predicted", predicted
+    yield "trim_points", len(table)
+    for input_ua, suffix in ((10.0, ""), (8.0, "_8ua"), (12.0, "_12ua")):
+        for code, gain in at(trimmed, input_ua).items():
+            yield f"error_code{code}{suffix}_pct", trim.error_pct(gain, code)
+    yield "error_pct", abs(trim.worst_error_pct(at(trimmed, 10.0)))
+    yield "error_untrimmed_pct", abs(trim.worst_error_pct(at(untrimmed, 10.0)))
+    yield "error_8ua_pct", abs(trim.worst_error_pct(at(trimmed, 8.0)))
+    yield "error_12ua_pct", abs(trim.worst_error_pct(at(trimmed, 12.0)))
+
+
+def main():
+    try:
+        for name, value in run():
+            measure.emit(name, value)
+    except (measure.MeasureError, KeyError, OSError) as error:
+        print(f"trim error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        measure.emit("cpu_s", usage.ru_utime + usage.ru_stime)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,231 @@
+import numpy as np
+import pytest
+
+from tayvo import measure, trim, trim_bench
+
+
+def test_select_snakes_through_codes():
+    assert [trim_bench.select(code, 16) for code in range(4)] == [64, 65, 66, 67]
+    assert [trim_bench.select(code, 15) for code in range(4)] == [63, 62, 61, 60]
+    # neighbouring selects differ in one gain step or one trim step
+    assert trim_bench.select(0, 15) + 1 == trim_bench.select(0, 16)
+    for value in range(128):
+        assert trim_bench.select(*trim_bench.unselect(value)) == value
+    with pytest.raises(ValueError):
+        trim_bench.select(4, 16)
+    with pytest.raises(ValueError):
+        trim_bench.select(0, 32)
+
+
+def test_read_nodes(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("* written by wrnodev\n.ic v(in) = 0.0301\n.ic v(xrig.xdut.g) = 0.61\n")
+    assert trim_bench.read_nodes(str(path)) == {"in": 0.0301, "xrig.xdut.g": 0.61}
+    path.write_text(".ic v(in) = 0.03\n.ic v(g) 0.61\n")
+    with pytest.raises(measure.MeasureError):
+        trim_bench.read_nodes(str(path))
+    path.write_text(".ic v(in) = -nan\n")
+    with pytest.raises(measure.MeasureError):
+        trim_bench.read_nodes(str(path))
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        trim_bench.read_nodes(str(path))
+    with pytest.raises(measure.MeasureError):
+        trim_bench.read_nodes(str(tmp_path / "missing.txt"))
+
+
+def good_state():
+    return {"rdy": 1.2, "pdi": 0.0, "in": 0.0301, "vc1": 0.0300, "g": 0.6}
+
+
+def test_check_state_reasons():
+    assert trim_bench.check_state(good_state(), 1.2) is None
+    for name, value, word in (("rdy", 0.5, "ready"), ("pdi", 1.2, "powered down"),
+                              ("in", 0.0350, "from VC1"), ("in", 0.0250, "from VC1"),
+                              ("g", 1.15, "range"), ("g", 0.1, "range")):
+        state = good_state()
+        state[name] = value
+        reason = trim_bench.check_state(state, 1.2)
+        assert reason is not None and word in reason
+
+
+def path_table(points, gains, state=None, offset_ua=0.0):
+    """A dc path as wrdata writes it, from an amplifier of known gain at each code."""
+    state = dict(state or good_state(), x=0.03, iout=0.05)
+    rows = []
+    for index, (current, g1, g0) in enumerate(points):
+        code = 2 * round(g1) + round(g0)
+        iout = gains[code] * (current + offset_ua) * 1e-6
+        rows.append([index, iout] + [state[name] for name in trim_bench.STATE])
+    return np.array(rows).T
+
+
+def test_dc_path_starts_at_the_woken_state():
+    points, pairs, spans = trim_bench.dc_path(trim_bench.GAIN_PATHS, trim_bench.INPUTS_UA)
+    assert len(spans) == len(trim_bench.GAIN_PATHS)
+    for first, _ in spans:
+        assert points[first] == (trim_bench.START_UA, 0, 0)
+    assert set(pairs) == {(code, current) for code in range(4) for current in trim_bench.INPUTS_UA}
+    for (code, current), (low, high) in pairs.items():
+        assert points[low][0] == pytest.approx(current - trim_bench.STEP_UA)
+        assert points[high][0] == pytest.approx(current + trim_bench.STEP_UA)
+        assert trim_bench.gain_pins(code) == points[low][1:] == points[high][1:]
+        assert any(first <= low <= last and first <= high <= last for first, last in spans)
+    assert spans[-1][1] == len(points) - 1
+
+
+def test_dc_path_only_raises_pins_and_moves_them_at_a_held_input():
+    points, _, spans = trim_bench.dc_path(trim_bench.GAIN_PATHS, trim_bench.INPUTS_UA)
+    for first, last in spans:
+        for before, after in zip(points[first:last], points[first + 1:last + 1]):
+            assert all(a >= b for b, a in zip(before[1:], after[1:]))
+            if before[1:] != after[1:]:
+                assert before[0] == after[0]
+    with pytest.raises(ValueError, match="lowers"):
+        trim_bench.dc_path(((0, 3, 2),), (10.0,))
+    with pytest.raises(ValueError, match="woken"):
+        trim_bench.dc_path(((1, 3),), (10.0,))
+
+
+def test_path_gains_known_answer():
+    gains = (1.0, 1.585, 2.512, 3.981)
+    points, pairs, _ = trim_bench.dc_path(trim_bench.GAIN_PATHS, trim_bench.INPUTS_UA)
+    results = trim_bench.path_gains(path_table(points, gains, offset_ua=0.3), points, pairs)
+    for code in range(4):
+        for current in trim_bench.INPUTS_UA:
+            assert results[(code, current)][0] == pytest.approx(gains[code], rel=1e-9)
+    assert results[(2, 8.0)][1]["g"] == pytest.approx(0.6)
+    # codes 2 and 3 swapped in the amplifier must show as swapped gains
+    swapped = trim_bench.path_gains(path_table(points, (1.0, 1.585, 3.981, 2.512)), points, pairs)
+    assert swapped[(3, 10.0)][0] == pytest.approx(2.512, rel=1e-9)
+
+
+def wrdata_rows(table, first, last, temp=None):
+    """The rows wrdata writes for points first to last: scale, COLUMNS, v(path); at a cold
+    corner the scale is the temperature, TRIM_TEMP and the corner's in turn."""
+    part = table[:, first:last + 1]
+    rows = np.vstack([part[:1], part[1:], part[:1]])
+    if temp is None:
+        return rows
+    warm = rows.copy()
+    warm[1] *= 0.9
+    warm[0], rows[0] = trim_bench.TRIM_TEMP, temp
+    both = np.empty((rows.shape[0], 2 * rows.shape[1]))
+    both[:, 0::2], both[:, 1::2] = warm, rows
+    return both
+
+
+def test_sweep_joins_its_paths_and_fails_on_a_short_or_garbled_one(tmp_path):
+    points, _, spans = trim_bench.dc_path(((0, 1), (0, 2)), (10.0,))
+    table = path_table(points, (1.0, 1.585, 2.512, 3.981))
+
+    class FakeSession(trim_bench.Session):
+        """Writes what wrdata would, with the last point cut from path `short` or path
+        `garbled` written as one line; path `missing` writes nothing."""
+
+        def __init__(self, temp=None, short=None, garbled=None, missing=None):
+            self.folder = str(tmp_path)
+            self.temp = temp
+            self.faults = {"short": short, "garbled": garbled, "missing": missing}
+            self.commands = []
+
+        def run(self, commands):
+            self.commands.append(commands[0])
+            first, last = (int(word) for word in commands[0].split()[-3:-1])
+            number = [span[0] for span in spans].index(first) + 1
+            part = tmp_path / commands[1].split()[1]
+            if number == self.faults["missing"]:
+                return []
+            if number == self.faults["garbled"]:
+                part.write_text("1 2 3\n")
+                return []
+            rows = wrdata_rows(table, first, last, self.temp if self.temp is not None and self.temp < 0 else None)
+            cut = 1 if number == self.faults["short"] else 0
+            np.savetxt(part, rows[:, :rows.shape[1] - cut].T)
+            return []
+
+    for temp in (None, 27.0, 100.0, -10.0):
+        session = FakeSession(temp)
+        assert np.array_equal(session.sweep("trim_x_sweep.txt", spans), table)
+        # below COLD_C each point is reached from TRIM_TEMP, and only the corner's rows count
+        assert all(("dc temp 27 -10 -37 " in command) == (temp == -10.0) for command in session.commands)
+    for temp in (None, -10.0):
+        for fault in ("short", "garbled", "missing"):
+            for number in (1, 2):
+                with pytest.raises(measure.MeasureError):
+                    FakeSession(temp, **{fault: number}).sweep("trim_x_sweep.txt", spans)
+    # a cold session whose rows hold one temperature only must fail
+    class OneTemperature(FakeSession):
+        def run(self, commands):
+            first, last = (int(word) for word in commands[0].split()[-3:-1])
+            np.savetxt(tmp_path / commands[1].split()[1], wrdata_rows(table, first, last).T)
+            return []
+
+    with pytest.raises(measure.MeasureError, match="alternate"):
+        OneTemperature(-10.0).sweep("trim_x_sweep.txt", spans)
+
+
+def test_agree_refuses_a_moved_state():
+    points, _, spans = trim_bench.dc_path(((0, 1), (0, 2)), (10.0,))
+    table = path_table(points, (1.0, 1.585, 2.512, 3.981))
+    starts = [first for first, _ in spans]
+    woken = dict(good_state(), x=0.03, iout=0.05)
+    trim_bench.agree(woken, table, "test", starts)
+    woken["g"] += 0.01
+    with pytest.raises(measure.MeasureError, match="g at"):
+        trim_bench.agree(woken, table, "test", starts)
+    # the second path must start at the woken state too
+    woken["g"] -= 0.01
+    table[2 + trim_bench.STATE.index("x"), starts[1]] += 0.01
+    with pytest.raises(measure.MeasureError, match="x at"):
+        trim_bench.agree(woken, table, "test", starts)
+
+
+def test_counted_refuses_a_bad_state():
+    results = {(0, 10.0): (1.0, good_state())}
+    assert trim_bench.counted(results, 1.2, "test") == {(0, 10.0): 1.0}
+    state = good_state()
+    state["rdy"] = 0.0
+    results[(1, 10.0)] = (1.585, state)
+    with pytest.raises(measure.MeasureError, match="code 1"):
+        trim_bench.counted(results, 1.2, "test")
+
+
+def fake_amplifier(common_pct, code_pct):
+    """Gains of an amplifier whose VC1 tap is 109 + trim and whose errors are known."""
+    taps = (125, 198, 314, 498)
+    return {code_trim: {code: taps[code] / (109 + code_trim) * (1 + common_pct / 100)
+                        * (1 + code_pct[code] / 100) for code in range(4)}
+            for code_trim in trim.TRIM_CODES}
+
+
+def test_trim_search_matches_full_table(monkeypatch):
+    for common, code_pct in ((4.0, (0, 0, 0, 0)), (-7.0, (0, 0, 0, 1.6)), (11.0, (0, 0, 0, -2.0)),
+                             (-12.0, (0, 0, 0, 0)), (0.0, (0, 0, 0, 0)), (1.0, (0, 0, 0, 5.0))):
+        table = fake_amplifier(common, code_pct)
+
+        class FakeWake:
+            def __init__(self, bench, label, supply, temp, code_trim, visits):
+                self.state = code_trim
+                self.left = visits
+
+            def visit(self, code_trim):
+                assert self.left > 0
+                self.left -= 1
+                return code_trim
+
+            def close(self):
+                pass
+
+        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua, paths=None):
+            assert nodes == code_trim
+            return {(code, 10.0): table[code_trim][code] for code in range(4)}
+
+        monkeypatch.setattr(trim_bench, "gains_at", fake_gains)
+        chosen, predicted, measured = trim_bench.trim_search(
+            None, FakeWake(None, "trim", 1.2, 27, trim.NOMINAL_TRIM, trim.MAX_TRIM_POINTS - 1))
+        assert chosen == trim.choose_trim(table)
+        assert all(code in measured for code in trim.neighbours(chosen))
+        assert len(measured) <= trim.MAX_TRIM_POINTS
+
+
