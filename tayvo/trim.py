@@ -41,6 +41,13 @@ def worst_error_pct(gains):
     return measure.worst_abs(error_pct(gain, code) for code, gain in gains.items())
 
 
+def code_margin(trim):
+    """Distance of a trim code from the nearer end of its range."""
+    if trim not in TRIM_CODES:
+        raise measure.MeasureError(f"trim code {trim} is out of its range")
+    return min(trim - TRIM_CODES[0], TRIM_CODES[-1] - trim)
+
+
 def choose_trim(table):
     """Trim code whose worse error of the 0 and 12 dB gains is smallest.
 

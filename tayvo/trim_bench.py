@@ -585,6 +585,7 @@ def run():
 
     yield "code", chosen
     yield "code_predicted", predicted
+    yield "code_margin", trim.code_margin(chosen)
     yield "trim_points", len(table)
     for input_ua, suffix in ((10.0, ""), (8.0, "_8ua"), (12.0, "_12ua")):
         for code, gain in at(trimmed, input_ua).items():

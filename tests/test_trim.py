@@ -90,6 +90,14 @@ def test_search_matches_full_table():
         assert len(measured) <= trim.MAX_TRIM_POINTS
 
 
+def test_code_margin_from_either_end():
+    assert [trim.code_margin(code) for code in (0, 1, 2, 16, 29, 30, 31)] == [0, 1, 2, 15, 2, 1, 0]
+    assert trim.code_margin(10) == trim.code_margin(21) == 10
+    for code in (-1, 32):
+        with pytest.raises(measure.MeasureError):
+            trim.code_margin(code)
+
+
 def test_procedure_imports_no_simulator_code():
     script = ("import sys, tayvo.trim; "
               "print(' '.join(sorted(name for name in sys.modules if name.startswith('tayvo'))))")
