@@ -39,6 +39,13 @@ G_FLOOR_V = 0.25
 G_HEADROOM_V = 0.1
 NODE_AGREEMENT_MV = 2.0
 
+# G sits near its ceiling at slow_hot and is still moving by about 1 mV in 0.1 us at the end of
+# a wake, so the operating point may differ from the woken G by what the wake has still to
+# travel. The allowance is G's peak-to-peak travel over the wake's last TAIL_US, and a wake that
+# travels more than G_TRAVEL_LIMIT_MV there has not settled.
+TAIL_US = 0.2
+G_TRAVEL_LIMIT_MV = 10.0
+
 NODES = {
     "in": "in",
     "vc1": "xrig.xdut.xamp.vc1",
@@ -355,7 +362,7 @@ class Wake:
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
         # below threshold every switch is open and its nodes float, which stops the supply ramp
         # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
-        commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']})"]
+        commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']}) v({NODES['g']})"]
         commands += [f"stop when time={stop:.6g}" for stop in self.stops]
         commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
         try:
@@ -371,7 +378,12 @@ class Wake:
         path = os.path.join(self.bench.folder, name)
         if os.path.exists(path):
             os.remove(path)
-        self.session.run([f"wrnodev {name}"])
+        trace = f"trim_{self.label}_g{self.count}.txt"
+        trace_path = os.path.join(self.bench.folder, trace)
+        if os.path.exists(trace_path):
+            os.remove(trace_path)
+        self.session.run([f"wrnodev {name}", f"wrdata {trace} v({NODES['g']})"])
+        self.g_travel_mv = tail_travel_mv(*measure.read_table(trace_path, 2), TAIL_US * 1e-6)
         return read_nodes(path)
 
     def visit(self, trim):
@@ -506,17 +518,39 @@ def counted(results, supply, where):
     return gains
 
 
-def agree(woken, table, where, starts=(0,)):
-    """The first point of each path, at the woken code and input, must be the woken state itself."""
+def tail_travel_mv(time, value, tail_s):
+    """Peak-to-peak travel of a waveform over its last tail_s, in mV."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2 or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("the wake's waveform of G is empty or garbled")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("the wake's waveform of G does not run forward in time")
+    start = time[-1] - tail_s
+    if time[0] > start:
+        raise measure.MeasureError(f"the wake's waveform of G is shorter than {tail_s * 1e6:g} us")
+    inside = time > start
+    window = np.concatenate([[np.interp(start, time, value)], value[inside]])
+    return 1e3 * float(window.max() - window.min())
+
+
+def agree(woken, table, where, starts=(0,), g_travel_mv=0.0):
+    """The first point of each path, at the woken code and input, must be the woken state itself.
+
+    G may differ by as much more as it travelled over the end of the wake.
+    """
+    if not 0 <= g_travel_mv <= G_TRAVEL_LIMIT_MV:
+        raise measure.MeasureError(
+            f"{where}: the wake has not settled, G travelled {g_travel_mv:.2f} mV over its last {TAIL_US:g} us")
     for start in starts:
         for name in ("in", "g", "x", "iout"):
             value = table[2 + STATE.index(name), start]
-            if abs(value - woken[name]) > NODE_AGREEMENT_MV * 1e-3:
+            allowed_mv = NODE_AGREEMENT_MV + (g_travel_mv if name == "g" else 0.0)
+            if abs(value - woken[name]) > allowed_mv * 1e-3:
                 raise measure.MeasureError(
                     f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
 
 
-def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATHS):
+def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATHS, g_travel_mv=0.0):
     """Gains at one trim, from a state the wake reached at code 0 and 10 uA and checked.
 
     Returns {(code, input_ua): gain}.
@@ -531,7 +565,7 @@ def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATH
         table = session.sweep(f"trim_{label}_sweep.txt", spans)
     finally:
         session.close()
-    agree(woken, table, label, [first for first, _ in spans])
+    agree(woken, table, label, [first for first, _ in spans], g_travel_mv)
     return counted(path_gains(table, points, pairs), supply, label)
 
 
@@ -545,7 +579,7 @@ def trim_search(bench, wake):
         nodes = wake.state if code_trim == NOMINAL_TRIM and not visited else wake.visit(code_trim)
         visited.append(code_trim)
         gains = gains_at(bench, f"trim{code_trim}", TRIM_VDD, TRIM_TEMP, code_trim, nodes, (10.0,),
-                         paths=((0, 3),))
+                         paths=((0, 3),), g_travel_mv=wake.g_travel_mv)
         return {code: gains[(code, 10.0)] for code in (0, 3)}
 
     visited = []
@@ -570,12 +604,14 @@ def run():
             state = wake.state
         else:
             state = wake.visit(chosen)
-        trimmed = gains_at(sim, "corner", vdd, temp, chosen, state, INPUTS_UA)
+        trimmed = gains_at(sim, "corner", vdd, temp, chosen, state, INPUTS_UA,
+                           g_travel_mv=wake.g_travel_mv)
         if chosen == NOMINAL_TRIM:
             untrimmed = trimmed
         else:
-            untrimmed = gains_at(sim, "untrimmed", vdd, temp, NOMINAL_TRIM,
-                                 wake.visit(NOMINAL_TRIM), (10.0,))
+            state = wake.visit(NOMINAL_TRIM)
+            untrimmed = gains_at(sim, "untrimmed", vdd, temp, NOMINAL_TRIM, state, (10.0,),
+                                 g_travel_mv=wake.g_travel_mv)
     finally:
         if wake:
             wake.close()

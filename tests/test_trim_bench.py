@@ -181,6 +181,94 @@ def test_agree_refuses_a_moved_state():
         trim_bench.agree(woken, table, "test", starts)
 
 
+def settling(tail_mv, end_us=2.6, step_ns=10.0):
+    """G of a wake that moves by tail_mv per 0.1 us at its end, as wrdata writes it."""
+    time = np.arange(0.0, end_us + 1e-9, step_ns * 1e-3) * 1e-6
+    return time, 0.7 + 1e-3 * tail_mv * time / 1e-7
+
+
+def test_tail_travel_known_answer():
+    # 1.5 mV per 0.1 us over a 0.2 us tail is 3.0 mV, rising or falling
+    for sign in (1, -1):
+        time, value = settling(sign * 1.5)
+        assert trim_bench.tail_travel_mv(time, value, 0.2e-6) == pytest.approx(3.0, rel=1e-6)
+    # a ring counts peak to peak, whichever of peak and valley comes first
+    time = np.array([0.0, 2.40, 2.45, 2.50, 2.55, 2.60]) * 1e-6
+    for ring in ((0.0, 4.0, 0.0, -1.0, 0.0, 0.5), (0.0, -1.0, 0.0, 4.0, 0.0, 0.5)):
+        value = 0.7 + 1e-3 * np.array(ring)
+        assert trim_bench.tail_travel_mv(time, value, 0.2e-6) == pytest.approx(5.0, rel=1e-6)
+    # a ring before the tail does not count
+    assert trim_bench.tail_travel_mv(time, 0.7 + 1e-3 * np.array([9.0, 0, 0, 0, 0, 0]), 0.1e-6) == 0.0
+
+
+def test_tail_travel_refuses_a_short_or_garbled_waveform():
+    time, value = settling(1.0, end_us=0.15)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        trim_bench.tail_travel_mv(time, value, 0.2e-6)
+    time, value = settling(1.0)
+    with pytest.raises(measure.MeasureError, match="forward"):
+        trim_bench.tail_travel_mv(time[::-1], value[::-1], 0.2e-6)
+    value[-3] = np.nan
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        trim_bench.tail_travel_mv(time, value, 0.2e-6)
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        trim_bench.tail_travel_mv(time[:1], value[:1], 0.2e-6)
+
+
+def test_agree_allows_g_the_travel_left_in_the_wake():
+    points, _, spans = trim_bench.dc_path(((0, 1), (0, 2)), (10.0,))
+    table = path_table(points, (1.0, 1.585, 2.512, 3.981))
+    starts = [first for first, _ in spans]
+    for sign in (1, -1):
+        # a healthy slow_hot wake: G 3 mV from its operating point, still moving 1.5 mV per 0.1 us
+        woken = dict(good_state(), x=0.03, iout=0.05)
+        woken["g"] += sign * 0.003
+        with pytest.raises(measure.MeasureError, match="g at"):
+            trim_bench.agree(woken, table, "test", starts)
+        trim_bench.agree(woken, table, "test", starts, g_travel_mv=3.0)
+        # a wrong state is further away than the wake still travels
+        woken["g"] += sign * 0.003
+        with pytest.raises(measure.MeasureError, match="g at"):
+            trim_bench.agree(woken, table, "test", starts, g_travel_mv=3.0)
+        # the allowance is G's alone
+        woken = dict(good_state(), x=0.03 + sign * 0.003, iout=0.05)
+        with pytest.raises(measure.MeasureError, match="x at"):
+            trim_bench.agree(woken, table, "test", starts, g_travel_mv=3.0)
+    # a wake still moving fast, or a travel that can't be, is refused even where G agrees
+    woken = dict(good_state(), x=0.03, iout=0.05)
+    for travel in (trim_bench.G_TRAVEL_LIMIT_MV + 0.1, -0.1, float("nan")):
+        with pytest.raises(measure.MeasureError, match="not settled"):
+            trim_bench.agree(woken, table, "test", starts, g_travel_mv=travel)
+
+
+def test_wake_reads_its_state_and_the_travel_of_g(tmp_path):
+    class FakeSession:
+        def __init__(self, tail_mv, garbled=False):
+            self.tail_mv = tail_mv
+            self.garbled = garbled
+
+        def run(self, commands):
+            (tmp_path / commands[0].split()[1]).write_text(
+                ".ic v(in) = 0.0301\n.ic v(xrig.xdut.g) = 0.61\n")
+            trace = tmp_path / commands[1].split()[1]
+            if self.garbled:
+                trace.write_text("2.6e-06\n")
+            else:
+                np.savetxt(trace, np.array(settling(self.tail_mv)).T)
+            return []
+
+    wake = trim_bench.Wake.__new__(trim_bench.Wake)
+    wake.bench = trim_bench.Bench(str(tmp_path), "header", "netlist", "root")
+    wake.label, wake.count = "test", 0
+    for tail_mv in (0.8, -2.0):
+        wake.session = FakeSession(tail_mv)
+        assert wake.write() == {"in": 0.0301, "xrig.xdut.g": 0.61}
+        assert wake.g_travel_mv == pytest.approx(2 * abs(tail_mv), rel=1e-3)
+    wake.session = FakeSession(1.0, garbled=True)
+    with pytest.raises(measure.MeasureError):
+        wake.write()
+
+
 def test_counted_refuses_a_bad_state():
     results = {(0, 10.0): (1.0, good_state())}
     assert trim_bench.counted(results, 1.2, "test") == {(0, 10.0): 1.0}
@@ -208,6 +296,7 @@ def test_trim_search_matches_full_table(monkeypatch):
             def __init__(self, bench, label, supply, temp, code_trim, visits):
                 self.state = code_trim
                 self.left = visits
+                self.g_travel_mv = 0.5
 
             def visit(self, code_trim):
                 assert self.left > 0
@@ -217,8 +306,9 @@ def test_trim_search_matches_full_table(monkeypatch):
             def close(self):
                 pass
 
-        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua, paths=None):
-            assert nodes == code_trim
+        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua, paths=None,
+                       g_travel_mv=0.0):
+            assert nodes == code_trim and g_travel_mv == 0.5
             return {(code, 10.0): table[code_trim][code] for code in range(4)}
 
         monkeypatch.setattr(trim_bench, "gains_at", fake_gains)
