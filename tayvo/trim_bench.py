@@ -41,10 +41,12 @@ NODE_AGREEMENT_MV = 2.0
 
 # G sits near its ceiling at slow_hot and is still moving by about 1 mV in 0.1 us at the end of
 # a wake, so the operating point may differ from the woken G by what the wake has still to
-# travel. The allowance is G's peak-to-peak travel over the wake's last TAIL_US, and a wake that
-# travels more than G_TRAVEL_LIMIT_MV there has not settled.
+# travel. The allowance is G's peak-to-peak travel over the wake's last TAIL_US. A wake that
+# travels more than G_TRAVEL_LIMIT_MV there (a large trim step at slow_hot travels 13 mV after
+# 0.4 us) carries on for up to SETTLE_STOPS more stops of VISIT_US, and is refused after that.
 TAIL_US = 0.2
 G_TRAVEL_LIMIT_MV = 10.0
+SETTLE_STOPS = 3
 
 NODES = {
     "in": "in",
@@ -332,9 +334,9 @@ class Wake:
         self.supply = supply
         self.temp = temp
         self.attempts = 0
-        self.power_up(visits)
+        self.power_up((visits + 1) * (1 + SETTLE_STOPS))
 
-    def power_up(self, visits):
+    def power_up(self, stop_count):
         """Wake at self.trim; a wake that stops on 'timestep too small' is tried again, the
         next ramp of RAMPS_US each time, and the last stop fails the sample."""
         self.select = select(0, self.trim)
@@ -343,13 +345,13 @@ class Wake:
             self.attempts += 1
             name = f"{self.label}_wake" + ("" if self.attempts == 1 else f"{self.attempts}")
             try:
-                self.start(self.supply, self.temp, visits, ramp_us, name)
+                self.start(self.supply, self.temp, stop_count, ramp_us, name)
                 return
             except measure.MeasureError as error:
                 if "too small" not in str(error) or self.attempts >= len(RAMPS_US):
                     raise
 
-    def start(self, supply, temp, visits, ramp_us, name):
+    def start(self, supply, temp, stop_count, ramp_us, name):
         self.count = 0
         release_us = ramp_us + RELEASE_US - RAMP_US
         vdd = f"pwl(0 0 {ramp_us}u {supply:g})"
@@ -359,7 +361,7 @@ class Wake:
         deck = self.bench.deck(name, vdd, select(0, self.trim), pd, vref=vref)
         self.session = Session(deck, self.bench.folder, name)
         end = release_us + WAKE_US
-        self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(visits + 1)]
+        self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(stop_count)]
         # below threshold every switch is open and its nodes float, which stops the supply ramp
         # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
         commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']}) v({NODES['g']})"]
@@ -367,7 +369,7 @@ class Wake:
         commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
         try:
             self.session.run(commands)
-            self.state = self.write()
+            self.state = self.settled()
         except Exception:
             self.close()
             raise
@@ -385,6 +387,16 @@ class Wake:
         self.session.run([f"wrnodev {name}", f"wrdata {trace} v({NODES['g']})"])
         self.g_travel_mv = tail_travel_mv(*measure.read_table(trace_path, 2), TAIL_US * 1e-6)
         return read_nodes(path)
+
+    def settled(self):
+        """State at this stop, or at a later one while G still travels too far."""
+        nodes = self.write()
+        for _ in range(SETTLE_STOPS):
+            if self.g_travel_mv <= G_TRAVEL_LIMIT_MV or self.count >= len(self.stops):
+                break
+            self.session.run(["resume"])
+            nodes = self.write()
+        return nodes
 
     def visit(self, trim):
         """Move to another trim code at 0 dB and return the state it settles to.
@@ -406,11 +418,11 @@ class Wake:
                 raise
             left = len(self.stops) - self.count
             self.trim = trim
-            self.power_up(left - 1)
+            self.power_up(left)
             return self.state
         self.select = select(0, trim)
         self.trim = trim
-        self.state = self.write()
+        self.state = self.settled()
         return self.state
 
     def close(self):

@@ -269,6 +269,50 @@ def test_wake_reads_its_state_and_the_travel_of_g(tmp_path):
         wake.write()
 
 
+def test_wake_settles_longer_while_g_travels_too_far(tmp_path):
+    class FakeSession:
+        """A wake whose G travels tails_mv[k] per 0.1 us at its k-th stop."""
+
+        def __init__(self, tails_mv):
+            self.tails_mv = list(tails_mv)
+            self.resumes = 0
+
+        def run(self, commands):
+            if commands == ["resume"]:
+                self.resumes += 1
+                return []
+            (tmp_path / commands[0].split()[1]).write_text(".ic v(in) = 0.0301\n")
+            np.savetxt(tmp_path / commands[1].split()[1], np.array(settling(self.tails_mv.pop(0))).T)
+            return []
+
+    def wake(tails_mv, stops=20):
+        fake = trim_bench.Wake.__new__(trim_bench.Wake)
+        fake.bench = trim_bench.Bench(str(tmp_path), "header", "netlist", "root")
+        fake.label, fake.count, fake.stops = "test", 0, list(range(stops))
+        fake.session = FakeSession(tails_mv)
+        return fake
+
+    limit = trim_bench.G_TRAVEL_LIMIT_MV
+    # a large trim step travels 13 mV, then settles within one more stop
+    settling_wake = wake([0.65 * limit, 0.2 * limit])
+    settling_wake.settled()
+    assert settling_wake.session.resumes == 1 and settling_wake.count == 2
+    assert settling_wake.g_travel_mv == pytest.approx(0.4 * limit, rel=1e-3)
+    # a settled wake does not carry on
+    quiet = wake([0.45 * limit])
+    quiet.settled()
+    assert quiet.session.resumes == 0 and quiet.count == 1
+    # a wake that never settles stops after SETTLE_STOPS more stops, still travelling too far
+    moving = wake([limit] * (trim_bench.SETTLE_STOPS + 3))
+    moving.settled()
+    assert moving.session.resumes == trim_bench.SETTLE_STOPS
+    assert moving.g_travel_mv > limit
+    # nor past its last stop
+    short = wake([limit] * 5, stops=2)
+    short.settled()
+    assert short.session.resumes == 1 and short.count == 2
+
+
 def test_counted_refuses_a_bad_state():
     results = {(0, 10.0): (1.0, good_state())}
     assert trim_bench.counted(results, 1.2, "test") == {(0, 10.0): 1.0}
