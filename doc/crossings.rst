@@ -42,7 +42,8 @@ The benches stand for the blocks as follows: ``function`` for the whole amplifie
 the OTA, ``offset`` for the conveyor, ``loop_vc1`` for the VC1 driver, ``loop_ibias`` and
 ``startup`` for ibias, ``shifter_booster`` for the shifter, ``wakeup`` for pdctl and the ladder,
 and ``window`` for the mirror's overdrive window. Every row these benches print was met at every
-crossing (36 runs, none failed). The trim bench was not run at the crossings.
+crossing (36 runs, none failed). The trim bench, which needs mismatch samples, is covered in its
+own section below.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +159,113 @@ crossing (36 runs, none failed). The trim bench was not run at the crossings.
    * - fast_mos_wcs
      - window
      - window_ota_margin: met, 143.744 mV (at least 100) at fast_mos_wcs; window_follower_gain: met, 88.077 dB (at least 66) at fast_mos_wcs; window_m2_margin: met, 135.909 mV (at least 30) at fast_mos_wcs; window_g_headroom: met, 450.992 mV (at least 0) at fast_mos_wcs
+
+Forty samples
+-------------
+
+The trim bench was run once on 40 mismatch samples (signoff's fixed-seed samples 1 to 40, of which
+CI draws the first 20) at slow_hot and at fast_hot, outside CI, on b771a21 with the extracted core
+and the other blocks as schematic, by ``signoff sim signoff/tayvo.toml trim --corner CORNER
+--samples 40 -j 2 --out build/trim40_CORNER``. Every sample gave a value at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At 10 uA
+     - At 8 uA
+     - At 12 uA
+     - Over 2.5 % at 12 uA
+     - Codes chosen
+     - Mean CPU a sample
+   * - slow_hot
+     - 1.82 % (sample 24)
+     - 1.69 % (sample 1)
+     - 2.57 % (sample 24)
+     - 1 of 40 (sample 24)
+     - 9 to 27
+     - 43 s
+   * - fast_hot
+     - 2.21 % (sample 29)
+     - 2.34 % (sample 29)
+     - 2.78 % (sample 21)
+     - 4 of 40 (samples 2, 21, 34, 39)
+     - 10 to 28
+     - 43 s
+
+The worst trimmed error of the four codes is given with the sample that sets it. The 12 uA row
+misses in five of the 80 samples, four of them outside the 20 that CI draws. The chosen code
+comes within 4 codes of its range's end at slow_hot (sample 19, code 27) and within 3 at
+fast_hot (sample 19, code 28). Each code's worst error, printed by ``python3 tools/crossings.py
+--trim-table build/trim40_slow_hot build/trim40_fast_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Codes chosen
+     - Input
+     - 0 dB
+     - 4 dB
+     - 8 dB
+     - 12 dB
+   * - build/trim40_slow_hot
+     - 40 of 40
+     - 9 to 27
+     - 8 uA
+     - +1.69 % (slow_hot sample 1)
+     - -1.02 % (slow_hot sample 17)
+     - -1.07 % (slow_hot sample 27)
+     - -1.51 % (slow_hot sample 27)
+   * - build/trim40_slow_hot
+     - 40 of 40
+     - 9 to 27
+     - 10 uA
+     - +1.73 % (slow_hot sample 1)
+     - +1.01 % (slow_hot sample 37)
+     - +1.14 % (slow_hot sample 24)
+     - +1.82 % (slow_hot sample 24)
+   * - build/trim40_slow_hot
+     - 40 of 40
+     - 9 to 27
+     - 12 uA
+     - +1.76 % (slow_hot sample 1)
+     - +1.19 % (slow_hot sample 37)
+     - +1.41 % (slow_hot sample 24)
+     - +2.57 % (slow_hot sample 24) (over)
+   * - build/trim40_fast_hot
+     - 40 of 40
+     - 10 to 28
+     - 8 uA
+     - +2.34 % (fast_hot sample 29)
+     - +1.10 % (fast_hot sample 40)
+     - -1.79 % (fast_hot sample 8)
+     - -2.14 % (fast_hot sample 8)
+   * - build/trim40_fast_hot
+     - 40 of 40
+     - 10 to 28
+     - 10 uA
+     - +2.21 % (fast_hot sample 29)
+     - +1.09 % (fast_hot sample 29)
+     - -1.39 % (fast_hot sample 8)
+     - +1.94 % (fast_hot sample 21)
+   * - build/trim40_fast_hot
+     - 40 of 40
+     - 10 to 28
+     - 12 uA
+     - +2.10 % (fast_hot sample 27)
+     - +1.10 % (fast_hot sample 29)
+     - +1.28 % (fast_hot sample 34)
+     - +2.78 % (fast_hot sample 21) (over)
+
+The state check allows G to differ from its woken value by 2 mV plus G's travel over the wake's
+last 0.2 us, and a wake that travels more than 10 mV there carries on for up to three more stops
+of 0.4 us. Read from the node and waveform files of these runs, the largest difference of G was
+2.07 mV (slow_hot sample 21, untrimmed step, 5.7 mV of travel), which the former fixed 2 mV
+agreement would have refused. The untrimmed step travelled more than 10 mV in one sample at
+slow_hot (sample 19, 13.9 mV, from code 27) and in nine at fast_hot (10.0 to 11.8 mV), and each
+settled within one more stop (sample 19: G 0.0 mV from its operating point at slow_hot, 0.3 mV at
+fast_hot). A first slow_hot run without the longer settle (build/trim40_slow_hot_first, on
+ebd6e22) refused sample 19, and its other 39 samples gave the same codes and errors within
+0.002 percentage points.

@@ -461,3 +461,17 @@ process, minimising the worst trimmed error over codes and 8, 10 and 12 uA. It c
 one run a corner) give a worst trimmed error of 1.89 % (12 dB, 12 uA, slow_hot) and 1.84 % (12 dB,
 8 uA, slow_cold), against 2.26 % and 1.60 % with the old taps, and at most 1.06 % at 10 uA. The
 chosen trim code is 16 at tt and ss, 17 at ff.
+
+Trim bench state check
+----------------------
+
+The trim bench counted a gain only if the operating point seeded from the woken state held G
+within 2 mV of its woken value. At slow_hot G sits near its ceiling and is still moving at the end
+of a wake, and a healthy sample outside the 20 that CI draws gave no value with G 2.0 mV off. The
+bench now records G's waveform at each stop and allows G to differ by 2 mV plus its peak-to-peak
+travel over the wake's last 0.2 us. A first 40-sample run at slow_hot with that rule alone
+(build/trim40_slow_hot_first) refused sample 19, whose step from trim 29 back to 16 left G
+travelling 13.4 mV over the last 0.2 us of the visit while its operating point sat 1.5 mV away.
+A wake that travels more than 10 mV now carries on for up to three more stops of 0.4 us before
+its state counts. IN, X and IOUT keep the 2 mV agreement, and RDY, PDI, IN against VC1 and G's
+range are still checked at every chord.
