@@ -160,6 +160,148 @@ own section below.
      - window
      - window_ota_margin: met, 143.744 mV (at least 100) at fast_mos_wcs; window_follower_gain: met, 88.077 dB (at least 66) at fast_mos_wcs; window_m2_margin: met, 135.909 mV (at least 30) at fast_mos_wcs; window_g_headroom: met, 450.992 mV (at least 0) at fast_mos_wcs
 
+Trim bench at the crossings
+---------------------------
+
+The trim bench was run with 3 mismatch samples (signoff's fixed-seed samples 1 to 3) at each
+crossing, outside CI, on b771a21 with the extracted core and the other blocks as schematic, by
+``python3 tools/crossings.py -j 2 --samples 3 trim`` (runs in build/crossings/CROSSING.trim). Every
+sample gave a value. At 10 uA every crossing met the specification's 2.5 %, worst 2.34 % (12 dB,
+slow_cold_high sample 1). Three crossings miss the specification's 2.5 % at 8 or 12 uA, each at
+the 12 dB code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - Worst
+     - Sample (others)
+   * - slow_cold_high
+     - ``gain_error_trimmed_8ua``
+     - 3.33 %
+     - 1 (samples 2 and 3: 2.33 and 1.89 %)
+   * - fast_hot_low
+     - ``gain_error_trimmed_12ua``
+     - 2.90 %
+     - 2 (samples 1 and 3: 2.10 and 1.86 %)
+   * - fast_mos_wcs
+     - ``gain_error_trimmed_8ua``
+     - 2.52 %
+     - 1 (samples 2 and 3: 1.32 and 1.52 %)
+
+slow_mos_bcs met every row, worst 2.33 % (12 dB, 12 uA). The table below gives each code's
+error, worst of the three samples with the sample that sets it, as printed by the command above
+(over: beyond 2.5 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Codes chosen
+     - Input
+     - 0 dB
+     - 4 dB
+     - 8 dB
+     - 12 dB
+   * - build/crossings/slow_cold_high.trim
+     - 3 of 3
+     - 16 to 22
+     - 8 uA
+     - +0.90 % (slow_cold_high sample 1)
+     - -0.84 % (slow_cold_high sample 2)
+     - -1.72 % (slow_cold_high sample 1)
+     - -3.33 % (slow_cold_high sample 1) (over)
+   * - build/crossings/slow_cold_high.trim
+     - 3 of 3
+     - 16 to 22
+     - 10 uA
+     - +0.96 % (slow_cold_high sample 1)
+     - -0.63 % (slow_cold_high sample 2)
+     - -1.25 % (slow_cold_high sample 1)
+     - -2.34 % (slow_cold_high sample 1)
+   * - build/crossings/slow_cold_high.trim
+     - 3 of 3
+     - 16 to 22
+     - 12 uA
+     - +1.01 % (slow_cold_high sample 1)
+     - -0.45 % (slow_cold_high sample 2)
+     - -0.84 % (slow_cold_high sample 1)
+     - -1.48 % (slow_cold_high sample 1)
+   * - build/crossings/fast_hot_low.trim
+     - 3 of 3
+     - 16 to 23
+     - 8 uA
+     - +2.31 % (fast_hot_low sample 1)
+     - +0.76 % (fast_hot_low sample 2)
+     - -0.80 % (fast_hot_low sample 1)
+     - -1.11 % (fast_hot_low sample 1)
+   * - build/crossings/fast_hot_low.trim
+     - 3 of 3
+     - 16 to 23
+     - 10 uA
+     - +2.20 % (fast_hot_low sample 1)
+     - +0.83 % (fast_hot_low sample 2)
+     - +0.97 % (fast_hot_low sample 2)
+     - +1.92 % (fast_hot_low sample 2)
+   * - build/crossings/fast_hot_low.trim
+     - 3 of 3
+     - 16 to 23
+     - 12 uA
+     - +2.10 % (fast_hot_low sample 1)
+     - +0.89 % (fast_hot_low sample 2)
+     - +1.36 % (fast_hot_low sample 2)
+     - +2.90 % (fast_hot_low sample 2) (over)
+   * - build/crossings/slow_mos_bcs.trim
+     - 3 of 3
+     - 16 to 22
+     - 8 uA
+     - +1.78 % (slow_mos_bcs sample 1)
+     - +0.41 % (slow_mos_bcs sample 1)
+     - -0.56 % (slow_mos_bcs sample 1)
+     - -1.13 % (slow_mos_bcs sample 1)
+   * - build/crossings/slow_mos_bcs.trim
+     - 3 of 3
+     - 16 to 22
+     - 10 uA
+     - +1.82 % (slow_mos_bcs sample 1)
+     - +0.63 % (slow_mos_bcs sample 1)
+     - +0.76 % (slow_mos_bcs sample 2)
+     - +1.35 % (slow_mos_bcs sample 2)
+   * - build/crossings/slow_mos_bcs.trim
+     - 3 of 3
+     - 16 to 22
+     - 12 uA
+     - +1.85 % (slow_mos_bcs sample 1)
+     - +0.79 % (slow_mos_bcs sample 1)
+     - +1.15 % (slow_mos_bcs sample 2)
+     - +2.33 % (slow_mos_bcs sample 2)
+   * - build/crossings/fast_mos_wcs.trim
+     - 3 of 3
+     - 16 to 23
+     - 8 uA
+     - +0.70 % (fast_mos_wcs sample 1)
+     - -1.26 % (fast_mos_wcs sample 3)
+     - -1.71 % (fast_mos_wcs sample 1)
+     - -2.52 % (fast_mos_wcs sample 1) (over)
+   * - build/crossings/fast_mos_wcs.trim
+     - 3 of 3
+     - 16 to 23
+     - 10 uA
+     - -0.80 % (fast_mos_wcs sample 3)
+     - -1.16 % (fast_mos_wcs sample 3)
+     - -1.19 % (fast_mos_wcs sample 1)
+     - -1.46 % (fast_mos_wcs sample 1)
+   * - build/crossings/fast_mos_wcs.trim
+     - 3 of 3
+     - 16 to 23
+     - 12 uA
+     - -0.89 % (fast_mos_wcs sample 3)
+     - -1.06 % (fast_mos_wcs sample 3)
+     - -0.72 % (fast_mos_wcs sample 1)
+     - +0.74 % (fast_mos_wcs sample 2)
+
 Forty samples
 -------------
 
