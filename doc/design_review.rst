@@ -219,7 +219,7 @@ The first whole circuit was read block by block and its benches run at the five 
        each point from 27 C, so they no longer fall into gmin stepping. The bench prints its CPU
        time: 37 s a sample at tt and 49 to 58 s at the other corners on the extracted core (CI
        run on 799b1db), over the 30 s budget (listed in ``signoff/pending``).
-     - ``trim`` over 20 samples at every corner; ``tests/test_trim.py``; CPU by bench and corner
+     - ``trim`` over 20 samples at every corner; ``tests/test_trim_bench.py``; CPU by bench and corner
        printed by ``make signoff`` (``tools/cpu_table.py``).
    * - D7
      - The trimmed gain drifted -2.7 % at ss from 1.2 V and 27 C to 1.08 V and 100 C, all codes

@@ -495,3 +495,28 @@ travelling 13.4 mV over the last 0.2 us of the visit while its operating point s
 A wake that travels more than 10 mV now carries on for up to three more stops of 0.4 us before
 its state counts. IN, X and IOUT keep the 2 mV agreement, and RDY, PDI, IN against VC1 and G's
 range are still checked at every chord.
+
+The 12 dB code at 8 and 12 uA
+-----------------------------
+
+With the re-centred taps, 20-sample trim runs on the extracted core (signoff sim trim, runs
+build/t20_slow_hot, build/t20_slow_cold and build/t20_fast_hot on a6943e9) give a worst trimmed
+error at 8, 10 and 12 uA of 1.69, 1.74 and 2.40 % at slow_hot, 2.84, 1.73 and 1.54 % at slow_cold
+(three samples over 2.5 % at 8 uA) and 2.27, 2.16 and 2.62 % at fast_hot (one sample over at
+12 uA). Every miss is the 12 dB code, low at slow_cold and 8 uA and high at the hot corners and
+12 uA, with the sample's follower offset on top. The budget after trim in the drift document
+puts the 12 dB code's slope and its move between slow_cold and slow_hot in M2's drain-end
+inversion, which only more M2 overdrive or a smaller drain step removes. Two ways to more
+overdrive were tried on nominal devices.
+
+A 40 mV higher VTAP (every bias of ibias about 40 % higher) moved the 12 dB code at slow_cold by
++2.2 % against the 0 dB code and cut its rise from 8 to 12 uA from 1.76 to 1.02 %, but left G
+30 mV above its headroom limit at slow_hot and the follower's Mx gate 60 mV beyond the OTA's output
+range at slow_cold (window testbench, build/win_b in the trial worktree). Two more mirror units
+in each of the IB and IB4 outputs (IB and IB4 about 17 % higher, the OTA biases unchanged) moved
+the 12 dB code at slow_cold by +1.1 % against the 0 dB code and cut its rise to 1.44 %, but
+the window testbench gave 10 mV of G headroom at slow_hot and 76 mV of OTA output margin at
+slow_cold, against the rows' 0 and 100 mV. A raise at the cold corners alone, through an IB that
+falls faster with temperature than beta, meets the same OTA output range at slow_cold, where the
+12 dB, 12 uA, tap 109 point leaves the follower 105 mV of its 100 mV margin. Neither change was
+kept. More overdrive needs a wider output range of the follower OTA at 1.08 V first.
