@@ -1,7 +1,9 @@
-"""Long records from the gain model: linearity over the input range and yield after trim.
+"""Long records: linearity over the input range and yield after trim from the gain model, and
+the budget after trim from the mirror_gm and trim testbenches.
 
-Both fit the model with the model testbench (signoff sim ... model) and write their tables into
-doc/model.rst between the markers of their section. Neither runs in CI.
+The model records fit the model with the model testbench (signoff sim ... model) and write their
+tables into doc/model.rst, the budget into doc/drift.rst, each between the markers of its
+section. None runs in CI.
 """
 
 import argparse
@@ -22,6 +24,7 @@ from tayvo import measure, model, model_bench, trim
 
 CONFIG = "signoff/tayvo.toml"
 DOC = "doc/model.rst"
+BUDGET_DOC = "doc/drift.rst"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 # the trim is chosen at 1.2 V and 27 C on the corner's own process
 TRIM_RUNS = {"tt": "tt", "slow_cold": "slow_cold", "slow_hot": "slow_cold", "fast_hot": "fast_hot",
@@ -31,6 +34,13 @@ LINEARITY_COLUMNS_UA = (0.0, 5.0, 10.0, 15.0, 20.0)
 DRAWS = 1000
 SEED = 1
 KIT_SAMPLES = 8
+# the sigmas are scaled to the spread of the trim bench's transistor samples at these corners
+TRIM_SAMPLE_CORNERS = ("slow_hot", "fast_hot")
+TRIM_SAMPLES = 20
+TRIM_SAMPLE_ROOT = os.path.join("build", "trim_samples")
+FIT_DRAWS = 400
+FIT_ROUNDS = 6
+COMMON_GROUPS = ("beta", "vt", "vos_driver", "vos_shifter", "mirror")
 LIMIT_PCT = 2.5
 PERCENTILES = (50, 90, 99)
 
@@ -283,27 +293,137 @@ def model_trim(params):
     return chosen
 
 
-def trimmed_errors(trim_params, corner_params, sigmas, draws, seed):
-    """Worst trimmed gain error of each draw at the corner, in %, and the trim codes chosen.
-
-    A draw that the model cannot solve counts as a failed part, with an infinite error.
-    """
+def trimmed_draws(trim_params, corner_params, sigmas, draws, seed):
+    """Trim code and the four gains at the corner of each draw, and the draws that fail."""
     generator = np.random.default_rng(seed)
-    errors = []
-    codes = []
+    outcomes = []
     failures = []
     for index in range(draws):
         sample = draw(trim_params, sigmas, generator)
         try:
             code = model_trim(sample)
             chip = at_trim(apply(trim_params, sample, corner_params), code)
-            gains = {gain: model.incremental_gain(chip, gain) for gain in model.CODES}
-            errors.append(abs(trim.worst_error_pct(gains)))
-            codes.append(code)
+            outcomes.append((code, {gain: model.incremental_gain(chip, gain) for gain in model.CODES}))
         except (model.ModelError, measure.MeasureError) as error:
-            errors.append(math.inf)
+            outcomes.append(None)
             failures.append(f"draw {index}: {error}")
+    return outcomes, failures
+
+
+def trimmed_errors(trim_params, corner_params, sigmas, draws, seed):
+    """Worst trimmed gain error of each draw at the corner, in %, and the trim codes chosen.
+
+    A draw that the model cannot solve counts as a failed part, with an infinite error.
+    """
+    outcomes, failures = trimmed_draws(trim_params, corner_params, sigmas, draws, seed)
+    errors = []
+    codes = []
+    for outcome in outcomes:
+        if outcome is None:
+            errors.append(math.inf)
+            continue
+        code, gains = outcome
+        errors.append(abs(trim.worst_error_pct(gains)))
+        codes.append(code)
     return np.array(errors), codes, failures
+
+
+# refit to the transistor samples
+
+def read_figures(path):
+    """The name = value lines of a bench log."""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    raise RecordError(f"{path}: {match.group(1)} is not a number")
+                if not math.isfinite(value):
+                    raise RecordError(f"{path}: {match.group(1)} is not finite")
+                figures[match.group(1)] = value
+    return figures
+
+
+def trim_samples(folder, corner, count):
+    """Trim code and 10 uA error of each code in each mismatch sample of the trim bench.
+
+    The trim bench is run when its folder holds no sample yet. Every sample must give its
+    figures: one that stopped fails the record rather than leave the spread short.
+    """
+    runs = os.path.join(folder, "spec", "trim")
+    if not glob.glob(os.path.join(runs, f"{corner}_sample_*")):
+        command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(count), "-j", "1",
+                   "--out", folder]
+        result = subprocess.run(command, capture_output=True, text=True)
+        with open(folder + ".log", "w") as handle:
+            handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    samples = []
+    for number in range(1, count + 1):
+        log = os.path.join(runs, f"{corner}_sample_{number}", "command.log")
+        if not os.path.isfile(log):
+            raise RecordError(f"{log}: no such file, the trim bench did not run sample {number}")
+        figures = read_figures(log)
+        names = ["code"] + [f"error_code{code}_pct" for code in model.CODES]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise RecordError(f"{log}: no {', '.join(missing)}")
+        samples.append({"code": int(figures["code"]),
+                        "errors": [figures[f"error_code{code}_pct"] for code in model.CODES]})
+    return samples
+
+
+def spread(codes, errors):
+    """Mean, sigma and range of the trim codes, and sigma of e(12 dB) - e(0 dB), in %."""
+    codes = np.asarray(codes, dtype=float)
+    difference = np.array([error[3] - error[0] for error in errors])
+    if codes.size < 2:
+        raise RecordError(f"{codes.size} samples, at least 2 are needed for a spread")
+    return {"code_mean": float(codes.mean()), "code_sigma": float(codes.std(ddof=1)),
+            "code_low": int(codes.min()), "code_high": int(codes.max()),
+            "difference_mean": float(difference.mean()), "difference_sigma": float(difference.std(ddof=1))}
+
+
+def model_spread(trim_params, corner_params, sigmas, draws, seed):
+    outcomes, failures = trimmed_draws(trim_params, corner_params, sigmas, draws, seed)
+    if failures:
+        raise RecordError(f"{len(failures)} draws failed while fitting the sigmas: {failures[0]}")
+    codes = [code for code, _ in outcomes]
+    errors = [[trim.error_pct(gains[code], code) for code in model.CODES] for _, gains in outcomes]
+    return spread(codes, errors)
+
+
+def scaled(sigmas, common, follower):
+    out = dict(sigmas)
+    for group in COMMON_GROUPS:
+        out[group] = sigmas[group] * common
+    out["vos_follower"] = sigmas["vos_follower"] * follower
+    return out
+
+
+def refit_sigmas(kit, targets, cases, draws=FIT_DRAWS, rounds=FIT_ROUNDS):
+    """Kit sigmas scaled to the transistor samples' spread: the common terms (M1/M2, the VC1
+    path, the conveyor mirror) by one factor, set by the sigma of the chosen trim code, and the
+    follower offset by another, set by the sigma of e(12 dB) - e(0 dB).
+
+    targets maps a corner to the spread of its transistor samples and cases to the trim and
+    corner parameters of its draws. The two factors move together, so they are set in rounds,
+    each from the root mean square over the corners of observed over drawn sigma.
+    """
+    common, follower = 1.0, 1.0
+    for _ in range(rounds):
+        sigmas = scaled(kit, common, follower)
+        drawn = {corner: model_spread(*cases[corner], sigmas, draws, SEED) for corner in targets}
+        code_ratio = [targets[corner]["code_sigma"] / drawn[corner]["code_sigma"] for corner in targets]
+        difference_ratio = [targets[corner]["difference_sigma"] / drawn[corner]["difference_sigma"]
+                            for corner in targets]
+        common *= math.sqrt(float(np.mean(np.square(code_ratio))))
+        follower *= math.sqrt(float(np.mean(np.square(difference_ratio))))
+    sigmas = scaled(kit, common, follower)
+    drawn = {corner: model_spread(*cases[corner], sigmas, draws, SEED) for corner in targets}
+    return sigmas, common, follower, drawn
 
 
 def yield_row(corner, errors, codes):
@@ -335,14 +455,29 @@ def yield_record(arguments):
         except (RecordError, model.ModelError, KeyError) as error:
             failures.append(f"{corner} at 1.2 V and 27 C: {error}")
 
-    sigmas = {}
+    kit = {}
     if "tt" in params:
         try:
             samples, sample_failures = kit_samples(os.path.join(root, "tt"), arguments.kit_samples)
             failures += sample_failures
-            sigmas = fit_sigmas(params["tt"], samples)
+            kit = fit_sigmas(params["tt"], samples)
         except (RecordError, OSError) as error:
             failures.append(f"sigmas: {error}")
+
+    # the kit sigmas scaled to the trim bench's transistor samples
+    sigmas = {}
+    targets = {}
+    drawn = {}
+    if kit:
+        try:
+            for corner in TRIM_SAMPLE_CORNERS:
+                samples = trim_samples(os.path.join(TRIM_SAMPLE_ROOT, corner), corner, arguments.trim_samples)
+                targets[corner] = spread([sample["code"] for sample in samples],
+                                         [sample["errors"] for sample in samples])
+            cases = {corner: (trim_params[TRIM_RUNS[corner]], params[corner]) for corner in targets}
+            sigmas, common, follower, drawn = refit_sigmas(kit, targets, cases, arguments.fit_draws)
+        except (RecordError, OSError, KeyError) as error:
+            failures.append(f"refit: {error}")
 
     rows = []
     for corner in CORNERS:
@@ -352,6 +487,10 @@ def yield_record(arguments):
         errors, codes, draw_failures = trimmed_errors(trim_params[TRIM_RUNS[corner]], params[corner],
                                                       sigmas, arguments.draws, SEED)
         failures += [f"{corner} {failure}" for failure in draw_failures]
+        if corner in targets and codes and (min(codes) > targets[corner]["code_low"]
+                                            or max(codes) < targets[corner]["code_high"]):
+            failures.append(f"{corner}: the draws choose trim codes {min(codes)} to {max(codes)}, the "
+                            f"transistor samples {targets[corner]['code_low']} to {targets[corner]['code_high']}")
         rows.append(yield_row(corner, errors, codes))
         print(" ".join(rows[-1]), flush=True)
 
@@ -361,15 +500,28 @@ def yield_record(arguments):
             f"parameters of the same process at 1.2 V and 27 C. {arguments.draws} draws a corner, seed "
             f"{SEED}. Errors are the worst of the four codes at 10 uA, in percent."]
     if sigmas:
-        text.append(f"Mismatch sigmas from {arguments.kit_samples} kit samples at tt:")
-        text.append(table(["term", "sigma"], [
-            ["M2 over M1 beta", f"{100 * sigmas['beta']:.3f} %"],
-            ["M2 minus M1 VT", f"{1e3 * sigmas['vt']:.3f} mV"],
-            ["VC1 driver offset", f"{1e3 * sigmas['vos_driver']:.3f} mV"],
-            ["M3/M4 offset", f"{1e3 * sigmas['vos_shifter']:.3f} mV"],
-            ["follower offset", f"{1e3 * sigmas['vos_follower']:.3f} mV"],
-            ["conveyor mirror ratio", f"{100 * sigmas['mirror']:.3f} %"],
-            ["ladder ratio VC2/VC1", f"{100 * sigmas['ladder']:.3f} %"]]))
+        text.append(f"Mismatch sigmas: the kit's, fitted over {arguments.kit_samples} kit samples at tt, "
+                    f"then scaled to the spread of {arguments.trim_samples} transistor samples of the trim "
+                    f"bench at {' and '.join(TRIM_SAMPLE_CORNERS)}. The common terms (M1/M2, VC1 driver, "
+                    f"M3/M4, conveyor mirror) take one factor ({common:.2f}), set by the sigma of the chosen "
+                    f"trim code, and the follower offset another ({follower:.2f}), set by the sigma of "
+                    f"e(12 dB) - e(0 dB) at 10 uA. Each factor is the root mean square over the corners of "
+                    f"transistor over drawn sigma, in {FIT_ROUNDS} rounds of {arguments.fit_draws} draws.")
+        names = [("M2 over M1 beta", "beta", 100, "%"), ("M2 minus M1 VT", "vt", 1e3, "mV"),
+                 ("VC1 driver offset", "vos_driver", 1e3, "mV"), ("M3/M4 offset", "vos_shifter", 1e3, "mV"),
+                 ("follower offset", "vos_follower", 1e3, "mV"), ("conveyor mirror ratio", "mirror", 100, "%"),
+                 ("ladder ratio VC2/VC1", "ladder", 100, "%")]
+        text.append(table(["term", "kit sigma", "refitted sigma"], [
+            [label, f"{scale * kit[key]:.3f} {unit}", f"{scale * sigmas[key]:.3f} {unit}"]
+            for label, key, scale, unit in names]))
+        rows = []
+        for corner in targets:
+            for source, values in (("transistors", targets[corner]), ("draws", drawn[corner])):
+                rows.append([corner, source, f"{values['code_low']} to {values['code_high']}",
+                             f"{values['code_mean']:.1f}", f"{values['code_sigma']:.2f}",
+                             f"{values['difference_mean']:+.2f}", f"{values['difference_sigma']:.2f}"])
+        text.append(table(["corner", "from", "trim codes", "mean", "sigma", "e3-e0 mean %", "e3-e0 sigma %"],
+                          rows))
     text.append(table(["corner", f"within {LIMIT_PCT:g} % (%)", "worst %"]
                       + [f"p{share} %" for share in PERCENTILES] + ["trim codes"], rows))
     shown = failures[:10]
@@ -381,14 +533,221 @@ def yield_record(arguments):
     return 1 if failures else 0
 
 
+# budget after trim
+
+BUDGET_ROOT = os.path.join("build", "budget")
+MISMATCH_CORNERS = TRIM_SAMPLE_CORNERS
+MISMATCH_SAMPLES = 10
+BUDGET_INPUTS_UA = (8, 10, 12)
+TRIM_SUFFIX = {8: "_8ua", 10: "", 12: "_12ua"}
+BUDGET_TERMS = (("tap placement", ("tap_placement",)), ("trim step", ("trim_step",)), ("ladder", ("ladder",)),
+                ("VC1 path", ("vc1_path",)), ("follower", ("follower",)), ("gm2/gm1 over V(X)/V(IN)", ("gm_ratio",)),
+                ("gate loop", ("gate_loop",)), ("RX", ("rx",)), ("IOUT mirror", ("iout_mirror",)),
+                ("input share, rest", ("input_share", "rest")))
+BUDGET_LIMIT_PCT = 0.3
+
+
+def bench_runs(bench, folder, corner, samples=0, at=()):
+    """Figures of each run of a bench at one corner, {sample: figures}, sample 0 without mismatch.
+
+    The bench is run when the folder holds no run of it yet, and every run asked for must be
+    there with its figures.
+    """
+    runs = os.path.join(folder, "spec", bench)
+    name = "command.log" if bench == "trim" else "post.log"
+    if not glob.glob(os.path.join(runs, "*", name)):
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
+                   "--out", folder]
+        for setting in at:
+            command += ["--at", setting]
+        result = subprocess.run(command, capture_output=True, text=True)
+        with open(folder + ".log", "w") as handle:
+            handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    found = {}
+    for log in glob.glob(os.path.join(runs, "*", name)):
+        match = re.search(r"_sample_(\d+)$", os.path.basename(os.path.dirname(log)))
+        found[int(match.group(1)) if match else 0] = read_figures(log)
+    expected = set(range(1, samples + 1)) if samples else {0}
+    if set(found) != expected:
+        raise RecordError(f"{runs}: runs {sorted(found)}, expected {sorted(expected)}")
+    return found
+
+
+def figure(figures, name, where):
+    if name not in figures:
+        raise RecordError(f"{where}: no {name}")
+    return figures[name]
+
+
+def budget_terms(mirror, trim_run, where):
+    """Terms, their sum and the trim bench's error of each code and input, in %."""
+    out = {}
+    for code in model.CODES:
+        for input_ua in BUDGET_INPUTS_UA:
+            label = f"code{code}_{input_ua}ua"
+            terms = {title: sum(figure(mirror, f"{name}_{label}_pct", where) for name in names)
+                     for title, names in BUDGET_TERMS}
+            total = sum(terms.values())
+            bench = figure(trim_run, f"error_code{code}{TRIM_SUFFIX[input_ua]}_pct", where)
+            out[(code, input_ua)] = {"terms": terms, "sum": total, "trim": bench}
+    return out
+
+
+def budget_table(terms):
+    header = ["term"] + [f"{measure.GAIN_DB[code]:g}/{input_ua}" for code in model.CODES
+                         for input_ua in BUDGET_INPUTS_UA]
+    keys = [(code, input_ua) for code in model.CODES for input_ua in BUDGET_INPUTS_UA]
+    rows = [[title] + [f"{terms[key]['terms'][title]:+.2f}" for key in keys] for title, _ in BUDGET_TERMS]
+    rows.append(["sum of the terms"] + [f"{terms[key]['sum']:+.2f}" for key in keys])
+    rows.append(["trim bench"] + [f"{terms[key]['trim']:+.2f}" for key in keys])
+    rows.append(["sum less trim bench"] + [f"{terms[key]['sum'] - terms[key]['trim']:+.2f}" for key in keys])
+    return table(header, rows)
+
+
+SHARES = (("gm ratio", "gm_ratio", "pct"), ("charge sheet", "charge_sheet", "pct"), ("mobility", "mobility", "pct"),
+          ("series R", "series", "pct"), ("velocity", "velocity", "pct"), ("margin mV", "drain_margin", "mv"),
+          ("margin UT", "drain_margin", "ut"), ("overdrive mV", "overdrive", "mv"))
+
+
+def share_rows(corner, mirror, code, where):
+    rows = []
+    for input_ua in BUDGET_INPUTS_UA:
+        row = [corner, f"{input_ua}"]
+        for _, name, unit in SHARES:
+            value = figure(mirror, f"{name}_code{code}_{input_ua}ua_{unit}", where)
+            row.append(f"{value:+.2f}" if unit == "pct" else f"{value:.1f}")
+        rows.append(row)
+    return rows
+
+
+def emulated_trim(point, corner, where):
+    """Trimmed errors of one sample from the mirror_gm runs at nominal trim at the trim point
+    and at the corner: the code balances the 0 and 12 dB errors at the trim point, and moving
+    VC1 from tap 125 to the code's tap scales every gain by 125 over that tap."""
+    ratios = [1 + figure(point, f"error_code{code}_10ua_pct", where) / 100 for code in (0, 3)]
+    scores = {code: max(abs(trim.TAP_NOMINAL / (trim.TAP_FIRST + code) * ratio - 1) for ratio in ratios)
+              for code in trim.TRIM_CODES}
+    chosen = min(scores, key=lambda code: (round(scores[code], 9), abs(code - trim.NOMINAL_TRIM)))
+    scale = trim.TAP_NOMINAL / (trim.TAP_FIRST + chosen)
+    errors = {(code, input_ua): 100 * ((1 + figure(corner, f"error_code{code}_{input_ua}ua_pct", where) / 100)
+                                       * scale - 1)
+              for code in model.CODES for input_ua in BUDGET_INPUTS_UA}
+    return chosen, errors
+
+
+def mean_sigma(values):
+    values = np.asarray(values, dtype=float)
+    return f"{values.mean():+.2f} / {values.std(ddof=1):.2f}"
+
+
+def budget(arguments):
+    start = cpu_seconds()
+    os.makedirs(BUDGET_ROOT, exist_ok=True)
+    failures = []
+    text = []
+    shares = []
+    worst = {}
+    for corner in CORNERS:
+        try:
+            trim_run = bench_runs("trim", os.path.join(BUDGET_ROOT, f"trim_{corner}"), corner)[0]
+            code = int(figure(trim_run, "code", f"trim at {corner}"))
+            mirror = bench_runs("mirror_gm", os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}"), corner,
+                                at=(f"trim={code}",))[0]
+            where = f"mirror_gm at {corner}"
+            terms = budget_terms(mirror, trim_run, where)
+            shares += share_rows(corner, mirror, 3, where)
+        except RecordError as error:
+            failures.append(f"{corner}: {error}")
+            continue
+        worst[corner] = max(abs(value["sum"] - value["trim"]) for value in terms.values())
+        if worst[corner] > BUDGET_LIMIT_PCT:
+            failures.append(f"{corner}: the terms miss the trim bench by {worst[corner]:.2f} %")
+        text.append(f"{corner}, trim code {code} (runs ``build/budget/trim_{corner}`` and "
+                    f"``build/budget/mirror_gm_{corner}``):")
+        text.append(budget_table(terms))
+    if worst:
+        text.insert(0, "Written by ``python3 -m tayvo.model_records budget``. Each corner's trim bench ran "
+                    "without mismatch (``signoff sim signoff/tayvo.toml trim --corner C --samples 0``), and the "
+                    "mirror_gm bench at the code it chose (``--at trim=CODE``), both on the extracted core. "
+                    "Columns are gain in dB over input in uA, figures in % of the gain. The terms add up to "
+                    "the trim bench within " + ", ".join(f"{value:.2f} % at {corner}" for corner, value in
+                                                             worst.items()) + ".")
+    if shares:
+        text.append("Where the ratio gm2/gm1 of the 12 dB code departs from V(X)/V(IN), from the same runs: "
+                    "the ratio, then its shares, each the change when the mirror_gm bench takes one more effect "
+                    "out of the model card of M1 and M2 alone (mobility reduction, velocity saturation, series "
+                    "resistance), the charge sheet being what is left; then M2's saturation voltage over its "
+                    "drain level, in mV and in UT, and its overdrive over VT. Shares in %.")
+        text.append(table(["corner", "uA"] + [title for title, _, _ in SHARES], shares))
+
+    for corner in MISMATCH_CORNERS:
+        try:
+            samples = trim_samples(os.path.join(TRIM_SAMPLE_ROOT, corner), corner, TRIM_SAMPLES)
+            at_corner = bench_runs("mirror_gm", os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}_samples"), corner,
+                                   MISMATCH_SAMPLES)
+            at_point = bench_runs("mirror_gm", os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}_point_samples"),
+                                  corner, MISMATCH_SAMPLES, (f"vdd={trim.TRIM_VDD:g}", f"temp={trim.TRIM_TEMP:g}"))
+        except RecordError as error:
+            failures.append(f"{corner} samples: {error}")
+            continue
+        emulated = {}
+        codes = []
+        for number in range(1, MISMATCH_SAMPLES + 1):
+            try:
+                chosen, errors = emulated_trim(at_point[number], at_corner[number], f"{corner} sample {number}")
+            except RecordError as error:
+                failures.append(str(error))
+                continue
+            emulated[number] = errors
+            codes.append(chosen)
+        rows = []
+        for code in model.CODES:
+            for input_ua in BUDGET_INPUTS_UA:
+                transistors = [sample["errors"][code] for sample in samples] if input_ua == 10 else None
+                blocks = [errors[(code, input_ua)] for errors in emulated.values()]
+                rows.append([f"{measure.GAIN_DB[code]:g}", f"{input_ua}",
+                             mean_sigma(transistors) if transistors else "",
+                             mean_sigma(blocks) if len(blocks) > 1 else "fails"])
+        drift = [figure(at_corner[number], "vc1_path_code0_10ua_pct", corner)
+                 - figure(at_point[number], "vc1_path_code0_10ua_pct", corner) for number in emulated]
+        terms = []
+        for title, name in (("VC1 path drift from the trim point", None),
+                            ("follower, 0 dB", "follower_code0_10ua_pct"), ("follower, 12 dB", "follower_code3_10ua_pct")):
+            values = drift if name is None else [figure(at_corner[number], name, corner) for number in emulated]
+            terms.append([title, mean_sigma(values)])
+        difference = [emulated[number][(3, 10)] - emulated[number][(0, 10)] for number in emulated]
+        terms.append(["e(12 dB) - e(0 dB), block samples", mean_sigma(difference)])
+        terms.append(["e(12 dB) - e(0 dB), trim bench samples",
+                      mean_sigma([sample["errors"][3] - sample["errors"][0] for sample in samples])])
+        text.append(f"{corner} under mismatch, mean / sigma in %: the trim bench's {len(samples)} samples "
+                    f"(``{TRIM_SAMPLE_ROOT}/{corner}``, codes {min(s['code'] for s in samples)} to "
+                    f"{max(s['code'] for s in samples)}) against {len(emulated)} samples of the mirror_gm bench "
+                    f"at the corner and at 1.2 V, 27 C (``build/budget/mirror_gm_{corner}_samples`` and "
+                    f"``_point_samples``), trimmed by 1/VC1 scaling to codes {min(codes)} to {max(codes)}. "
+                    f"The two benches draw different samples, so only their spreads compare.")
+        text.append(table(["gain dB", "uA", "trim bench", "block bench"], rows))
+        text.append(table(["term, 10 uA", "mean / sigma %"], terms))
+
+    text.append("Failures: " + ("; ".join(failures) if failures else "none") + ".")
+    text.append(f"CPU time of the record: {cpu_seconds() - start:.0f} s.")
+    replace_section(arguments.doc or BUDGET_DOC, "budget", "\n\n".join(text))
+    print("\n\n".join(text))
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tayvo.model_records")
-    parser.add_argument("record", choices=("linearity", "yield"))
-    parser.add_argument("--doc", default=DOC)
+    parser.add_argument("record", choices=("linearity", "yield", "budget"))
+    parser.add_argument("--doc")
     parser.add_argument("--draws", type=int, default=DRAWS)
     parser.add_argument("--kit-samples", type=int, default=KIT_SAMPLES)
+    parser.add_argument("--trim-samples", type=int, default=TRIM_SAMPLES)
+    parser.add_argument("--fit-draws", type=int, default=FIT_DRAWS)
     arguments = parser.parse_args(argv)
     try:
+        if arguments.record == "budget":
+            return budget(arguments)
+        arguments.doc = arguments.doc or DOC
         return linearity(arguments) if arguments.record == "linearity" else yield_record(arguments)
     except (RecordError, OSError) as error:
         print(f"model records: {error}", file=sys.stderr)

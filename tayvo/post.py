@@ -15,29 +15,39 @@ path = benches.path
 
 MIRROR_INPUTS_UA = (8.0, 10.0, 12.0)
 MIRROR_CHORD_UA = 0.1
-MIRROR_AMP_COLUMNS = 17
-MIRROR_ALONE_COLUMNS = 9
+MIRROR_AMP_COLUMNS = 18
+MIRROR_ALONE_COLUMNS = 10
 MIRROR_VARIANTS = 4
 MIRROR_TAP_NOMINAL = 125
 MIRROR_TAPS = (125, 198, 314, 500)
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 
-def corner_rows(table, groups):
-    """Rows of a sweep that the deck reached through the temperature in threes: keep the corner's."""
+def corner_rows(table, groups=None):
+    """The corner's rows of a sweep. Where the deck reached each point through the temperature,
+    the rows come in threes with the temperature first and the corner's row last."""
     count = table.shape[1]
-    if count == groups:
+    if groups is None:
+        through = not np.all(np.diff(table[1]) > 0)
+    else:
+        if count not in (groups, 3 * groups):
+            raise measure.MeasureError(f"{count} rows, expected {groups} or {3 * groups}")
+        through = count == 3 * groups
+    if not through:
         return table
-    if count == 3 * groups:
-        return table[:, 2::3]
-    raise measure.MeasureError(f"{count} rows, expected {groups} or {3 * groups}")
+    if count % 3:
+        raise measure.MeasureError(f"{count} rows do not come in threes")
+    kept = table[:, 2::3]
+    if not np.allclose(kept[0], kept[0][0]):
+        raise measure.MeasureError("the rows kept are not all at the corner's temperature")
+    return kept
 
 
 def mirror_amplifier(folder):
     """The amplifier sweep as {(code, input_ua): (low row, high row)} over named columns."""
     table = measure.read_table(path(folder, "mirror_gm_amp.txt"), MIRROR_AMP_COLUMNS)
     table = corner_rows(table, 4 * 2 * len(MIRROR_INPUTS_UA))
-    names = ("iin", "code", "iout", "vin", "vg", "vx", "vc1", "vc2", "ib", "i1", "i2", "gm1", "gds1",
+    names = ("scale", "code", "iin", "iout", "vin", "vg", "vx", "vc1", "vc2", "ib", "i1", "i2", "gm1", "gds1",
              "gm2", "gds2", "vdss2", "vth2")
     columns = dict(zip(names, table))
     pairs = {}
@@ -99,9 +109,7 @@ def mirror_alone(folder, gates):
     variants = []
     for variant in range(MIRROR_VARIANTS):
         table = measure.read_table(path(folder, f"mirror_gm_alone{variant}.txt"), MIRROR_ALONE_COLUMNS)
-        if not np.all(np.diff(table[0]) > 0) and table.shape[1] % 3 == 0:
-            table = table[:, 2::3]
-        variants.append(table)
+        variants.append(corner_rows(table)[1:])
     gate = variants[0][0]
     for table in variants[1:]:
         if table.shape != variants[0].shape or not np.allclose(table[0], gate):

@@ -20,7 +20,8 @@ SHARES = (0.02, -0.01, -0.012, -0.03)
 
 
 def amplifier_rows(trim_tap=125, gm_ratio=GM_RATIO, codes=(0, 1, 2, 3), inputs=None):
-    """mirror_gm_amp.txt: per code the 7.9/9.9/11.9 uA sweep, then the 8.1/10.1/12.1 uA one."""
+    """mirror_gm_amp.txt: per code the 7.9/9.9/11.9 uA sweep, then the 8.1/10.1/12.1 uA one;
+    the scale (the input), code, input, IOUT, then the levels and the replica's figures."""
     vc1 = trim_tap * UNIT_V
     vin = vc1 / (1 + VC1_PATH)
     rows = []
@@ -37,13 +38,13 @@ def amplifier_rows(trim_tap=125, gm_ratio=GM_RATIO, codes=(0, 1, 2, 3), inputs=N
                 # m2 steps by gm2 dG, the loop's IN movement adds gds1 dIN to m1
                 i2 = gm2 * (vg - 0.6) + 1e-6
                 iout = MIRROR_K[code] * i2
-                rows.append([iin, code, iout, vin + R_IN * iin, vg, vx, vc1, vc2, -12e-6, i1, i2, GM1,
+                rows.append([iin, code, iin, iout, vin + R_IN * iin, vg, vx, vc1, vc2, -12e-6, i1, i2, GM1,
                              GDS1, gm2, 0.0, 0.3, 0.25])
     return rows
 
 
 def alone_rows(variant, changed=True):
-    """mirror_gm_alone{variant}.txt: gate, gm1, gm2 of codes 0..3, id1, vdss, vth."""
+    """mirror_gm_alone{variant}.txt: scale (the gate), gate, gm1, gm2 of codes 0..3, id1, vdss, vth."""
     # drain levels of the 9.9 uA rows, as the deck sets them
     vin = 125 * UNIT_V / (1 + VC1_PATH) + R_IN * 9.9e-6
     drain_ratio = [TAPS[code] * UNIT_V * (1 + FOLLOWER[code]) / vin for code in range(4)]
@@ -51,7 +52,7 @@ def alone_rows(variant, changed=True):
     rows = []
     for gate in np.arange(0.5, 0.8001, 0.005):
         gm2 = [gm1 * ratio * (1 + SHARES[variant]) for ratio in drain_ratio]
-        rows.append([gate, gm1] + gm2 + [20e-6, 0.3, 0.25])
+        rows.append([gate, gate, gm1] + gm2 + [20e-6, 0.3, 0.25])
     return rows
 
 
@@ -114,21 +115,31 @@ def test_worst_in_both_orders(tmp_path, environment):
     assert figures(tmp_path)["gm_ratio_pct"] == pytest.approx(2.5, abs=1e-6)
 
 
+def through_temperature(rows, kept):
+    """Each row reached from 100 C in two steps: rows at 100 and 45 C that share the row's first
+    kept columns after the scale, then the corner's at -10 C."""
+    out = []
+    for row in rows:
+        for temp, filler in ((100.0, 9.0), (45.0, 8.0)):
+            out.append([temp] + row[1:1 + kept] + [filler] * (len(row) - 1 - kept))
+        out.append([-10.0] + row[1:])
+    return out
+
+
 def test_cold_rows_keep_the_corner(tmp_path, environment):
     """Rows reached through the temperature come in threes, the corner's last."""
-    rows = []
-    for row in amplifier_rows():
-        rows += [[row[0], row[1]] + [9.0] * 15, [row[0], row[1]] + [8.0] * 15, row]
-    alone = []
-    for variant in range(4):
-        table = []
-        for row in alone_rows(variant):
-            table += [[row[0]] + [7.0] * 8, [row[0]] + [6.0] * 8, row]
-        alone.append(table)
-    write(tmp_path, rows, alone)
+    amplifier = through_temperature(amplifier_rows(), 2)
+    alone = [through_temperature(alone_rows(variant), 1) for variant in range(4)]
+    write(tmp_path, amplifier, alone)
     found = figures(tmp_path)
     assert found["gm_ratio_code3_12ua_pct"] == pytest.approx(100 * GM_RATIO[3], abs=1e-6)
     assert found["series_code2_8ua_pct"] == pytest.approx(1.8, abs=1e-6)
+
+    # a group whose last row is not at the corner's temperature
+    amplifier[5][0] = 45.0
+    write(tmp_path, amplifier, alone)
+    with pytest.raises(measure.MeasureError, match="temperature"):
+        figures(tmp_path)
 
 
 def test_bad_inputs_fail(tmp_path, environment):
@@ -154,7 +165,7 @@ def test_bad_inputs_fail(tmp_path, environment):
         figures(tmp_path)
 
     write(tmp_path)
-    (tmp_path / "mirror_gm_alone2.txt").write_text("0.5 1 2\n0.6 1 2\n")
+    (tmp_path / "mirror_gm_alone2.txt").write_text("0.5 0.5 1 2\n0.6 0.6 1 2\n")
     with pytest.raises(measure.MeasureError):
         figures(tmp_path)
     (tmp_path / "mirror_gm_alone2.txt").unlink()

@@ -39,19 +39,19 @@ xm3 d1 d23 gate 0 mirror
 
 .control
 set wr_singlescale
-set columns = "v(codev) i(v.xrig.vout) v(in) v(g) v(x) v(xrig.xdut.vc1) v(xrig.xdut.vc2)"
+set columns = "v(codev) i(vpd) i(v.xrig.vout) v(in) v(g) v(x) v(xrig.xdut.vc1) v(xrig.xdut.vc2)"
 set columns = "$columns @n.xrig.xdut.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]"
 set columns = "$columns @n.xrep.xm1.nsg13_lv_nmos[ids] @n.xrep.xm2.nsg13_lv_nmos[ids]"
 set columns = "$columns @n.xrep.xm1.nsg13_lv_nmos[gm] @n.xrep.xm1.nsg13_lv_nmos[gds]"
 set columns = "$columns @n.xrep.xm2.nsg13_lv_nmos[gm] @n.xrep.xm2.nsg13_lv_nmos[gds]"
 set columns = "$columns @n.xrep.xm2.nsg13_lv_nmos[vdss] @n.xrep.xm2.nsg13_lv_nmos[vth]"
-save v(codev) i(v.xrig.vout) v(in) v(g) v(x) v(xrig.xdut.vc1) v(xrig.xdut.vc2)
+save v(codev) i(vpd) i(v.xrig.vout) v(in) v(g) v(x) v(xrig.xdut.vc1) v(xrig.xdut.vc2)
 + @n.xrig.xdut.xbias.xloop.xpibc0.nsg13_lv_pmos[ids]
 + @n.xrep.xm1.nsg13_lv_nmos[ids] @n.xrep.xm2.nsg13_lv_nmos[ids]
 + @n.xrep.xm1.nsg13_lv_nmos[gm] @n.xrep.xm1.nsg13_lv_nmos[gds]
 + @n.xrep.xm2.nsg13_lv_nmos[gm] @n.xrep.xm2.nsg13_lv_nmos[gds]
 + @n.xrep.xm2.nsg13_lv_nmos[vdss] @n.xrep.xm2.nsg13_lv_nmos[vth]
-+ @n.xm0.xm1.nsg13_lv_nmos[gm] @n.xm0.xm2.nsg13_lv_nmos[gm] @n.xm1.xm2.nsg13_lv_nmos[gm]
++ v(gate) @n.xm0.xm1.nsg13_lv_nmos[gm] @n.xm0.xm2.nsg13_lv_nmos[gm] @n.xm1.xm2.nsg13_lv_nmos[gm]
 + @n.xm2.xm2.nsg13_lv_nmos[gm] @n.xm3.xm2.nsg13_lv_nmos[gm] @n.xm0.xm1.nsg13_lv_nmos[ids]
 + @n.xm3.xm2.nsg13_lv_nmos[vdss] @n.xm3.xm2.nsg13_lv_nmos[vth]
 
@@ -66,7 +66,7 @@ set step_c = "$&step"
 echo "celsius = $&celsius"
 
 * below 0 C each point is reached from the nodesets' temperature in two steps (see offset.sp);
-* the rows then come in threes, the corner's last
+* the rows then come in threes, the corner's last, and the first column is the temperature
 set through = ""
 if celsius < 0 and away > 1
   set through = "temp $from_c $corner_c $step_c"
@@ -103,7 +103,7 @@ echo "vc1_level_mv = $&vc1_level"
 set low = "$&g_low"
 set high = "$&g_high"
 
-set alone = "@n.xm0.xm1.nsg13_lv_nmos[gm] @n.xm0.xm2.nsg13_lv_nmos[gm] @n.xm1.xm2.nsg13_lv_nmos[gm]"
+set alone = "v(gate) @n.xm0.xm1.nsg13_lv_nmos[gm] @n.xm0.xm2.nsg13_lv_nmos[gm] @n.xm1.xm2.nsg13_lv_nmos[gm]"
 set alone = "$alone @n.xm2.xm2.nsg13_lv_nmos[gm] @n.xm3.xm2.nsg13_lv_nmos[gm] @n.xm0.xm1.nsg13_lv_nmos[ids]"
 set alone = "$alone @n.xm3.xm2.nsg13_lv_nmos[vdss] @n.xm3.xm2.nsg13_lv_nmos[vth]"
 
