@@ -38,6 +38,7 @@ KIT_SAMPLES = 8
 TRIM_SAMPLE_CORNERS = ("slow_hot", "fast_hot")
 TRIM_SAMPLES = 20
 TRIM_SAMPLE_ROOT = os.path.join("build", "trim_samples")
+TRIM_SUFFIX = {8: "_8ua", 10: "", 12: "_12ua"}
 FIT_DRAWS = 400
 FIT_ROUNDS = 6
 COMMON_GROUPS = ("beta", "vt", "vos_driver", "vos_shifter", "mirror")
@@ -348,7 +349,8 @@ def read_figures(path):
 
 
 def trim_samples(folder, corner, count):
-    """Trim code and 10 uA error of each code in each mismatch sample of the trim bench.
+    """Trim code and error of each code in each mismatch sample of the trim bench: "errors" at
+    10 uA, "by_input" at each input, keyed by (code, input in uA).
 
     The trim bench is run when its folder holds no sample yet. Every sample must give its
     figures: one that stopped fails the record rather than leave the spread short.
@@ -366,12 +368,14 @@ def trim_samples(folder, corner, count):
         if not os.path.isfile(log):
             raise RecordError(f"{log}: no such file, the trim bench did not run sample {number}")
         figures = read_figures(log)
-        names = ["code"] + [f"error_code{code}_pct" for code in model.CODES]
-        missing = [name for name in names if name not in figures]
+        names = {(code, input_ua): f"error_code{code}{suffix}_pct" for code in model.CODES
+                 for input_ua, suffix in TRIM_SUFFIX.items()}
+        missing = [name for name in ["code"] + list(names.values()) if name not in figures]
         if missing:
             raise RecordError(f"{log}: no {', '.join(missing)}")
         samples.append({"code": int(figures["code"]),
-                        "errors": [figures[f"error_code{code}_pct"] for code in model.CODES]})
+                        "errors": [figures[names[(code, 10)]] for code in model.CODES],
+                        "by_input": {key: figures[name] for key, name in names.items()}})
     return samples
 
 
@@ -539,7 +543,6 @@ BUDGET_ROOT = os.path.join("build", "budget")
 MISMATCH_CORNERS = TRIM_SAMPLE_CORNERS
 MISMATCH_SAMPLES = 10
 BUDGET_INPUTS_UA = (8, 10, 12)
-TRIM_SUFFIX = {8: "_8ua", 10: "", 12: "_12ua"}
 BUDGET_TERMS = (("tap placement", ("tap_placement",)), ("trim step", ("trim_step",)), ("ladder", ("ladder",)),
                 ("VC1 path", ("vc1_path",)), ("follower", ("follower",)), ("gm2/gm1 over V(X)/V(IN)", ("gm_ratio",)),
                 ("gate loop", ("gate_loop",)), ("RX", ("rx",)), ("IOUT mirror", ("iout_mirror",)),
@@ -703,10 +706,9 @@ def budget(arguments):
         rows = []
         for code in model.CODES:
             for input_ua in BUDGET_INPUTS_UA:
-                transistors = [sample["errors"][code] for sample in samples] if input_ua == 10 else None
+                transistors = [sample["by_input"][(code, input_ua)] for sample in samples]
                 blocks = [errors[(code, input_ua)] for errors in emulated.values()]
-                rows.append([f"{measure.GAIN_DB[code]:g}", f"{input_ua}",
-                             mean_sigma(transistors) if transistors else "",
+                rows.append([f"{measure.GAIN_DB[code]:g}", f"{input_ua}", mean_sigma(transistors),
                              mean_sigma(blocks) if len(blocks) > 1 else "fails"])
         drift = [figure(at_corner[number], "vc1_path_code0_10ua_pct", corner)
                  - figure(at_point[number], "vc1_path_code0_10ua_pct", corner) for number in emulated]

@@ -12,7 +12,8 @@ def write_sample(folder, corner, number, code, errors, drop=None):
     run = folder / "spec" / "trim" / f"{corner}_sample_{number}"
     run.mkdir(parents=True)
     lines = [f"code = {code}"] + [f"error_code{k}_pct = {value}" for k, value in enumerate(errors)]
-    lines += [f"error_code{k}_8ua_pct = 9.9" for k in range(4)] + ["cpu_s = 30.1"]
+    lines += [f"error_code{k}_8ua_pct = {value - 1}" for k, value in enumerate(errors)]
+    lines += [f"error_code{k}_12ua_pct = {value + 1}" for k, value in enumerate(errors)] + ["cpu_s = 30.1"]
     run.joinpath("command.log").write_text("\n".join(line for line in lines if not line.startswith(drop or "@")) + "\n")
 
 
@@ -22,6 +23,8 @@ def test_samples_and_spread(tmp_path):
     samples = model_records.trim_samples(str(tmp_path), "slow_hot", 2)
     assert [sample["code"] for sample in samples] == [14, 18]
     assert samples[1]["errors"] == [0.5, 0.2, 0.3, -0.3]
+    assert samples[1]["by_input"][(3, 12)] == pytest.approx(0.7)
+    assert samples[0]["by_input"][(0, 8)] == pytest.approx(-0.9)
     found = model_records.spread([s["code"] for s in samples], [s["errors"] for s in samples])
     assert found["code_mean"] == pytest.approx(16.0)
     assert found["code_sigma"] == pytest.approx(2 * 2 ** 0.5)
@@ -35,12 +38,12 @@ def test_missing_sample_or_figure_fails(tmp_path):
     write_sample(tmp_path, "fast_hot", 1, 16, (0.1, 0.2, 0.3, 0.4))
     with pytest.raises(model_records.RecordError, match="sample 2"):
         model_records.trim_samples(str(tmp_path), "fast_hot", 2)
-    write_sample(tmp_path, "fast_hot", 2, 16, (0.1, 0.2, 0.3, 0.4), drop="error_code3_pct")
-    with pytest.raises(model_records.RecordError, match="error_code3_pct"):
+    write_sample(tmp_path, "fast_hot", 2, 16, (0.1, 0.2, 0.3, 0.4), drop="error_code3_12ua_pct")
+    with pytest.raises(model_records.RecordError, match="error_code3_12ua_pct"):
         model_records.trim_samples(str(tmp_path), "fast_hot", 2)
     run = tmp_path / "spec" / "trim" / "fast_hot_sample_2" / "command.log"
     for garbled in ("error_code0_pct = 0.1%", "error_code0_pct = nan"):
-        run.write_text(f"code = 16\n{garbled}\nerror_code1_pct = 0\nerror_code2_pct = 0\nerror_code3_pct = 0\n")
+        run.write_text(f"code = 16\n{garbled}\n")
         with pytest.raises(model_records.RecordError, match="error_code0_pct"):
             model_records.trim_samples(str(tmp_path), "fast_hot", 2)
     with pytest.raises(model_records.RecordError):
