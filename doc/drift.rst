@@ -332,3 +332,131 @@ set the gate-loop gain to 4100 at slow_hot and 6700 at slow_cold; with regulated
 and IB4 outputs it is 18,600 to 81,000 over the corners (drift bench, nominal, schematic), above
 the 1e4 that holds the gate-loop drift under 0.1 %, and the shifter side sets R_G again. At fast_hot both OTAs carry a systematic offset of about
 0.1 mV (X - Y of 119 uV at code 0, V(S) - VC1 of -78 uV), which makes most of the +0.32 %.
+
+Budget after trim
+-----------------
+
+Trim sets VC1 once, at 1.2 V and 27 C, so that the 0 and 12 dB errors balance. What is left at a
+corner is made of terms that differ between codes or inputs, or that move between the trim point
+and the corner. The budget below splits the trimmed error of every code at 8, 10 and 12 uA into
+those terms at each of the five corners.
+
+The terms come from the ``mirror_gm`` testbench (``benches/blocks/mirror_gm.sp``, bench
+``mirror_gm`` of signoff/tayvo.toml). It holds the whole amplifier at its DC operating point,
+started from the nodesets of a wake, with the trim pins at the code that the trim bench chose
+(``--at trim=CODE``). At each code it takes two input levels 0.2 uA apart around 8, 10 and
+12 uA, the same chords as the trim bench. M1 and M2 of the extracted core are split by finger,
+so a nominal copy of ``spice/mirror.spice`` follows their terminal voltages and gives their
+currents, gm and gds. The chord gain is then written as a product of factors, each printed as
+its factor less one in %:
+
+.. list-table:: Terms of the budget
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Term
+     - Factor
+     - Removed by trim
+   * - Tap placement
+     - (VC2 tap/125)/ideal gain, from the tap counts
+     - no, it differs between codes
+   * - Trim step
+     - 125/(VC1 tap), the code chosen
+     - it is the trim
+   * - Ladder
+     - measured VC2/VC1 over the tap ratio
+     - only its common part
+   * - VC1 path
+     - VC1/V(IN)
+     - at the trim point; its drift is left
+   * - Follower
+     - V(X)/VC2
+     - no, it is a share of VC2
+   * - gm2/gm1
+     - (gm2/gm1)/(V(X)/V(IN)), the devices against square law
+     - only its common part
+   * - Gate loop
+     - 1/(1 + gds1 dV(IN)/(gm1 dG))
+     - at the trim point
+   * - RX
+     - 1 + gds2 dV(X)/(gm2 dG)
+     - no
+   * - IOUT mirror
+     - dIOUT/dI2 of the conveyor mirror
+     - only its common part
+   * - Input share, rest
+     - dI1/dIin, and the chord gain over the product of the factors above
+     - \-
+
+The rest holds what the first-order split of dI2/dI1 leaves out, and under mismatch also M1 and
+M2's own mismatch, because the copy is nominal.
+
+The same testbench explains the gm2/gm1 term. A second copy of the mirror, one M2 for each code,
+is swept over the gate at the drain levels of the amplifier, four times: with the kit's model
+card, then with the mobility reduction taken out (PSP's MUEO and CSO set to zero by ``altermod``),
+then also the velocity saturation (THESATO and its length and width terms), then also the series
+resistance (RSW1). Each step's change is that effect's share of gm2/gm1 against V(X)/V(IN), and
+what is left is the charge sheet itself. The copy's own model cards are altered, so the
+amplifier is not. The testbench also prints M2's saturation voltage over its drain level
+(``drain_margin``, in mV and in UT) and its overdrive over VT. A run takes about 12 s of CPU at
+27 C and 100 C, and about 90 s at -10 C, where every point is reached from the nodesets'
+temperature in steps.
+
+.. begin budget
+
+.. end budget
+
+The 12 dB code's rise with input
+````````````````````````````````
+
+The largest nominal residual is the rise of the 12 dB error from 8 to 12 uA, 1.75 to 1.92 % in the
+trim bench at every corner (1.81 % at tt). The budget puts all of it in gm2/gm1: at tt that term
+goes from -1.16 to +0.57 %, while every other term moves by less than 0.1 %. The shares show that
+the charge sheet sets it. At 12 dB, M2's drain sits at 120 mV, and its saturation voltage only
+174 to 212 mV above that (6.7 to 8.2 UT) at tt, so the inversion charge at its drain end is a
+fraction of that at its source. There gm no longer grows as beta VD, and gm2/gm1 falls 5.6 %
+short of V(X)/V(IN) at 8 uA and 4.3 % at 12 uA. Mobility reduction (+3.2 to +3.5 %) and series
+resistance (+1.5 to +1.6 %) pull the other way and nearly cancel it at 10 uA, but they change by
+only 0.3 and 0.1 % from 8 to 12 uA, while the charge-sheet share changes by 1.35 %. Velocity
+saturation is 0.3 % and flat. The charge-sheet share grows with the step from VC1 to VC2 (at tt,
+10 uA: -0.85, -2.31 and -4.87 % for codes 1 to 3), so the 8 dB code shows the same slope at
+half the size.
+
+The slow-corner temperature move has the same cause. At 12 dB and 10 uA, gm2/gm1 is -1.52 % at
+slow_cold and +0.21 % at slow_hot. The charge-sheet share goes from -6.50 to -3.08 %, because
+M2's VT falls by 74 mV from -10 to 100 C while G rises by 24 mV (0.694 to 0.718 V), so its
+overdrive grows from 345 to 443 mV and its drain margin from 165 to 254 mV. Mobility (-1.5 %) and series resistance (-0.7 %) take back part
+of it, and velocity saturation adds 0.5 %. A tap moves every input and corner alike, so no tap placement removes either the slope
+or the temperature move. Both shrink only where M2's drain end is driven harder or the drain
+step is made smaller:
+
+* More overdrive where the headroom is, which is cold (an IB that falls faster with temperature
+  than beta). At slow_cold the 12 dB code's margin is 165 mV against 254 mV at slow_hot.
+* Lower drain levels for the same ratios. The charge-sheet share scales with VC2 - VC1, so
+  scaling the ladder taps down shrinks it in proportion, while the offsets of the follower and
+  the VC1 path grow in the same proportion as shares of the gain.
+* The tap placement of the 12 dB code (+0.48 %) already takes the middle of the range.
+
+The IOUT mirror
+```````````````
+
+The conveyor mirror's ratio depends on the code at the fast corners: at fast_hot it is +0.75 % at
+0 dB and -0.11 % at 12 dB (10 uA), at fast_cold +0.28 and -0.04 %, and it falls with input at
+0 dB (+0.89 to +0.62 % from 8 to 12 uA at fast_hot). Trim takes out its common part, and the
+rest (0.9 % between codes at fast_hot) is the largest code-dependent term there after gm2/gm1.
+The testbench reads the ratio as dIOUT/dI2, but does not split it further; the mirror's output
+conductance against the ADC load and the drain voltages of its input and output sides are the
+suspects, and are for the lead's design change.
+
+Mismatch
+````````
+
+Under mismatch the trim bench and the mirror_gm bench draw different devices, because their
+netlists differ, so the budget is compared over the spread of samples. The mirror_gm bench is
+run with the same samples at the corner and at 1.2 V, 27 C (the same netlist and seed draw the
+same devices), its trim code is chosen from the 0 and 12 dB errors at 1.2 V, 27 C and applied
+to the corner by 1/VC1 scaling. Without mismatch this picks the trim bench's codes at slow_hot
+(16) and fast_hot (17) and lands within 0.05 and 0.12 % of its errors. Of the 0.12 %, up to
+0.07 % is the scaling itself, because moving VC1 also moves M2's overdrive (mirror_gm at
+fast_hot with trim 16 scaled, ``build/budget/check_fast_hot_trim16``, against trim 17 directly). The tables above give the two benches' means and sigmas, and the
+spread of the follower and the VC1 path's drift.
