@@ -154,8 +154,18 @@ Yield after trim
 The yield record draws the mismatch terms of the model as independent normal deviates about
 each corner's fit: the beta ratio and VT difference of M2 against M1, the offsets of the VC1
 driver, the shifter and the follower, the conveyor mirror ratio and the ladder ratio VC2/VC1.
-Their sigmas are the spread of the same terms, fitted by the model testbench's block decks with
-the kit's mismatch libraries, over a few seeds at tt and 1.2 V, 27 C, about the nominal fit.
+Their sigmas start from the spread of the same terms, fitted by the model testbench's block decks
+with the kit's mismatch libraries, over a few seeds at tt and 1.2 V, 27 C, about the nominal fit.
+
+A few kit seeds understate the spread that the trim bench finds in the transistors, so the
+sigmas are then scaled to the trim bench's own samples (20 at slow_hot and 20 at fast_hot, in
+``build/trim_samples``, run by the record when missing). Two observables fix two factors. The
+sigma of the chosen trim code sets one factor for the common terms (M1/M2, the VC1 driver,
+M3/M4 and the conveyor mirror), and the sigma of e(12 dB) - e(0 dB), the follower offset's
+signature, sets another for the follower. The factors interact, so they are set in rounds of
+draws until the drawn sigmas meet the transistors' at both corners in the root mean square. The
+record fails when the draws at a corner choose a narrower range of trim codes than its transistor
+samples.
 
 .. begin yield
 
@@ -199,5 +209,7 @@ mismatch they do not draw the same device values. The agreement row is judged on
 and a mismatch run of this testbench compares two different samples.
 
 The noise estimate is an estimate: ngspice has no noise in transient, and the figure rests on
-.noise at one operating point. The yield record uses sigmas from few kit samples, so its tails
-are known only roughly.
+.noise at one operating point. The yield record's sigmas rest on 40 transistor samples at two
+corners and keep the kit fit's proportions within each group, so its tails are known only
+roughly, and its draws are independent normal deviates, while the transistor samples' mean code
+and mean e(12 dB) - e(0 dB) differ from the model's nominal ones (see the table of the record).

@@ -548,6 +548,8 @@ BUDGET_TERMS = (("tap placement", ("tap_placement",)), ("trim step", ("trim_step
                 ("gate loop", ("gate_loop",)), ("RX", ("rx",)), ("IOUT mirror", ("iout_mirror",)),
                 ("input share, rest", ("input_share", "rest")))
 BUDGET_LIMIT_PCT = 0.3
+# where each bench's figures are: the trim command's log, mirror_gm's post, the drift deck's own log
+BENCH_LOGS = {"trim": "command.log", "mirror_gm": "post.log", "drift": "run.log"}
 
 
 def bench_runs(bench, folder, corner, samples=0, at=()):
@@ -557,7 +559,7 @@ def bench_runs(bench, folder, corner, samples=0, at=()):
     there with its figures.
     """
     runs = os.path.join(folder, "spec", bench)
-    name = "command.log" if bench == "trim" else "post.log"
+    name = BENCH_LOGS[bench]
     if not glob.glob(os.path.join(runs, "*", name)):
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
                    "--out", folder]
@@ -688,8 +690,13 @@ def budget(arguments):
             samples = trim_samples(os.path.join(TRIM_SAMPLE_ROOT, corner), corner, TRIM_SAMPLES)
             at_corner = bench_runs("mirror_gm", os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}_samples"), corner,
                                    MISMATCH_SAMPLES)
+            point = (f"vdd={trim.TRIM_VDD:g}", f"temp={trim.TRIM_TEMP:g}")
             at_point = bench_runs("mirror_gm", os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}_point_samples"),
-                                  corner, MISMATCH_SAMPLES, (f"vdd={trim.TRIM_VDD:g}", f"temp={trim.TRIM_TEMP:g}"))
+                                  corner, MISMATCH_SAMPLES, point)
+            drift_corner = bench_runs("drift", os.path.join(BUDGET_ROOT, f"drift_{corner}_samples"), corner,
+                                      MISMATCH_SAMPLES)
+            drift_point = bench_runs("drift", os.path.join(BUDGET_ROOT, f"drift_{corner}_point_samples"), corner,
+                                     MISMATCH_SAMPLES, point)
         except RecordError as error:
             failures.append(f"{corner} samples: {error}")
             continue
@@ -717,6 +724,12 @@ def budget(arguments):
                             ("follower, 0 dB", "follower_code0_10ua_pct"), ("follower, 12 dB", "follower_code3_10ua_pct")):
             values = drift if name is None else [figure(at_corner[number], name, corner) for number in emulated]
             terms.append([title, mean_sigma(values)])
+        numbers = range(1, MISMATCH_SAMPLES + 1)
+        terms.append(["VC1 path drift, drift bench", mean_sigma(
+            [figure(drift_corner[number], "vc1path_pct_code0", corner)
+             - figure(drift_point[number], "vc1path_pct_code0", corner) for number in numbers])])
+        terms.append(["follower, 0 dB, drift bench", mean_sigma(
+            [figure(drift_corner[number], "follower_pct_code0", corner) for number in numbers])])
         difference = [emulated[number][(3, 10)] - emulated[number][(0, 10)] for number in emulated]
         terms.append(["e(12 dB) - e(0 dB), block samples", mean_sigma(difference)])
         terms.append(["e(12 dB) - e(0 dB), trim bench samples",
@@ -725,8 +738,10 @@ def budget(arguments):
                     f"(``{TRIM_SAMPLE_ROOT}/{corner}``, codes {min(s['code'] for s in samples)} to "
                     f"{max(s['code'] for s in samples)}) against {len(emulated)} samples of the mirror_gm bench "
                     f"at the corner and at 1.2 V, 27 C (``build/budget/mirror_gm_{corner}_samples`` and "
-                    f"``_point_samples``), trimmed by 1/VC1 scaling to codes {min(codes)} to {max(codes)}. "
-                    f"The two benches draw different samples, so only their spreads compare.")
+                    f"``_point_samples``), trimmed by 1/VC1 scaling to codes {min(codes)} to {max(codes)}, "
+                    f"and as many of the drift bench at both points (``build/budget/drift_{corner}_samples`` "
+                    f"and ``_point_samples``, nominal trim). The benches draw different samples, so only "
+                    f"their spreads compare.")
         text.append(table(["gain dB", "uA", "trim bench", "block bench"], rows))
         text.append(table(["term, 10 uA", "mean / sigma %"], terms))
 

@@ -136,3 +136,12 @@ def test_bench_runs_must_all_be_there(tmp_path):
     run.mkdir()
     run.joinpath("post.log").write_text("trim_tap = 125\n")
     assert sorted(model_records.bench_runs("mirror_gm", str(tmp_path), "slow_hot", samples=3)) == [1, 2, 3]
+
+
+def test_bench_runs_read_each_bench_log(tmp_path):
+    """The drift deck's figures are in its run log, mirror_gm's in its post's."""
+    run = tmp_path / "spec" / "drift" / "fast_hot"
+    run.mkdir(parents=True)
+    run.joinpath("run.log").write_text("Circuit: drift\nvc1path_pct_code0 = 0.19\n")
+    run.joinpath("post.log").write_text("vc1path_pct_code0 = 9\n")
+    assert model_records.bench_runs("drift", str(tmp_path), "fast_hot")[0]["vc1path_pct_code0"] == 0.19
