@@ -518,14 +518,14 @@ def yield_record(arguments):
         text.append(table(["term", "kit sigma", "refitted sigma"], [
             [label, f"{scale * kit[key]:.3f} {unit}", f"{scale * sigmas[key]:.3f} {unit}"]
             for label, key, scale, unit in names]))
-        rows = []
+        spreads = []
         for corner in targets:
             for source, values in (("transistors", targets[corner]), ("draws", drawn[corner])):
-                rows.append([corner, source, f"{values['code_low']} to {values['code_high']}",
+                spreads.append([corner, source, f"{values['code_low']} to {values['code_high']}",
                              f"{values['code_mean']:.1f}", f"{values['code_sigma']:.2f}",
                              f"{values['difference_mean']:+.2f}", f"{values['difference_sigma']:.2f}"])
         text.append(table(["corner", "from", "trim codes", "mean", "sigma", "e3-e0 mean %", "e3-e0 sigma %"],
-                          rows))
+                          spreads))
     text.append(table(["corner", f"within {LIMIT_PCT:g} % (%)", "worst %"]
                       + [f"p{share} %" for share in PERCENTILES] + ["trim codes"], rows))
     shown = failures[:10]
@@ -572,6 +572,9 @@ def bench_runs(bench, folder, corner, samples=0, at=()):
     for log in glob.glob(os.path.join(runs, "*", name)):
         match = re.search(r"_sample_(\d+)$", os.path.basename(os.path.dirname(log)))
         found[int(match.group(1)) if match else 0] = read_figures(log)
+    # a mismatch run of a bench with rows at nominal devices also runs those
+    if samples:
+        found.pop(0, None)
     expected = set(range(1, samples + 1)) if samples else {0}
     if set(found) != expected:
         raise RecordError(f"{runs}: runs {sorted(found)}, expected {sorted(expected)}")
@@ -625,19 +628,30 @@ def share_rows(corner, mirror, code, where):
     return rows
 
 
-def emulated_trim(point, corner, where):
-    """Trimmed errors of one sample from the mirror_gm runs at nominal trim at the trim point
-    and at the corner: the code balances the 0 and 12 dB errors at the trim point, and moving
-    VC1 from tap 125 to the code's tap scales every gain by 125 over that tap."""
-    ratios = [1 + figure(point, f"error_code{code}_10ua_pct", where) / 100 for code in (0, 3)]
-    scores = {code: max(abs(trim.TAP_NOMINAL / (trim.TAP_FIRST + code) * ratio - 1) for ratio in ratios)
-              for code in trim.TRIM_CODES}
-    chosen = min(scores, key=lambda code: (round(scores[code], 9), abs(code - trim.NOMINAL_TRIM)))
-    scale = trim.TAP_NOMINAL / (trim.TAP_FIRST + chosen)
-    errors = {(code, input_ua): 100 * ((1 + figure(corner, f"error_code{code}_{input_ua}ua_pct", where) / 100)
-                                       * scale - 1)
-              for code in model.CODES for input_ua in BUDGET_INPUTS_UA}
-    return chosen, errors
+def trimmed_runs(folder, corner, codes):
+    """mirror_gm figures of each mismatch sample at its own trim code, {sample: figures}.
+
+    codes maps each sample to the code that the trim bench chose for it. A bench run takes one
+    trim code for all its samples, so the bench runs every sample at every code asked for, and
+    each sample's own code is read back. The bench is run when the folder holds no run yet.
+    """
+    runs = os.path.join(folder, "spec", "mirror_gm")
+    if not glob.glob(os.path.join(runs, "*", "post.log")):
+        command = ["signoff", "sim", CONFIG, "mirror_gm", "--corner", corner, "--samples", str(max(codes)),
+                   "-j", "1", "--at", "trim=" + ",".join(str(code) for code in sorted(set(codes.values()))),
+                   "--out", folder]
+        result = subprocess.run(command, capture_output=True, text=True)
+        with open(folder + ".log", "w") as handle:
+            handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    found = {}
+    for log in glob.glob(os.path.join(runs, "*", "post.log")):
+        match = re.search(r"_trim_(\d+)(?:\.0)?_sample_(\d+)$", os.path.basename(os.path.dirname(log)))
+        if match and codes.get(int(match.group(2))) == int(match.group(1)):
+            found[int(match.group(2))] = read_figures(log)
+    missing = sorted(set(codes) - set(found))
+    if missing:
+        raise RecordError(f"{runs}: no run of sample {', '.join(map(str, missing))} at its trim code")
+    return found
 
 
 def mean_sigma(values):
@@ -688,9 +702,11 @@ def budget(arguments):
     for corner in MISMATCH_CORNERS:
         try:
             samples = trim_samples(os.path.join(TRIM_SAMPLE_ROOT, corner), corner, TRIM_SAMPLES)
+            codes = {number: samples[number - 1]["code"] for number in range(1, MISMATCH_SAMPLES + 1)}
+            trimmed = trimmed_runs(os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}_trimmed"), corner, codes)
+            point = (f"vdd={trim.TRIM_VDD:g}", f"temp={trim.TRIM_TEMP:g}")
             at_corner = bench_runs("mirror_gm", os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}_samples"), corner,
                                    MISMATCH_SAMPLES)
-            point = (f"vdd={trim.TRIM_VDD:g}", f"temp={trim.TRIM_TEMP:g}")
             at_point = bench_runs("mirror_gm", os.path.join(BUDGET_ROOT, f"mirror_gm_{corner}_point_samples"),
                                   corner, MISMATCH_SAMPLES, point)
             drift_corner = bench_runs("drift", os.path.join(BUDGET_ROOT, f"drift_{corner}_samples"), corner,
@@ -700,50 +716,53 @@ def budget(arguments):
         except RecordError as error:
             failures.append(f"{corner} samples: {error}")
             continue
-        emulated = {}
-        codes = []
-        for number in range(1, MISMATCH_SAMPLES + 1):
+        numbers = range(1, MISMATCH_SAMPLES + 1)
+        rows = []
+        misses = []
+        for number in numbers:
+            where = f"mirror_gm at {corner}, sample {number}"
+            run = {f"error_code{code}{TRIM_SUFFIX[input_ua]}_pct": samples[number - 1]["by_input"][(code, input_ua)]
+                   for code in model.CODES for input_ua in BUDGET_INPUTS_UA}
             try:
-                chosen, errors = emulated_trim(at_point[number], at_corner[number], f"{corner} sample {number}")
+                terms = budget_terms(trimmed[number], run, where)
+                drift = (figure(at_corner[number], "vc1_path_code0_10ua_pct", where)
+                         - figure(at_point[number], "vc1_path_code0_10ua_pct", where))
             except RecordError as error:
                 failures.append(str(error))
                 continue
-            emulated[number] = errors
-            codes.append(chosen)
-        rows = []
-        for code in model.CODES:
-            for input_ua in BUDGET_INPUTS_UA:
-                transistors = [sample["by_input"][(code, input_ua)] for sample in samples]
-                blocks = [errors[(code, input_ua)] for errors in emulated.values()]
-                rows.append([f"{measure.GAIN_DB[code]:g}", f"{input_ua}", mean_sigma(transistors),
-                             mean_sigma(blocks) if len(blocks) > 1 else "fails"])
-        drift = [figure(at_corner[number], "vc1_path_code0_10ua_pct", corner)
-                 - figure(at_point[number], "vc1_path_code0_10ua_pct", corner) for number in emulated]
-        terms = []
-        for title, name in (("VC1 path drift from the trim point", None),
-                            ("follower, 0 dB", "follower_code0_10ua_pct"), ("follower, 12 dB", "follower_code3_10ua_pct")):
-            values = drift if name is None else [figure(at_corner[number], name, corner) for number in emulated]
-            terms.append([title, mean_sigma(values)])
-        numbers = range(1, MISMATCH_SAMPLES + 1)
-        terms.append(["VC1 path drift, drift bench", mean_sigma(
-            [figure(drift_corner[number], "vc1path_pct_code0", corner)
-             - figure(drift_point[number], "vc1path_pct_code0", corner) for number in numbers])])
-        terms.append(["follower, 0 dB, drift bench", mean_sigma(
-            [figure(drift_corner[number], "follower_pct_code0", corner) for number in numbers])])
-        difference = [emulated[number][(3, 10)] - emulated[number][(0, 10)] for number in emulated]
-        terms.append(["e(12 dB) - e(0 dB), block samples", mean_sigma(difference)])
-        terms.append(["e(12 dB) - e(0 dB), trim bench samples",
-                      mean_sigma([sample["errors"][3] - sample["errors"][0] for sample in samples])])
-        text.append(f"{corner} under mismatch, mean / sigma in %: the trim bench's {len(samples)} samples "
-                    f"(``{TRIM_SAMPLE_ROOT}/{corner}``, codes {min(s['code'] for s in samples)} to "
-                    f"{max(s['code'] for s in samples)}) against {len(emulated)} samples of the mirror_gm bench "
-                    f"at the corner and at 1.2 V, 27 C (``build/budget/mirror_gm_{corner}_samples`` and "
-                    f"``_point_samples``), trimmed by 1/VC1 scaling to codes {min(codes)} to {max(codes)}, "
-                    f"and as many of the drift bench at both points (``build/budget/drift_{corner}_samples`` "
-                    f"and ``_point_samples``, nominal trim). The benches draw different samples, so only "
-                    f"their spreads compare.")
-        text.append(table(["gain dB", "uA", "trim bench", "block bench"], rows))
-        text.append(table(["term, 10 uA", "mean / sigma %"], terms))
+            miss = max(abs(value["sum"] - value["trim"]) for value in terms.values())
+            misses.append(miss)
+            rows.append([f"{number}", f"{codes[number]}"]
+                        + [f"{terms[(code, 10)][key]:+.2f}" for code in (0, 3) for key in ("sum", "trim")]
+                        + [f"{miss:.2f}", f"{terms[(0, 10)]['terms']['follower']:+.2f}",
+                           f"{terms[(3, 10)]['terms']['follower']:+.2f}", f"{terms[(0, 10)]['terms']['VC1 path']:+.2f}",
+                           f"{drift:+.2f}", f"{terms[(3, 10)]['terms']['input share, rest']:+.2f}"])
+        if misses and max(misses) > BUDGET_LIMIT_PCT:
+            failures.append(f"{corner}: under mismatch the terms miss the trim bench by up to {max(misses):.2f} %")
+        text.append(f"{corner} under mismatch: the first {MISMATCH_SAMPLES} of the trim bench's {len(samples)} "
+                    f"samples (``{TRIM_SAMPLE_ROOT}/{corner}``), and the mirror_gm bench with the same samples at "
+                    f"each one's trim code (``build/budget/mirror_gm_{corner}_trimmed``). Both benches draw "
+                    f"the amplifier's devices alike, so the samples match. The sum and the trim bench's error at "
+                    f"0 and 12 dB (10 uA), the worst miss over the 12 points, the follower at 0 and 12 dB, the "
+                    f"VC1 path, its drift from 1.2 V, 27 C at nominal trim (``mirror_gm_{corner}_samples`` and "
+                    f"``_point_samples``), and the rest at 12 dB, which holds M1/M2 mismatch. Figures in %.")
+        text.append(table(["sample", "code", "e0 sum", "e0 trim", "e3 sum", "e3 trim", "worst miss",
+                           "foll. 0", "foll. 12", "VC1 path", "VC1 drift", "rest 12"], rows))
+        spreads = []
+        for title, values in (
+                ("VC1 path drift, mirror_gm", [figure(at_corner[number], "vc1_path_code0_10ua_pct", corner)
+                                               - figure(at_point[number], "vc1_path_code0_10ua_pct", corner)
+                                               for number in numbers]),
+                ("VC1 path drift, drift bench", [figure(drift_corner[number], "vc1path_pct_code0", corner)
+                                                 - figure(drift_point[number], "vc1path_pct_code0", corner)
+                                                 for number in numbers]),
+                ("follower at 0 dB", [figure(trimmed[number], "follower_code0_10ua_pct", corner) for number in numbers]),
+                ("follower at 12 dB", [figure(trimmed[number], "follower_code3_10ua_pct", corner) for number in numbers]),
+                ("e(12 dB) - e(0 dB), first samples", [samples[number - 1]["errors"][3] - samples[number - 1]["errors"][0]
+                                                       for number in numbers]),
+                ("e(12 dB) - e(0 dB), all samples", [sample["errors"][3] - sample["errors"][0] for sample in samples])):
+            spreads.append([title, mean_sigma(values)])
+        text.append(table(["10 uA", "mean / sigma %"], spreads))
 
     text.append("Failures: " + ("; ".join(failures) if failures else "none") + ".")
     text.append(f"CPU time of the record: {cpu_seconds() - start:.0f} s.")

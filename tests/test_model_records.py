@@ -78,32 +78,17 @@ def test_refit_reaches_the_targets(monkeypatch):
     assert sigmas["vos_shifter"] == pytest.approx(common * KIT["vos_shifter"])
 
 
-def mirror_figures(errors):
-    """mirror_gm figures with the given 10 uA error of each code, and 8 and 12 uA errors 1 % off."""
-    out = {}
-    for code, error in enumerate(errors):
-        out[f"error_code{code}_10ua_pct"] = error
-        out[f"error_code{code}_8ua_pct"] = error - 1
-        out[f"error_code{code}_12ua_pct"] = error + 1
-    return out
-
-
-@pytest.mark.parametrize("point", ((1.6, 0, 0, 1.6), (0.8, 0, 0, 2.4), (2.4, 0, 0, 0.8)))
-def test_emulated_trim(point):
-    """Gains 1.6 % high on average need tap 127, code 18, which scales every gain by 125/127."""
-    chosen, errors = model_records.emulated_trim(mirror_figures(point), mirror_figures((1.6, 0.0, 1.6, 3.6)), "x")
-    assert chosen == 18
-    assert errors[(0, 10)] == pytest.approx(100 * (1.016 * 125 / 127 - 1))
-    assert errors[(3, 10)] == pytest.approx(100 * (1.036 * 125 / 127 - 1))
-    assert errors[(3, 12)] == pytest.approx(100 * (1.046 * 125 / 127 - 1))
-    assert errors[(1, 8)] == pytest.approx(100 * (0.99 * 125 / 127 - 1))
-
-
-def test_emulated_trim_needs_its_figures():
-    point = mirror_figures((1.6, 0, 0, 1.6))
-    del point["error_code3_10ua_pct"]
-    with pytest.raises(model_records.RecordError, match="error_code3_10ua_pct"):
-        model_records.emulated_trim(point, mirror_figures((0, 0, 0, 0)), "x")
+def test_trimmed_runs_read_each_samples_own_code(tmp_path):
+    for code in (16, 17):
+        for number in (1, 2):
+            run = tmp_path / "spec" / "mirror_gm" / f"slow_hot_trim_{code}.0_sample_{number}"
+            run.mkdir(parents=True)
+            run.joinpath("post.log").write_text(f"trim_tap = {109 + code}\nsample = {number}\n")
+    found = model_records.trimmed_runs(str(tmp_path), "slow_hot", {1: 17, 2: 16})
+    assert found[1] == {"trim_tap": 126, "sample": 1}
+    assert found[2] == {"trim_tap": 125, "sample": 2}
+    with pytest.raises(model_records.RecordError, match="sample 2"):
+        model_records.trimmed_runs(str(tmp_path), "slow_hot", {1: 16, 2: 18})
 
 
 def test_budget_terms_add_up():
@@ -133,6 +118,11 @@ def test_bench_runs_must_all_be_there(tmp_path):
     with pytest.raises(model_records.RecordError, match="expected"):
         model_records.bench_runs("mirror_gm", str(tmp_path), "slow_hot", samples=3)
     run = tmp_path / "spec" / "mirror_gm" / "slow_hot_sample_2"
+    run.mkdir()
+    run.joinpath("post.log").write_text("trim_tap = 125\n")
+    assert sorted(model_records.bench_runs("mirror_gm", str(tmp_path), "slow_hot", samples=3)) == [1, 2, 3]
+    # the nominal run that comes with a mismatch run is left out
+    run = tmp_path / "spec" / "mirror_gm" / "slow_hot"
     run.mkdir()
     run.joinpath("post.log").write_text("trim_tap = 125\n")
     assert sorted(model_records.bench_runs("mirror_gm", str(tmp_path), "slow_hot", samples=3)) == [1, 2, 3]

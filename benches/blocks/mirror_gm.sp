@@ -16,6 +16,15 @@ xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout g g x x s s vdd vss rig_open
 .include $ROOT/benches/nodesets_open.inc
 .csparam nodeset_celsius={nodeset_celsius}
 
+* the nodesets hold the trim pins at nominal trim; at another trim they send every operating
+* point into gmin stepping (10 s or more each), so the trim pins and their inverters are set again
+.param bit0={trim-2*floor(trim/2)} bit1={floor(trim/2)-2*floor(trim/4)} bit2={floor(trim/4)-2*floor(trim/8)}
+.param bit3={floor(trim/8)-2*floor(trim/16)} bit4={floor(trim/16)-2*floor(trim/32)}
+.nodeset v(xrig.t0)={vdd*bit0} v(xrig.t1)={vdd*bit1} v(xrig.t2)={vdd*bit2} v(xrig.t3)={vdd*bit3}
++ v(xrig.t4)={vdd*bit4}
+.nodeset v(xrig.xdut.xlad.t0b)={vdd*(1-bit0)} v(xrig.xdut.xlad.t1b)={vdd*(1-bit1)}
++ v(xrig.xdut.xlad.t2b)={vdd*(1-bit2)} v(xrig.xdut.xlad.t3b)={vdd*(1-bit3)} v(xrig.xdut.xlad.t4b)={vdd*(1-bit4)}
+
 * a replica of the mirror at the core's terminal voltages, for the currents, gm and gds of m1 and
 * m2, because the extracted devices are split by finger and renumbered. It is nominal in a
 * mismatch run too, while the core's own devices are drawn
