@@ -171,35 +171,53 @@ samples.
 
 Written by ``make yield`` from the model. Each corner's parameters come from the model testbench at that corner (extracted core, nominal devices), and the trim code of each draw is chosen by the trim procedure from the model's 0 and 12 dB gains with the parameters of the same process at 1.2 V and 27 C. 1000 draws a corner, seed 1. Errors are the worst of the four codes at 10 uA, in percent.
 
-Mismatch sigmas from 8 kit samples at tt:
+Mismatch sigmas: the kit's, fitted over 8 kit samples at tt, then scaled to the spread of 20 transistor samples of the trim bench at slow_hot and fast_hot. The common terms (M1/M2, VC1 driver, M3/M4, conveyor mirror) take one factor (1.35), set by the sigma of the chosen trim code, and the follower offset another (1.01), set by the sigma of e(12 dB) - e(0 dB) at 10 uA. Each factor is the root mean square over the corners of transistor over drawn sigma, in 6 rounds of 400 draws.
 
-=====================  ========
-term                   sigma
-=====================  ========
-M2 over M1 beta        0.647 %
-M2 minus M1 VT         2.789 mV
-VC1 driver offset      0.332 mV
-M3/M4 offset           0.538 mV
-follower offset        0.420 mV
-conveyor mirror ratio  0.227 %
-ladder ratio VC2/VC1   0.079 %
-=====================  ========
+=====================  =========  ==============
+term                   kit sigma  refitted sigma
+=====================  =========  ==============
+M2 over M1 beta        0.647 %    0.875 %
+M2 minus M1 VT         2.789 mV   3.774 mV
+VC1 driver offset      0.332 mV   0.450 mV
+M3/M4 offset           0.538 mV   0.728 mV
+follower offset        0.420 mV   0.425 mV
+conveyor mirror ratio  0.228 %    0.308 %
+ladder ratio VC2/VC1   0.079 %    0.079 %
+=====================  =========  ==============
+
+========  ===========  ==========  ====  =====  ============  =============
+corner    from         trim codes  mean  sigma  e3-e0 mean %  e3-e0 sigma %
+========  ===========  ==========  ====  =====  ============  =============
+slow_hot  transistors  10 to 27    16.9  3.84   +0.57         0.98
+slow_hot  draws        5 to 27     16.4  3.89   +1.22         0.99
+fast_hot  transistors  11 to 28    17.6  3.87   -0.20         0.99
+fast_hot  draws        6 to 28     17.1  3.85   +0.46         0.98
+========  ===========  ==========  ====  =====  ============  =============
 
 =========  ================  =======  =====  =====  =====  ==========
 corner     within 2.5 % (%)  worst %  p50 %  p90 %  p99 %  trim codes
 =========  ================  =======  =====  =====  =====  ==========
-tt         98.9              2.98     1.21   1.86   2.50   10 to 26
-slow_cold  99.9              2.56     0.91   1.54   2.08   9 to 26
-slow_hot   92.1              3.70     1.71   2.44   3.11   9 to 26
-fast_hot   94.3              3.41     1.60   2.32   2.95   10 to 27
-fast_cold  99.5              2.66     1.24   1.77   2.44   10 to 27
+tt         100.0             2.28     0.84   1.28   1.91   6 to 28
+slow_cold  100.0             2.49     0.85   1.42   1.94   5 to 28
+slow_hot   98.9              2.87     1.13   1.80   2.58   5 to 28
+fast_hot   99.4              2.85     1.15   1.74   2.35   6 to 29
+fast_cold  100.0             2.26     1.09   1.46   1.86   6 to 29
 =========  ================  =======  =====  =====  =====  ==========
 
 Failures: none.
 
-CPU time of the record: 418 s.
+CPU time of the record: 523 s.
 
 .. end yield
+
+With the sigmas refitted and the taps re-centred (a6943e9), the record of this branch gives
+98.9 % of parts within 2.5 % at slow_hot and 99.4 % at fast_hot, and every draw within it at the
+other three corners. Its draws choose trim codes 5 to 29, which span the transistor samples' 10
+to 28. The common terms needed 1.35 times the kit sigmas, and the follower about the kit's own
+(1.01 times). At both corners the draws put e(12 dB) - e(0 dB) 0.65 % above the transistor
+samples on average, the model's high reading at 12 dB (see Results), so the record's tails at
+12 dB read pessimistic. The record judges 10 uA only; the 8 and 12 uA rows rest on the trim
+bench.
 
 Limitations
 -----------
