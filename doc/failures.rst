@@ -468,10 +468,10 @@ chosen trim code is 16 at tt and ss, 17 at ff.
 With the re-centred taps the 12 dB code still rises 1.75 to 1.92 % from 8 to 12 uA at every
 corner in the trim bench without mismatch, and at fast_hot one of 20 mismatch samples misses the
 12 uA row (2.62 %, sample 2, build/trim_samples/fast_hot). The mirror_gm testbench found the cause
-in M2 itself: at 120 mV of drain M2's saturation voltage is only 6.7 to 8.8 UT above its drain,
+in M2 itself: at 120 mV of drain M2's saturation voltage is only 6.6 to 8.8 UT above its drain,
 so its gm falls short of beta VD by 2.6 to 7.2 % (the charge-sheet share, largest cold), and that
 shortfall shrinks as the input raises the overdrive. Mobility reduction and series resistance
-offset it at 10 uA but do not follow the input. The same share makes the 12 dB code move 1.7 %
-between slow_cold and slow_hot. No tap removes either, so the fix is in the design: more M2
+offset it at 10 uA but do not follow the input. The same share gives 1.7 % of the 12 dB code's 2.0 %
+move between slow_cold and slow_hot. No tap removes either, so the fix is in the design: more M2
 overdrive cold, or lower drain levels for the same ratios (doc/drift.rst, Budget after trim). It
 is not made yet.
