@@ -387,9 +387,15 @@ its factor less one in %:
    * - Input share, rest
      - dI1/dIin, and the chord gain over the product of the factors above
      - \-
+   * - Cross products
+     - the chord error less the sum of the terms above
+     - \-
 
 The rest holds what the first-order split of dI2/dI1 leaves out, and under mismatch also M1 and
-M2's own mismatch, because the copy is nominal.
+M2's own mismatch, because the copy is nominal. The factors multiply, so with the cross products
+the terms add up to the testbench's own chord error exactly. The cross products stay within
+0.01 % without mismatch, and reach 0.25 % in mismatch samples far from nominal trim, where the
+trim step (-5.3 % at code 23) meets a VC1 path of the opposite sign.
 
 The same testbench explains the gm2/gm1 term. A second copy of the mirror, one M2 for each code,
 is swept over the gate at the drain levels of the amplifier, four times: with the kit's model
@@ -404,7 +410,7 @@ temperature in steps.
 
 .. begin budget
 
-Written by ``python3 -m tayvo.model_records budget``. Each corner's trim bench ran without mismatch (``signoff sim signoff/tayvo.toml trim --corner C --samples 0``), and the mirror_gm bench at the code it chose (``--at trim=CODE``), both on the extracted core. Columns are gain in dB over input in uA, figures in % of the gain. The terms add up to the trim bench within 0.06 % at tt, 0.01 % at slow_cold, 0.06 % at slow_hot, 0.06 % at fast_hot, 0.01 % at fast_cold.
+Written by ``python3 -m tayvo.model_records budget``. Each corner's trim bench ran without mismatch (``signoff sim signoff/tayvo.toml trim --corner C --samples 0``), and the mirror_gm bench at the code it chose (``--at trim=CODE``), both on the extracted core. Columns are gain in dB over input in uA, figures in % of the gain. With their cross products the terms add up to the mirror_gm bench's own chord error, which meets the trim bench within 0.05 % at tt, 0.00 % at slow_cold, 0.05 % at slow_hot, 0.05 % at fast_hot, 0.00 % at fast_cold.
 
 tt, trim code 16 (runs ``build/budget/trim_tt`` and ``build/budget/mirror_gm_tt``):
 
@@ -421,9 +427,10 @@ gate loop                -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01 
 RX                       -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
 IOUT mirror              -0.03  -0.08  -0.12  -0.16  -0.14  -0.12  -0.03  +0.02  +0.06  +0.11  +0.14  +0.18
 input share, rest        -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-sum of the terms         +0.12  +0.07  +0.03  -0.15  +0.02  +0.18  -0.23  +0.24  +0.64  -0.48  +0.48  +1.30
+cross products           -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  +0.00  +0.00  -0.01  -0.00  +0.01
+sum of the terms         +0.12  +0.07  +0.03  -0.15  +0.02  +0.18  -0.23  +0.24  +0.64  -0.49  +0.48  +1.31
 trim bench               +0.13  +0.07  +0.03  -0.14  +0.03  +0.18  -0.26  +0.22  +0.62  -0.54  +0.44  +1.27
-sum less trim bench      -0.00  -0.00  -0.00  -0.01  -0.01  -0.01  +0.03  +0.02  +0.02  +0.06  +0.05  +0.03
+sum less trim bench      -0.00  -0.00  -0.00  -0.01  -0.01  -0.01  +0.03  +0.02  +0.02  +0.05  +0.04  +0.04
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 slow_cold, trim code 16 (runs ``build/budget/trim_slow_cold`` and ``build/budget/mirror_gm_slow_cold``):
@@ -441,9 +448,10 @@ gate loop                -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02 
 RX                       -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
 IOUT mirror              +0.04  +0.06  +0.07  +0.09  +0.09  +0.09  +0.10  +0.10  +0.10  +0.10  +0.11  +0.13
 input share, rest        -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-sum of the terms         +0.11  +0.12  +0.13  -0.15  +0.01  +0.14  -0.70  -0.28  +0.09  -1.83  -0.89  -0.07
+cross products           +0.00  +0.00  +0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.01  -0.01  -0.00
+sum of the terms         +0.11  +0.12  +0.13  -0.15  +0.01  +0.14  -0.70  -0.28  +0.09  -1.84  -0.90  -0.08
 trim bench               +0.11  +0.12  +0.13  -0.15  +0.01  +0.14  -0.70  -0.28  +0.09  -1.84  -0.90  -0.08
-sum less trim bench      +0.00  -0.00  +0.00  +0.00  +0.00  -0.00  +0.00  +0.00  +0.00  +0.01  +0.01  +0.00
+sum less trim bench      +0.00  -0.00  -0.00  +0.00  -0.00  -0.00  +0.00  -0.00  +0.00  +0.00  -0.00  +0.00
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 slow_hot, trim code 16 (runs ``build/budget/trim_slow_hot`` and ``build/budget/mirror_gm_slow_hot``):
@@ -461,9 +469,10 @@ gate loop                -0.02  -0.03  -0.06  -0.02  -0.03  -0.06  -0.02  -0.03 
 RX                       -0.02  -0.02  -0.03  -0.02  -0.02  -0.02  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
 IOUT mirror              -0.08  -0.10  -0.10  -0.07  -0.04  -0.00  +0.06  +0.10  +0.14  +0.19  +0.29  +0.46
 input share, rest        -0.00  -0.01  -0.01  -0.00  -0.01  -0.01  -0.00  -0.01  -0.01  -0.00  -0.01  -0.01
-sum of the terms         +0.18  +0.14  +0.09  +0.05  +0.22  +0.33  +0.07  +0.50  +0.81  +0.14  +1.10  +1.92
+cross products           -0.00  -0.00  -0.00  -0.00  -0.00  +0.00  -0.00  +0.00  +0.00  -0.00  +0.00  +0.01
+sum of the terms         +0.18  +0.14  +0.09  +0.05  +0.22  +0.33  +0.07  +0.50  +0.81  +0.14  +1.10  +1.93
 trim bench               +0.18  +0.14  +0.10  +0.06  +0.23  +0.34  +0.04  +0.48  +0.80  +0.09  +1.06  +1.89
-sum less trim bench      +0.00  +0.00  -0.00  -0.01  -0.01  -0.00  +0.03  +0.02  +0.01  +0.06  +0.04  +0.03
+sum less trim bench      +0.00  +0.00  -0.00  -0.01  -0.01  -0.00  +0.03  +0.02  +0.01  +0.05  +0.04  +0.04
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 fast_hot, trim code 17 (runs ``build/budget/trim_fast_hot`` and ``build/budget/mirror_gm_fast_hot``):
@@ -480,10 +489,11 @@ gm2/gm1 over V(X)/V(IN)  -0.00  -0.00  -0.00  +0.10  +0.25  +0.38  +0.16  +0.57 
 gate loop                -0.06  -0.07  -0.08  -0.06  -0.07  -0.08  -0.06  -0.07  -0.08  -0.06  -0.07  -0.08
 RX                       -0.07  -0.06  -0.06  -0.02  -0.02  -0.02  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
 IOUT mirror              +0.89  +0.75  +0.62  +0.35  +0.22  +0.10  -0.06  -0.13  -0.17  -0.17  -0.11  +0.00
-input share, rest        -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02
-sum of the terms         +0.72  +0.56  +0.40  +0.08  +0.07  +0.06  -0.33  -0.01  +0.26  -0.20  +0.73  +1.53
+input share, rest        -0.01  -0.01  -0.01  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.01
+cross products           -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.01  -0.01  -0.00  -0.01  -0.01
+sum of the terms         +0.71  +0.55  +0.39  +0.08  +0.07  +0.05  -0.33  -0.02  +0.25  -0.21  +0.73  +1.53
 trim bench               +0.72  +0.56  +0.40  +0.08  +0.07  +0.05  -0.35  -0.04  +0.23  -0.26  +0.68  +1.49
-sum less trim bench      +0.00  -0.00  -0.00  +0.00  +0.00  +0.01  +0.03  +0.02  +0.02  +0.06  +0.05  +0.05
+sum less trim bench      -0.01  -0.01  -0.00  -0.00  +0.00  +0.00  +0.02  +0.02  +0.01  +0.05  +0.05  +0.04
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 fast_cold, trim code 17 (runs ``build/budget/trim_fast_cold`` and ``build/budget/mirror_gm_fast_cold``):
@@ -500,10 +510,11 @@ gm2/gm1 over V(X)/V(IN)  -0.00  -0.00  -0.00  -0.01  +0.15  +0.29  -0.23  +0.20 
 gate loop                -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
 RX                       -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
 IOUT mirror              +0.38  +0.28  +0.19  -0.08  -0.15  -0.19  -0.26  -0.25  -0.22  -0.11  -0.04  +0.03
-input share, rest        -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  +0.00  -0.00
-sum of the terms         -0.27  -0.38  -0.47  -0.83  -0.74  -0.66  -1.19  -0.75  -0.35  -1.50  -0.47  +0.42
+input share, rest        -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
+cross products           -0.00  -0.00  -0.00  +0.00  -0.00  -0.00  +0.00  -0.00  -0.00  +0.00  -0.00  -0.01
+sum of the terms         -0.28  -0.38  -0.47  -0.83  -0.74  -0.66  -1.19  -0.75  -0.35  -1.50  -0.48  +0.42
 trim bench               -0.28  -0.38  -0.47  -0.83  -0.74  -0.66  -1.19  -0.75  -0.35  -1.50  -0.47  +0.42
-sum less trim bench      +0.01  +0.00  +0.00  -0.00  +0.00  +0.00  -0.00  +0.00  +0.01  -0.00  +0.00  +0.01
+sum less trim bench      +0.00  +0.00  +0.00  -0.00  +0.00  -0.00  +0.00  +0.00  +0.00  -0.00  -0.00  +0.00
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 Where the ratio gm2/gm1 of the 12 dB code departs from V(X)/V(IN), from the same runs: the ratio, then its shares, each the change when the mirror_gm bench takes one more effect out of the model card of M1 and M2 alone (mobility reduction, velocity saturation, series resistance), the charge sheet being what is left; then M2's saturation voltage over its drain level, in mV and in UT, and its overdrive over VT. Shares in %.
@@ -528,71 +539,65 @@ fast_cold  10  -0.19     -6.24         +4.00     +2.42     -0.39     166.9      
 fast_cold  12  +0.64     -5.60         +4.15     +2.49     -0.40     182.3      8.0        366.8
 =========  ==  ========  ============  ========  ========  ========  =========  =========  ============
 
-slow_hot under mismatch, mean / sigma in %: the trim bench's 20 samples (``build/trim_samples/slow_hot``, codes 10 to 27) against 10 samples of the mirror_gm bench at the corner and at 1.2 V, 27 C (``build/budget/mirror_gm_slow_hot_samples`` and ``_point_samples``), trimmed by 1/VC1 scaling to codes 13 to 22, and as many of the drift bench at both points (``build/budget/drift_slow_hot_samples`` and ``_point_samples``, nominal trim). The benches draw different samples, so only their spreads compare.
+slow_hot under mismatch: the first 10 of the trim bench's 20 samples (``build/trim_samples/slow_hot``), and the mirror_gm bench with the same samples at each one's trim code (``build/budget/mirror_gm_slow_hot_trimmed``). Both benches draw the amplifier's devices alike, so the samples match. The sum of the terms (the mirror_gm bench's error) and the trim bench's error at 0 and 12 dB (10 uA), the worst miss over the 12 points, the follower at 0 and 12 dB, the VC1 path, its drift from 1.2 V, 27 C at nominal trim (``mirror_gm_slow_hot_samples`` and ``_point_samples``), and the rest at 12 dB, which holds M1/M2 mismatch. Figures in %.
 
-=======  ==  ============  ============
-gain dB  uA  trim bench    block bench
-=======  ==  ============  ============
-0        8   +0.27 / 0.69  +0.64 / 0.55
-0        10  +0.24 / 0.71  +0.62 / 0.59
-0        12  +0.20 / 0.74  +0.58 / 0.63
-4        8   +0.00 / 0.35  +0.24 / 0.29
-4        10  +0.17 / 0.35  +0.42 / 0.31
-4        12  +0.28 / 0.36  +0.53 / 0.35
-8        8   -0.12 / 0.35  +0.08 / 0.42
-8        10  +0.31 / 0.32  +0.51 / 0.41
-8        12  +0.64 / 0.29  +0.84 / 0.41
-12       8   -0.18 / 0.49  +0.04 / 0.59
-12       10  +0.81 / 0.43  +1.04 / 0.56
-12       12  +1.66 / 0.38  +1.91 / 0.55
-=======  ==  ============  ============
+======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
+sample  code  e0 sum  e0 trim  e3 sum  e3 trim  worst miss  foll. 0  foll. 12  VC1 path  VC1 drift  rest 12
+======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
+1       18    +1.74   +1.74    +0.10   +0.05    0.06        +3.71    +0.89     +0.38     +0.20      -0.71
+2       16    +0.05   +0.05    +1.29   +1.24    0.06        -0.24    -0.09     +0.36     +0.43      -0.97
+3       22    -0.24   -0.24    +0.74   +0.69    0.05        +0.02    -0.02     +3.68     +0.08      +0.05
+4       17    +0.45   +0.44    +0.56   +0.52    0.06        +0.56    +0.11     -0.40     -0.07      -0.01
+5       16    +0.33   +0.33    +1.65   +1.61    0.05        -0.25    -0.09     +0.48     +0.08      +1.14
+6       15    +0.50   +0.50    +0.81   +0.77    0.05        +1.40    +0.33     -1.67     -0.08      +1.27
+7       21    +0.39   +0.38    +0.54   +0.50    0.06        +0.97    +0.21     +2.13     +0.07      +1.17
+8       19    +1.07   +1.07    +0.33   +0.29    0.06        +2.02    +0.48     +0.50     -0.08      -0.26
+9       13    +0.99   +0.99    +0.98   +0.94    0.06        +1.30    +0.31     -1.15     +0.13      -0.04
+10      17    -0.24   -0.24    +1.31   +1.26    0.05        -0.30    -0.10     +1.22     +0.03      +0.21
+======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
 
-======================================  ==============
-term, 10 uA                             mean / sigma %
-======================================  ==============
-VC1 path drift from the trim point      +0.08 / 0.15
-follower, 0 dB                          +0.92 / 1.27
-follower, 12 dB                         +0.20 / 0.32
-VC1 path drift, drift bench             +0.08 / 0.15
-follower, 0 dB, drift bench             +0.92 / 1.27
-e(12 dB) - e(0 dB), block samples       +0.42 / 0.99
-e(12 dB) - e(0 dB), trim bench samples  +0.57 / 0.98
-======================================  ==============
+=================================  ==============
+10 uA                              mean / sigma %
+=================================  ==============
+VC1 path drift, mirror_gm          +0.08 / 0.15
+VC1 path drift, drift bench        +0.08 / 0.15
+follower at 0 dB                   +0.92 / 1.27
+follower at 12 dB                  +0.20 / 0.32
+e(12 dB) - e(0 dB), first samples  +0.28 / 1.00
+e(12 dB) - e(0 dB), all samples    +0.57 / 0.98
+=================================  ==============
 
-fast_hot under mismatch, mean / sigma in %: the trim bench's 20 samples (``build/trim_samples/fast_hot``, codes 11 to 28) against 10 samples of the mirror_gm bench at the corner and at 1.2 V, 27 C (``build/budget/mirror_gm_fast_hot_samples`` and ``_point_samples``), trimmed by 1/VC1 scaling to codes 14 to 23, and as many of the drift bench at both points (``build/budget/drift_fast_hot_samples`` and ``_point_samples``, nominal trim). The benches draw different samples, so only their spreads compare.
+fast_hot under mismatch: the first 10 of the trim bench's 20 samples (``build/trim_samples/fast_hot``), and the mirror_gm bench with the same samples at each one's trim code (``build/budget/mirror_gm_fast_hot_trimmed``). Both benches draw the amplifier's devices alike, so the samples match. The sum of the terms (the mirror_gm bench's error) and the trim bench's error at 0 and 12 dB (10 uA), the worst miss over the 12 points, the follower at 0 and 12 dB, the VC1 path, its drift from 1.2 V, 27 C at nominal trim (``mirror_gm_fast_hot_samples`` and ``_point_samples``), and the rest at 12 dB, which holds M1/M2 mismatch. Figures in %.
 
-=======  ==  ============  ============
-gain dB  uA  trim bench    block bench
-=======  ==  ============  ============
-0        8   +0.80 / 0.69  +0.93 / 0.69
-0        10  +0.64 / 0.72  +0.77 / 0.73
-0        12  +0.49 / 0.75  +0.62 / 0.76
-4        8   +0.01 / 0.47  +0.01 / 0.52
-4        10  +0.00 / 0.49  +0.02 / 0.53
-4        12  -0.01 / 0.51  +0.01 / 0.55
-8        8   -0.52 / 0.54  -0.53 / 0.62
-8        10  -0.19 / 0.54  -0.19 / 0.62
-8        12  +0.09 / 0.54  +0.10 / 0.62
-12       8   -0.51 / 0.69  -0.46 / 0.82
-12       10  +0.44 / 0.67  +0.51 / 0.80
-12       12  +1.26 / 0.66  +1.33 / 0.79
-=======  ==  ============  ============
+======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
+sample  code  e0 sum  e0 trim  e3 sum  e3 trim  worst miss  foll. 0  foll. 12  VC1 path  VC1 drift  rest 12
+======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
+1       18    +2.15   +2.16    -0.25   -0.30    0.06        +4.20    +1.01     -0.21     -0.04      -0.70
+2       16    +1.26   +1.26    +1.77   +1.71    0.06        +0.13    -0.01     +0.51     +0.53      -0.97
+3       23    +0.64   +0.65    +1.03   +0.98    0.05        +0.28    +0.03     +4.46     +0.79      -0.04
+4       17    +0.90   +0.90    +0.51   +0.46    0.06        +0.82    +0.17     -0.79     -0.27      +0.05
+5       17    +0.17   +0.18    +0.76   +0.71    0.05        -0.07    -0.05     +0.31     +0.03      +1.06
+6       16    +1.09   +1.10    +0.58   +0.53    0.05        +1.61    +0.37     -1.29     +0.31      +1.24
+7       21    +1.54   +1.55    +0.82   +0.77    0.05        +1.36    +0.30     +2.11     +0.16      +1.15
+8       20    +0.46   +0.46    -1.05   -1.11    0.06        +2.23    +0.52     -0.28     -0.80      -0.27
+9       14    +0.75   +0.76    +0.01   -0.05    0.05        +1.30    +0.30     -1.45     -0.27      -0.08
+10      18    -0.64   -0.63    +0.01   -0.04    0.05        +0.00    -0.03     +0.69     -0.43      +0.18
+======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
 
-======================================  ==============
-term, 10 uA                             mean / sigma %
-======================================  ==============
-VC1 path drift from the trim point      +0.00 / 0.47
-follower, 0 dB                          +1.18 / 1.31
-follower, 12 dB                         +0.26 / 0.33
-VC1 path drift, drift bench             -0.01 / 0.46
-follower, 0 dB, drift bench             +1.18 / 1.31
-e(12 dB) - e(0 dB), block samples       -0.26 / 1.01
-e(12 dB) - e(0 dB), trim bench samples  -0.20 / 0.99
-======================================  ==============
+=================================  ==============
+10 uA                              mean / sigma %
+=================================  ==============
+VC1 path drift, mirror_gm          +0.00 / 0.47
+VC1 path drift, drift bench        -0.01 / 0.46
+follower at 0 dB                   +1.19 / 1.31
+follower at 12 dB                  +0.26 / 0.33
+e(12 dB) - e(0 dB), first samples  -0.47 / 1.00
+e(12 dB) - e(0 dB), all samples    -0.20 / 0.99
+=================================  ==============
 
 Failures: none.
 
-CPU time of the record: 0 s.
+CPU time of the record: 0 s, not counting the runs it found in build/.
 
 .. end budget
 
@@ -649,3 +654,44 @@ the trim bench's first ten samples at each one's own trim code and compares samp
 mirror copy is nominal, so the M1/M2 mismatch lands in the rest, while the follower and the VC1
 path are read from the sample's own nodes. The drift of the VC1 path is taken at nominal trim,
 from the same samples at 1.2 V, 27 C and at the corner, by the mirror_gm and drift benches.
+
+In all twenty samples the sum meets the trim bench within 0.06 % at every code and input. Two
+mismatch terms dominate what trim leaves. The follower offset is a share of VC2, so it lands
+four times harder on 0 dB than on 12 dB: its sigma is 1.27 % at 0 dB and 0.32 % at 12 dB at
+slow_hot (1.31 and 0.33 % at fast_hot), and it sets the spread of e(12 dB) - e(0 dB), 1.0 %
+sigma in both benches. Sample 1 carries a follower offset of +1.1 mV at slow_hot (+3.7 % at
+0 dB) and +1.3 mV at fast_hot, and is the worst sample at 10 uA of both trim runs. The VC1 path
+moves every code alike between the trim point and the corner: its drift is 0.15 % sigma at
+slow_hot and 0.47 % at fast_hot, with means within 0.1 % of zero, and the drift bench gives the
+same figures from the same samples. The rest at 12 dB (-1.0 to +1.3 %) is mostly M1/M2 beta
+mismatch, which trim takes out with the common terms.
+
+Design changes the budget points to
+```````````````````````````````````
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Term
+     - Largest share left after trim
+     - Change
+   * - gm2/gm1, charge sheet
+     - 1.7 % from 8 to 12 uA at 12 dB, every corner; 1.7 % from slow_cold to slow_hot
+     - more M2 overdrive cold (IB falling faster with temperature than beta); lower drain levels
+       for the same ratios
+   * - Follower offset
+     - 1.3 % sigma at 0 dB, 1.0 % sigma on e(12 dB) - e(0 dB)
+     - a smaller offset, sinks and loads first (doc/offset.rst)
+   * - IOUT mirror
+     - 0.9 % between 0 and 12 dB at fast_hot, 0.4 % at fast_cold
+     - a code-independent conveyor mirror ratio (output drain voltage held against the ADC load)
+   * - VC1 path drift
+     - 0.47 % sigma at fast_hot, 0.15 % at slow_hot, all codes alike
+     - offsets of the VC1 driver and of M3/M4 that move less from 27 C to 100 C
+   * - Trim step
+     - up to half a step, 0.4 %, on the balance of 0 and 12 dB
+     - a finer trim LSB where the range allows
+   * - Tap placement
+     - +0.48 % at 12 dB, -0.06 % at 4 dB, by design
+     - none; the taps are centred on the corners and inputs (tools/center_taps.py)

@@ -547,6 +547,7 @@ BUDGET_TERMS = (("tap placement", ("tap_placement",)), ("trim step", ("trim_step
                 ("VC1 path", ("vc1_path",)), ("follower", ("follower",)), ("gm2/gm1 over V(X)/V(IN)", ("gm_ratio",)),
                 ("gate loop", ("gate_loop",)), ("RX", ("rx",)), ("IOUT mirror", ("iout_mirror",)),
                 ("input share, rest", ("input_share", "rest")))
+CROSS = "cross products"
 BUDGET_LIMIT_PCT = 0.3
 # where each bench's figures are: the trim command's log, mirror_gm's post, the drift deck's own log
 BENCH_LOGS = {"trim": "command.log", "mirror_gm": "post.log", "drift": "run.log"}
@@ -588,14 +589,18 @@ def figure(figures, name, where):
 
 
 def budget_terms(mirror, trim_run, where):
-    """Terms, their sum and the trim bench's error of each code and input, in %."""
+    """Terms, their sum (the mirror_gm bench's own error) and the trim bench's error of each code
+    and input, in %."""
     out = {}
     for code in model.CODES:
         for input_ua in BUDGET_INPUTS_UA:
             label = f"code{code}_{input_ua}ua"
             terms = {title: sum(figure(mirror, f"{name}_{label}_pct", where) for name in names)
                      for title, names in BUDGET_TERMS}
-            total = sum(terms.values())
+            # the factors multiply, so their products in pairs and more make up the difference
+            # to the bench's error; they grow with the trim step and the VC1 path under mismatch
+            total = figure(mirror, f"error_{label}_pct", where)
+            terms[CROSS] = total - sum(terms.values())
             bench = figure(trim_run, f"error_code{code}{TRIM_SUFFIX[input_ua]}_pct", where)
             out[(code, input_ua)] = {"terms": terms, "sum": total, "trim": bench}
     return out
@@ -605,7 +610,8 @@ def budget_table(terms):
     header = ["term"] + [f"{measure.GAIN_DB[code]:g}/{input_ua}" for code in model.CODES
                          for input_ua in BUDGET_INPUTS_UA]
     keys = [(code, input_ua) for code in model.CODES for input_ua in BUDGET_INPUTS_UA]
-    rows = [[title] + [f"{terms[key]['terms'][title]:+.2f}" for key in keys] for title, _ in BUDGET_TERMS]
+    titles = [title for title, _ in BUDGET_TERMS] + [CROSS]
+    rows = [[title] + [f"{terms[key]['terms'][title]:+.2f}" for key in keys] for title in titles]
     rows.append(["sum of the terms"] + [f"{terms[key]['sum']:+.2f}" for key in keys])
     rows.append(["trim bench"] + [f"{terms[key]['trim']:+.2f}" for key in keys])
     rows.append(["sum less trim bench"] + [f"{terms[key]['sum'] - terms[key]['trim']:+.2f}" for key in keys])
@@ -688,9 +694,10 @@ def budget(arguments):
         text.insert(0, "Written by ``python3 -m tayvo.model_records budget``. Each corner's trim bench ran "
                     "without mismatch (``signoff sim signoff/tayvo.toml trim --corner C --samples 0``), and the "
                     "mirror_gm bench at the code it chose (``--at trim=CODE``), both on the extracted core. "
-                    "Columns are gain in dB over input in uA, figures in % of the gain. The terms add up to "
-                    "the trim bench within " + ", ".join(f"{value:.2f} % at {corner}" for corner, value in
-                                                             worst.items()) + ".")
+                    "Columns are gain in dB over input in uA, figures in % of the gain. With their cross "
+                    "products the terms add up to the mirror_gm bench's own chord error, which meets the "
+                    "trim bench within " + ", ".join(f"{value:.2f} % at {corner}" for corner, value in
+                                                     worst.items()) + ".")
     if shares:
         text.append("Where the ratio gm2/gm1 of the 12 dB code departs from V(X)/V(IN), from the same runs: "
                     "the ratio, then its shares, each the change when the mirror_gm bench takes one more effect "
@@ -742,7 +749,8 @@ def budget(arguments):
         text.append(f"{corner} under mismatch: the first {MISMATCH_SAMPLES} of the trim bench's {len(samples)} "
                     f"samples (``{TRIM_SAMPLE_ROOT}/{corner}``), and the mirror_gm bench with the same samples at "
                     f"each one's trim code (``build/budget/mirror_gm_{corner}_trimmed``). Both benches draw "
-                    f"the amplifier's devices alike, so the samples match. The sum and the trim bench's error at "
+                    f"the amplifier's devices alike, so the samples match. The sum of the terms (the mirror_gm "
+                    f"bench's error) and the trim bench's error at "
                     f"0 and 12 dB (10 uA), the worst miss over the 12 points, the follower at 0 and 12 dB, the "
                     f"VC1 path, its drift from 1.2 V, 27 C at nominal trim (``mirror_gm_{corner}_samples`` and "
                     f"``_point_samples``), and the rest at 12 dB, which holds M1/M2 mismatch. Figures in %.")
@@ -765,7 +773,8 @@ def budget(arguments):
         text.append(table(["10 uA", "mean / sigma %"], spreads))
 
     text.append("Failures: " + ("; ".join(failures) if failures else "none") + ".")
-    text.append(f"CPU time of the record: {cpu_seconds() - start:.0f} s.")
+    text.append(f"CPU time of the record: {cpu_seconds() - start:.0f} s, not counting the runs it found in "
+                f"build/.")
     replace_section(arguments.doc or BUDGET_DOC, "budget", "\n\n".join(text))
     print("\n\n".join(text))
     return 1 if failures else 0

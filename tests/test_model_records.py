@@ -98,11 +98,13 @@ def test_budget_terms_add_up():
         for input_ua in (8, 10, 12):
             for index, name in enumerate(names):
                 mirror[f"{name}_code{code}_{input_ua}ua_pct"] = 0.01 * (index + 1) * (code + 1)
+            mirror[f"error_code{code}_{input_ua}ua_pct"] = 0.7 * (code + 1)
     trim_run = {f"error_code{code}{suffix}_pct": 0.5 * code
                 for code in range(4) for suffix in ("", "_8ua", "_12ua")}
     terms = model_records.budget_terms(mirror, trim_run, "x")
-    # 0.01 (1 + 2 + ... + 11) (code + 1) = 0.66 (code + 1)
-    assert terms[(2, 12)]["sum"] == pytest.approx(0.66 * 3)
+    # the terms make 0.01 (1 + 2 + ... + 11) (code + 1) = 0.66 (code + 1) of the bench's 0.7 (code + 1)
+    assert terms[(2, 12)]["sum"] == pytest.approx(0.7 * 3)
+    assert terms[(2, 12)]["terms"]["cross products"] == pytest.approx(0.04 * 3)
     assert terms[(2, 12)]["terms"]["input share, rest"] == pytest.approx(0.01 * (10 + 11) * 3)
     assert terms[(3, 8)]["trim"] == pytest.approx(1.5)
     del mirror["rx_code1_10ua_pct"]
