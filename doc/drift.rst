@@ -684,7 +684,7 @@ Design changes the budget points to
      - 1.3 % sigma at 0 dB, 1.0 % sigma on e(12 dB) - e(0 dB)
      - a smaller offset, sinks and loads first (doc/offset.rst)
    * - IOUT mirror
-     - 0.9 % between 0 and 12 dB at fast_hot, 0.4 % at fast_cold
+     - 0.86 % between 0 and 12 dB at fast_hot, 0.32 % at fast_cold (10 uA)
      - a code-independent conveyor mirror ratio (output drain voltage held against the ADC load)
    * - VC1 path drift
      - 0.47 % sigma at fast_hot, 0.15 % at slow_hot, all codes alike
