@@ -347,8 +347,10 @@ started from the nodesets of a wake, with the trim pins at the code that the tri
 (``--at trim=CODE``). At each code it takes two input levels 0.2 uA apart around 8, 10 and
 12 uA, the same chords as the trim bench. M1 and M2 of the extracted core are split by finger,
 so a nominal copy of ``spice/mirror.spice`` follows their terminal voltages and gives their
-currents, gm and gds. The chord gain is then written as a product of factors, each printed as
-its factor less one in %:
+currents, gm and gds. The core is simulated from its extraction, the ladder, bias generator, VC1
+driver and power-down control from their schematics, as in every bench of signoff/tayvo.toml.
+The chord gain is then written as a product of factors, each printed as its factor less one
+in %:
 
 .. list-table:: Terms of the budget
    :header-rows: 1
