@@ -108,7 +108,8 @@ alter vd20 dc = vx0
 alter vd21 dc = vx1
 alter vd22 dc = vx2
 alter vd23 dc = vx3
-echo "vc1_level_mv = $&vc1_level"
+let vc1_mv = vc1_level*1e3
+echo "vc1_level_mv = $&vc1_mv"
 set low = "$&g_low"
 set high = "$&g_high"
 
