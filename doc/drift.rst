@@ -649,9 +649,10 @@ Mismatch
 ````````
 
 The trim bench and the mirror_gm bench instantiate the same amplifier, and signoff gives sample
-N the seed N, so the two benches draw the same devices in each sample: the trim codes that the
-mirror_gm bench's own gains at 1.2 V, 27 C call for match the trim bench's in 18 of its first 20
-samples at slow_hot and fast_hot. The budget under mismatch therefore runs the mirror_gm bench on
+N the seed N, so the two benches draw the same devices in each sample. A check bore this out:
+the trim codes that the mirror_gm bench's gains at 1.2 V, 27 C and nominal trim call for (by
+1/VC1 scaling) matched the trim bench's in 18 of the 20 samples compared, the first ten at
+slow_hot and at fast_hot, and the other two were one code apart. The budget under mismatch therefore runs the mirror_gm bench on
 the trim bench's first ten samples at each one's own trim code and compares sample by sample. The
 mirror copy is nominal, so the M1/M2 mismatch lands in the rest, while the follower and the VC1
 path are read from the sample's own nodes. The drift of the VC1 path is taken at nominal trim,
