@@ -496,6 +496,20 @@ A wake that travels more than 10 mV now carries on for up to three more stops of
 its state counts. IN, X and IOUT keep the 2 mV agreement, and RDY, PDI, IN against VC1 and G's
 range are still checked at every chord.
 
+12 dB gain rising with input
+----------------------------
+
+With the re-centred taps the 12 dB code still rises 1.75 to 1.92 % from 8 to 12 uA at every
+corner in the trim bench without mismatch, and at fast_hot one of 20 mismatch samples misses the
+12 uA row (2.62 %, sample 2, build/trim_samples/fast_hot). The mirror_gm testbench found the cause
+in M2 itself: at 120 mV of drain M2's saturation voltage is only 6.6 to 8.8 UT above its drain,
+so its gm falls short of beta VD by 2.6 to 7.2 % (the charge-sheet share, largest cold), and that
+shortfall shrinks as the input raises the overdrive. Mobility reduction and series resistance
+offset it at 10 uA but do not follow the input. The same share gives 1.7 % of the 12 dB code's 2.0 %
+move between slow_cold and slow_hot. No tap removes either, so the fix is in the design: more M2
+overdrive cold, or lower drain levels for the same ratios (the drift document, Budget after
+trim).
+
 The 12 dB code at 8 and 12 uA
 -----------------------------
 
