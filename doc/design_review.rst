@@ -245,3 +245,92 @@ The first whole circuit was read block by block and its benches run at the five 
      - ``drift`` (``rx``, ``m3_m4_drain``, ``gate_loop_gain``), ``shifter_booster``
        (``booster_overshoot``) and ``ibias_booster`` (``pm_ib_booster``) at every corner; ``function`` at the corners; ``trim`` over 20
        samples at every corner.
+
+Third review
+------------
+
+The drawn core with every row met at the five corners was reviewed against the trim bench's
+per-code figures and the yield record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D8
+     - The main row had no margin (2.44 % against 2.5 % at slow_hot), and the yield record's
+       sigmas, from 8 kit samples, chose trim codes 9 to 26 where the transistor samples chose 10
+       to 29.
+     - serious
+     - The budget after trim in the drift document splits every code's error at 8, 10 and 12 uA
+       into its terms at the five corners (the terms add up to the trim bench within 0.06 %).
+       The yield record's sigmas are refitted to the trim bench's 40 transistor samples (common
+       terms 1.35 times the kit's sigmas), and its draws choose codes 5 to 29.
+     - ``trim`` over 20 samples at every corner; ``make yield`` (model document);
+       ``python3 -m tayvo.model_records budget`` (drift document, Budget after trim).
+   * - D9
+     - The VC2 taps 199, 317 and 506 were set for the W/L 7 mirror, so the 12 dB code read 1.56 %
+       above the 0 dB code at tt after trim.
+     - serious
+     - tools/center_taps.py chooses the taps from trim runs without mismatch at the five corners
+       and the trim points: 198, 314 and 500. The VC1 tap base stays at 109, as the mean chosen
+       code over 20 samples at slow_hot is 16.9.
+     - ``trim`` per-code errors at every corner; ``tests/test_center_taps.py``; the runs in the
+       design failures (Stale VC2 taps).
+   * - D10
+     - The 12 dB code rises 1.8 % from 8 to 12 uA at every corner and moves 2 % between slow_cold
+       and slow_hot, so no tap centres both ends and the 8 and 12 uA rows miss.
+     - serious
+     - The mirror_gm bench traces both to M2's drain-end inversion (the charge-sheet share of
+       gm2/gm1, -5.6 to -4.3 % at tt from 8 to 12 uA, -6.5 % at slow_cold against -3.1 % at
+       slow_hot). More M2 overdrive removes it, but two trials (VTAP 40 mV higher, IB and IB4 17 %
+       higher) broke the G headroom at slow_hot and the follower's output range at slow_cold. Not
+       fixed; the rows stay in ``signoff/pending`` with their best figures.
+     - ``gain_error_trimmed_8ua`` and ``gain_error_trimmed_12ua`` at every corner; ``mirror_gm``
+       at every corner; the design failures (The 12 dB code at 8 and 12 uA).
+   * - D11
+     - The common drift of the VC1 path under mismatch and the IOUT mirror's code dependence at
+       fast_hot.
+     - serious
+     - Measured term by term: the VC1 path drifts 0.15 % sigma from the trim point at slow_hot and
+       0.47 % at fast_hot with means near zero, and the IOUT mirror reads +0.75 % at 0 dB against
+       -0.11 % at 12 dB at fast_hot, from its input cascode leaving saturation at low current. A
+       wider cascode-bias diode made the nominal amplifier worse at fast_hot and was not kept.
+     - ``drift`` and ``mirror_gm`` with 10 samples at slow_hot and fast_hot (drift document,
+       Budget after trim, mismatch tables); ``output_mirror`` at every corner.
+   * - D12
+     - The follower offset is the spread that trim can't remove (0.39 mV sigma).
+     - serious
+     - Split by device pair in the offset document; see the row's figures there.
+     - ``offset`` over 20 samples at every corner; ``loop_follower`` and ``ac`` on the extracted
+       core.
+   * - D13
+     - The trim bench was never run at the crossings.
+     - serious
+     - Run with 3 samples at each of the four crossings. Every crossing meets 2.5 % at 10 uA; three
+       miss at 8 or 12 uA at the 12 dB code (D10), and are listed in ``signoff/pending``.
+     - The crossings document, Trim bench at the crossings.
+   * - D14
+     - The mean chosen trim code was 17.6 to 18.1 and one sample needed 28 or 29 of 31.
+     - minor
+     - The re-centred taps bring the mean to about 17; the bench prints ``code_margin``, held by
+       the project row ``trim_code_margin`` (2 codes or more) at every corner and sample.
+     - ``trim_code_margin`` over 20 samples at every corner; 40-sample runs (crossings document).
+   * - D15
+     - The product's trim procedure and its simulation testbench shared one module.
+     - minor
+     - The procedure and its command line stay in ``tayvo/trim.py``; the testbench is
+       ``tayvo/trim_bench.py``.
+     - ``tests/test_trim.py`` (imports no simulator code, and checks it);
+       ``tests/test_trim_bench.py``.
+   * - D16
+     - The state check refused a healthy slow_hot sample whose G was still settling.
+     - serious
+     - G may differ from its woken value by 2 mV plus its travel over the wake's last 0.2 us; a
+       wake that still travels more than 10 mV carries on for up to three more stops.
+     - ``trim`` on 40 samples at slow_hot and fast_hot, every sample giving a value (crossings
+       document, Forty samples); ``tests/test_trim_bench.py``.

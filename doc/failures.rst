@@ -534,3 +534,16 @@ slow_cold, against the rows' 0 and 100 mV. A raise at the cold corners alone, th
 falls faster with temperature than beta, meets the same OTA output range at slow_cold, where the
 12 dB, 12 uA, tap 109 point leaves the follower 105 mV of its 100 mV margin. Neither change was
 kept. More overdrive needs a wider output range of the follower OTA at 1.08 V first.
+
+IOUT mirror at low current
+--------------------------
+
+The budget after trim puts +0.75 % on the 0 dB code at fast_hot from the IOUT mirror, against
+-0.11 % at 12 dB. A deck of the mirror alone (its units, cascodes and the XB4 bias diode from
+ideal sources) shows why. At fast_hot and 20 uA the units run in weak inversion with 0.31 V of
+VSG, and the cascode bias from the narrow XB4 diode leaves the input cascode XCI 15 mV of VDS, so
+the input unit sees a different VDS from the output unit. A wider XB4 (0.7 um) brought the
+mirror alone within 0.5 % over 20 to 100 uA at every corner, but in the amplifier the nominal trim
+runs at the five corners and trim points got worse (worst 0.94 of the target after re-centring the
+taps, against 0.76), and a bias that tracks the mirror current pushed the units into triode at
+100 uA. Neither was kept.
