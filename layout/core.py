@@ -251,6 +251,9 @@ class Core:
     def tie(self, kind, tap, y, right):
         tall = 1.0 if kind == "pmos" else 0.78
         self.place("ntap1" if kind == "pmos" else "ptap1", {"w": f"{right - 0.6:.4g}u", "l": f"{tall}u"}, 0.6, y)
+        # the pcell centres its contacts, so its metal 1 can start up to 0.2 um in and leave a
+        # notch against the first strip; metal 1 over the whole bar closes it at any width
+        self.box(M1, 0.67, y + tall / 2 - 0.3, right - 0.16, y + tall / 2 + 0.3)
         self.tracks.setdefault(tap, []).append({"y": y + tall / 2, "xs": [(0.6 + right) / 2], "tap": (0.76, right - 0.16)})
         return y + tall
 
