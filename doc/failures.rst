@@ -461,3 +461,38 @@ process, minimising the worst trimmed error over codes and 8, 10 and 12 uA. It c
 one run a corner) give a worst trimmed error of 1.89 % (12 dB, 12 uA, slow_hot) and 1.84 % (12 dB,
 8 uA, slow_cold), against 2.26 % and 1.60 % with the old taps, and at most 1.06 % at 10 uA. The
 chosen trim code is 16 at tt and ss, 17 at ff.
+
+Follower offset
+---------------
+
+The follower offset was split by device pair (Follower offset, section Split by device pair).
+With the original sizes the input pair gave 0.29 mV sigma, the sinks 0.20 to 0.24 mV, the loads
+0.14 mV and the boosters 0.06 to 0.11 mV, 0.39 to 0.42 mV in all. Each attempt below was checked
+with loop_follower at fast_hot and fast_cold on the extracted core, and the kept ones with the
+wider set listed in that document.
+
+* Sinks at 127/6.2 um (twice the area at the same W/L): sink share 0.24 to 0.19 mV at fast_hot,
+  but the fold node capacitance took the follower from 55.28 to 54.17 degrees at fast_hot. Kept
+  only with the compensation below, and later widened.
+* XRZ from 4 to 5, 6, 8 and 10 kohm: the margin rose by up to 7 degrees, but the loop gain above
+  the crossover flattened (within 1.4 dB of unity at fast_cold, 12 dB) and the gain margin fell
+  from 12.2 to 9.0 dB. Dropped; XRZ stays at 4 kohm.
+* Loads at 68/4.25 um (twice the area at the same W/L): load share 0.14 to 0.10 mV, and the lower
+  mirror pole gave margin instead of costing it (62.2 and 65.7 degrees at fast_hot and fast_cold),
+  while the bandwidth at slow_hot fell from 12.18 to 11.34 MHz. Kept.
+* Input pair at 200/1 um: with XRZ at 10 kohm the loop gain of code 3 at fast_cold crossed unity a
+  second time near 66 MHz; at 4 kohm the gain margin was 7.7 dB. A 0.39 pF XCC brought it to
+  9.1 to 9.4 dB, with 11.13 MHz at slow_hot. Dropped for 150/1 um with a 0.34 pF XCC (gain
+  margin 11.0 dB, 11.32 MHz).
+* Boosters at 8/4 um (four times the area): pm_ota_booster 44.8 degrees at fast_hot and the
+  follower 48.3 degrees at fast_cold. Dropped; the booster share stays at 0.05 to 0.10 mV.
+* Sinks at 180/6.2 um (W/L 29): sink share 0.19 to 0.13 mV at fast_hot for about one degree of
+  margin. Kept, but the 2.8 times larger sink gates slowed the wake at slow_hot from 1.12 to
+  1.52 us and the supply-dip recovery from 1.16 to 1.69 us, because the sink bias node recharges
+  from 2.8 uA. The sink bias branch now carries 5.6 uA (XNG two fifths of a sink), which gives
+  1.07 and 1.38 us, for 3 uA more supply current per OTA.
+
+The redrawn core then failed DRC (M1.a and M1.b at the left end of the row of the OTA cascodes):
+the wider row made the ptap1 PCell centre its contacts further in, so its Metal1 began 5 nm
+right of the first dummy's source strip. layout/core.py now draws Metal1 over the whole length
+of every tie bar, and DRC and LVS pass.

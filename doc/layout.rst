@@ -15,7 +15,7 @@ The picture is drawn from ``build/gds/core.gds`` by ``klayout -b -r layout/pictu
 Floorplan
 ---------
 
-The cell is 74.7 um wide and 369.1 um tall (27,564 um2 as LVS reports it in ``core.area_um2``).
+The cell is 87.4 um wide and 401.3 um tall (35,086 um2 as LVS reports it in ``core.area_um2``).
 Devices are placed in sixteen rows, numbered from the bottom.
 
 .. list-table::
@@ -111,9 +111,9 @@ Matching
 --------
 
 Every matched device is split into units of equal size, interleaved in the order given. A unit
-is one finger, except for XMI/XMO (two fingers) and XKA/XKB (three fingers). A and B are the first
-and second device of the pair. Dummies have every terminal on the row's bulk net, except the
-mirror dummies XMD1 and XMD2, which are the schematic's own.
+is one finger, except for XMI/XMO and the OTA input pair (two fingers) and XKA/XKB (four
+fingers). A and B are the first and second device of the pair. Dummies have every terminal on
+the row's bulk net, except the mirror dummies XMD1 and XMD2, which are the schematic's own.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ files. Layout dummies are shorted devices and drop out of the comparison.
 Extracted wiring capacitance
 ----------------------------
 
-Magic's extraction (capacitance only) gives 1,146 fF of wiring capacitance in all
+Magic's extraction (capacitance only) gives 1,486 fF of wiring capacitance in all
 (``core.wiring_fF``). The table lists the capacitance of each net to all other nets, from the
 extracted layout (``signoff extract signoff/core.toml core``). The estimated wire loads that the
 schematic of the core carried before it was drawn are given for comparison.
@@ -226,35 +226,35 @@ schematic of the core carried before it was drawn are given for comparison.
      - 8
      -
    * - G and GC
-     - 13.6
+     - 13.5
      - 6
      - joined in the amplifier
    * - X and XS
-     - 35.7
+     - 49.1
      - 8
      - joined in the amplifier
    * - Y
-     - 25.8
+     - 39.5
      - 5
      - VC2, held by the ladder bypass
    * - S
-     - 8.7
+     - 8.8
      - 5
      -
    * - OTA fold nodes fa, fb
-     - 67.8, 68.4
+     - 84.7, 85.2
      -
      -
    * - OTA booster outputs ga, gb
-     - 28.9, 26.4
+     - 32.8, 31.2
      -
      -
    * - OTA load gate da
-     - 72.6
+     - 107.6
      -
      -
    * - OTA output gx (Mx gate)
-     - 49.6
+     - 55.6
      -
      -
    * - Conveyor mirror gate d
@@ -262,7 +262,7 @@ schematic of the core carried before it was drawn are given for comparison.
      -
      -
    * - Shifter booster output BO
-     - 27.2
+     - 27.1
      -
      -
    * - IOUT, IMON
@@ -281,8 +281,9 @@ bias to the levels that the amplifier's schematic gives at each corner. One DC s
 four codes, and the run fails if the sweep stops short of them. A sample takes 2 to 3 s of CPU.
 
 The table gives the worst follower offset over 20 fixed-seed mismatch samples at each corner,
-from the extracted layout (run ``signoff run signoff/core.toml``). Sigma is that of the code 0
-offset over the same samples.
+from the extracted layout (``signoff run signoff/core.toml`` on the follower branch, OTA of
+ac750cb). Sigma is that of the code 0 offset over the same samples. Its split by device pair
+is given in Follower offset, section Split by device pair.
 
 .. list-table::
    :header-rows: 1
@@ -291,20 +292,20 @@ offset over the same samples.
      - Worst (mV)
      - Sigma (mV)
    * - tt
-     - 0.83
-     - 0.46
+     - 0.72
+     - 0.32
    * - slow_cold
-     - 0.78
-     - 0.44
+     - 0.68
+     - 0.31
    * - slow_hot
-     - 0.90
-     - 0.49
+     - 0.78
+     - 0.34
    * - fast_hot
-     - 1.03
-     - 0.50
+     - 0.88
+     - 0.35
    * - fast_cold
-     - 0.81
-     - 0.45
+     - 0.69
+     - 0.31
 
 Planted fault
 -------------
