@@ -368,6 +368,17 @@ The gain margin is no project measurement. It was read once from the data of the
 runs above, with the Tian formula of ``tayvo/measure.py``, at the first -180 degree crossing above
 the unity-gain frequency, worst of the four codes.
 
-Not run for the new sizes: the trim testbench (so the per-code spread of e(k) - e(0) after trim
-is not measured yet), loop_vc1 at slow_cold and fast_hot, noise, thd and function away from tt,
-and the split at slow_cold and fast_cold.
+Trim testbench
+--------------
+
+The trim testbench ran at tt with 20 samples on the extracted core, with the original sizes
+(``build/base_trim_tt``) and the new ones (``build/final_trim_tt``). The spread of e(k) - e(0)
+after trim at 10 uA went from 0.43, 0.75 and 0.98 % sigma to 0.41, 0.70 and 0.92 % for codes 1
+to 3. These are the 20 seeds whose core offset sigma fell only from 0.335 to 0.320 mV, so they
+show little of the 26 % that 200 samples show. The worst trimmed errors were 1.34, 2.40 and
+1.82 % before and 1.19, 2.46 and 1.86 % now at 10, 8 and 12 uA, so the 8 uA row sits 0.04 %
+under its limit at tt sample 3.
+
+Not run for the new sizes: the trim testbench away from tt, loop_vc1 at slow_cold and fast_hot,
+noise, thd and function away from tt, the model testbench, and the split at slow_cold and
+fast_cold.
