@@ -379,6 +379,53 @@ show little of the 26 % that 200 samples show. The worst trimmed errors were 1.3
 1.82 % before and 1.19, 2.46 and 1.86 % now at 10, 8 and 12 uA, so the 8 uA row sits 0.04 %
 under its limit at tt sample 3.
 
-Not run for the new sizes: the trim testbench away from tt, loop_vc1 at slow_cold and fast_hot,
-noise, thd and function away from tt, the model testbench, and the split at slow_cold and
-fast_cold.
+The new sizes were also run at slow_hot and fast_hot (20 samples, ``build/final_trim_CORNER``),
+and the original ones at fast_hot (``build/base_trim_fast_hot``).
+
+.. list-table:: Trim testbench, 20 samples, extracted core
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - fast_hot before
+     - fast_hot now
+     - slow_hot now
+     - tt now
+   * - e(k) - e(0) sigma, codes 1 to 3 (%)
+     - 0.46, 0.77, 0.99
+     - 0.43, 0.73, 0.95
+     - 0.42, 0.71, 0.91
+     - 0.41, 0.70, 0.92
+   * - worst trimmed error at 10 uA (%)
+     - 2.16
+     - 2.38
+     - 1.85
+     - 1.19
+   * - worst at 8 uA (%)
+     - 2.27
+     - 2.27
+     - 1.72
+     - 2.46
+   * - worst at 12 uA (%)
+     - 2.62 (1 of 20 over)
+     - 3.21 (1 of 20 over)
+     - 2.32
+     - 1.86
+   * - mean e(0) at 10 uA (%)
+     - 0.64
+     - 0.92
+     -
+     - 0.01
+
+At fast_hot the 12 uA row misses in one sample either way (it is on the pending list). Sample 18
+of the new sizes has every code 1.4 to 1.7 % high, the common drift of the VC1 path, and the
+mean e(0) rose by 0.28 % against a sample sigma of 0.72 %. The drift testbench with nominal
+devices at fast_hot (``build/final_drift_fast_hot`` and ``build/base_drift_fast_hot``) gives the
+same terms for both sizes (VC1 driver -78.8 against -80.5 uV, follower 113.6 against 118.6 uV at
+code 0), so the rise is not a nominal shift. Whether it is the draw of these seeds or a larger
+mismatch drift of the VC1 driver is not settled; the drift testbench with mismatch samples at
+fast_hot would tell.
+
+Not run for the new sizes: the trim testbench at slow_cold and fast_cold, loop_vc1 at slow_cold
+and fast_hot, noise, thd and function away from tt, the model testbench, the drift testbench with
+mismatch samples, and the split at slow_cold and fast_cold.
