@@ -107,7 +107,7 @@ Pins
      - 1
      - 12
      - 3.981
-     - 500
+     - 499
 
 VC1 sits at tap 109 plus the trim code (tap 125 at the nominal code 16), so one trim step moves
 every gain by about 0.8 % and the 32 codes span -12.8 to +12 %. The VC2 taps are placed to centre

@@ -582,3 +582,16 @@ The redrawn core then failed DRC (M1.a and M1.b at the left end of the row of th
 the wider row made the ptap1 PCell centre its contacts further in, so its Metal1 began 5 nm
 right of the first dummy's source strip. layout/core.py now draws Metal1 over the whole length
 of every tie bar, and DRC and LVS pass.
+
+Follower output range after the resize
+--------------------------------------
+
+With the resized follower OTA and the 0.3 um power-down header together, the follower's top
+margin at slow_cold, 12 dB, 12 uA and tap 109 fell to 99.96 mV against the window row's 100 mV
+(window testbench, extracted core, nominal). The load cascode bias resistor XRP is now 50 instead
+of 54 kohm, which puts the load drains 0.14 V below the rail and gives 114.7 mV there; the least
+margin of the window row is then 101.9 mV (fast_hot, the output cascode at the bottom), ota_gain
+stays at 75.7 dB or more, pm_follower_design at 61.2 degrees or more at the fast corners and the
+bandwidth at 11.2 MHz at slow_hot. With the new OTA the trim runs without mismatch move the
+12 dB tap by one unit, to 499 (tools/center_taps.py, runs of the trim testbench at the five
+corners and trim points).
