@@ -277,7 +277,7 @@ per-code figures and the yield record.
        above the 0 dB code at tt after trim.
      - serious
      - tools/center_taps.py chooses the taps from trim runs without mismatch at the five corners
-       and the trim points: 198, 314 and 500. The VC1 tap base stays at 109, as the mean chosen
+       and the trim points: 198, 314 and 500, and 499 for the 12 dB code after the follower OTA was resized. The VC1 tap base stays at 109, as the mean chosen
        code over 20 samples at slow_hot is 16.9.
      - ``trim`` per-code errors at every corner; ``tests/test_center_taps.py``; the runs in the
        design failures (Stale VC2 taps).
