@@ -217,7 +217,9 @@ to 28. The common terms needed 1.35 times the kit sigmas, and the follower about
 (1.01 times). At both corners the draws put e(12 dB) - e(0 dB) 0.65 % above the transistor
 samples on average, the model's high reading at 12 dB (see Results), so the record's tails at
 12 dB read pessimistic. The record judges 10 uA only; the 8 and 12 uA rows rest on the trim
-bench.
+bench. The record was made before the follower OTA was resized, which cut its offset sigma from
+0.42 to 0.31 mV over 200 samples at tt (offset document); it has not been run again, so its
+follower term is that of the earlier OTA.
 
 Limitations
 -----------
