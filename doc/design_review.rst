@@ -305,7 +305,13 @@ per-code figures and the yield record.
    * - D12
      - The follower offset is the spread that trim can't remove (0.39 mV sigma).
      - serious
-     - Split by device pair in the offset document; see the row's figures there.
+     - Split by device pair in the offset document: the input pair gave about half the variance,
+       the sinks a third, the loads an eighth. The input pair, sinks and loads are larger (150/1,
+       180/6.2 and 68/4.25 um), the sink bias doubled and the compensation capacitor 0.34 pF, which
+       cut the offset sigma from 0.42 to 0.31 mV over 200 samples at tt and raised
+       pm_follower_design to 61 degrees; the bandwidth at slow_hot fell from 12.2 to 11.2 MHz. In
+       the trim bench's 20 samples e(12 dB) - e(0 dB) spreads 0.88 % sigma at slow_cold (1.24
+       before) and 0.91 % at fast_hot (0.99), with the new device count drawing other values.
      - ``offset`` over 20 samples at every corner; ``loop_follower`` and ``ac`` on the extracted
        core.
    * - D13
