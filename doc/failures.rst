@@ -495,3 +495,56 @@ travelling 13.4 mV over the last 0.2 us of the visit while its operating point s
 A wake that travels more than 10 mV now carries on for up to three more stops of 0.4 us before
 its state counts. IN, X and IOUT keep the 2 mV agreement, and RDY, PDI, IN against VC1 and G's
 range are still checked at every chord.
+
+Trim testbench CPU
+------------------
+
+The trim testbench took 29 to 57 s of CPU a sample (build/trimold_*, 3 samples at each of the five
+corners, extracted core), against the budget of 30 s. A hand run of fast_cold sample 2 with each
+ngspice process timed gave 63 s in eight processes. The two wakes took 25.5 and 16.6 s, most of it
+in the 0.5 us after the PD release (about 2,850 Newton iterations at the header's reltol of 1e-4,
+86 % of the time in the device load). Each of the six dc sessions spent about 2 s loading the
+netlist (subcircuit and parameter expansion of 77,544 lines, then parsing) and 0.3 s on its
+sweeps at 27 C, and the corner and untrimmed sessions 5 s more on the nested temperature sweep
+at -10 C.
+
+The bench now runs two ngspice processes a sample. The dc deck is loaded once, and each path
+starts with a point that holds every node of the amplifier at its woken voltage through a closed
+switch, much as a nodeset does, and lets go at the next point. The woken voltages are sources, so
+alter moves them, with the supply, the trim pins and the temperature, to each new state. A
+behavioural source in place of the switch sent the first point into gmin stepping and then into
+ngspice's transient fallback. The corner's wake runs in the process of the trim wake, as a new
+transient from zero volts, and every wake runs at reltol 1e-3 with steps of at most 10 ns. Its
+state only seeds the dc sweeps, which keep the header's tolerance. Wakes at reltol 1e-3 stopped on
+'timestep too small' in 10 of 27 hand runs with steps up to 100 ns (in the supply ramp at 0.2 to
+0.4 us, or just after the PD release at the cold corners) and in 3 of 27 with steps up to 10 ns
+(just after the PD release). A wake that stops is powered up again in a fresh process at reltol
+5e-4, then at the header's tolerance, then with the slower ramp. With steps up to 100 ns, 4e-4 and
+5e-4 also stopped in some ramps, so no tolerance below the header's was found to wake every
+sample.
+
+The table compares the old and the new bench on the same samples (3 at each corner, extracted
+core, build/trimold_CORNER and build/trimnew2_CORNER). Each error column gives the worst of the
+three samples, old / new.
+
++-----------+----------------+----------------+-----------------+-----------------+-----------------+
+| corner    | cpu_s old      | cpu_s new      | error_pct       | error_8ua_pct   | error_12ua_pct  |
++===========+================+================+=================+=================+=================+
+| tt        | 32.7 34.5 29.2 | 11.7 14.6 12.7 | 1.059 / 1.059   | 1.971 / 1.970   | 1.323 / 1.323   |
++-----------+----------------+----------------+-----------------+-----------------+-----------------+
+| slow_cold | 43.0 56.6 37.1 | 21.7 30.2 23.4 | 1.389 / 1.389   | 2.250 / 2.250   | 1.284 / 1.284   |
++-----------+----------------+----------------+-----------------+-----------------+-----------------+
+| slow_hot  | 41.3 49.5 33.0 | 17.3 19.3 22.4 | 1.427 / 1.427   | 1.476 / 1.476   | 2.092 / 2.092   |
++-----------+----------------+----------------+-----------------+-----------------+-----------------+
+| fast_hot  | 33.1 49.0 41.5 | 13.8 17.5 15.3 | 1.620 / 1.620   | 1.783 / 1.783   | 2.526 / 2.525   |
++-----------+----------------+----------------+-----------------+-----------------+-----------------+
+| fast_cold | 39.8 53.2 52.6 | 16.4 20.1 21.9 | 1.101 / 1.101   | 1.938 / 1.938   | 1.395 / 1.394   |
++-----------+----------------+----------------+-----------------+-----------------+-----------------+
+
+Every sample chose the same trim code, and every printed figure of the 15 samples agrees within
+0.0022 % except error_code1_12ua_pct at fast_hot samples 2 and 3 (0.017 against -0.041 %, 0.857
+against 0.796 %). Three wakes stopped and woke again at 5e-4 (slow_cold samples 2 and 3, slow_hot
+sample 3), which took slow_cold sample 2 to 30.2 s. The chord gains carry the error that Newton
+leaves at the header's tolerance. At fast_hot sample 2 the corner's gains moved by up to 0.06 %
+when its dc session ran at reltol 1e-6 (new bench, same woken state), and the old and the new bench
+share that error except on the chord that follows the step from code 0 to code 1.

@@ -2,10 +2,11 @@
 
 Every measurement starts from a state reached the way a tester reaches it: the amplifier is
 woken out of power-down in a transient, which then steps the trim from code to code, and at
-each stop its node voltages are written with wrnodev and become the nodesets of continued dc
-sweeps of the input and the gain code. A cold operating point of this circuit can stop or land
-on a wrong state, so each state is checked before any gain counts. The transient and the sweeps
-are separate ngspice processes of the same deck and seed, so they draw the same mismatch sample.
+each stop its node voltages are written with wrnodev. A cold operating point of this circuit
+can stop or land on a wrong state, so each state is checked before any gain counts, and the dc
+sweeps that give the gains start from it. Two ngspice processes of the same deck and seed, so of
+the same mismatch sample, serve a whole sample: one runs the transient and wakes the amplifier
+again at the corner, the other holds the dc sweeps and takes each state in turn.
 
 signoff runs it as `python3 -m tayvo.trim_bench` in a run folder.
 """
@@ -27,10 +28,14 @@ VISIT_US = 0.4
 TRAN_STEP = "100n"
 EDGE_S = 20e-9
 RAMP_US = 1.0
-# a wake that stops on 'timestep too small' is powered up once more with a slower ramp, as a
-# tester would cycle the supply; a second stop fails the sample. (A first wake at ngspice's
-# default reltol of 1e-3 stopped at five of six samples tried, so the header's tolerance holds.)
-RAMPS_US = (RAMP_US, 1.3)
+# The wake runs at ngspice's default reltol of 1e-3 and steps of at most 10 ns, in about 60 % of
+# the iterations that the header's tolerance takes, because only the dc sweeps that start from its
+# state give figures. Looser wakes stop on 'timestep too small' more often, at the reference pin in
+# the supply ramp or just after the PD release, so a wake that stops is powered up again in a fresh
+# process at 5e-4, then at the header's tolerance, then with a slower ramp, as a tester would cycle
+# the supply; a fourth stop fails the sample.
+WAKE_RELTOL = 1e-3
+TRIES = ((WAKE_RELTOL, RAMP_US, "10n"), (5e-4, RAMP_US, None), (None, RAMP_US, None), (None, 1.3, None))
 RELEASE_US = 1.1
 
 # state check limits
@@ -187,14 +192,13 @@ cpd in 0 200f
 .end
 """
 
-DC_DECK = """tayvo trim {label} dc
+DC_DECK = """tayvo trim dc
 .include {header}
 .include {netlist}
 .include {root}/spice/core.spice
 .include {root}/spice/amp.spice
 .include {root}/spice/tayvo.spice
 .include {root}/benches/board.inc
-{nodeset}
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vrefs 0 {{vref}}
@@ -205,21 +209,32 @@ xrig in g1s g0s t4s t3s t2s t1s t0s pds vrefs iout vdd vss rig
 vpath path 0 0
 bg1 g1s 0 v=v(vdd)*pwl(v(path), {g1})
 bg0 g0s 0 v=v(vdd)*pwl(v(path), {g0})
-et4 t4s 0 vdd 0 {t4}
-et3 t3s 0 vdd 0 {t3}
-et2 t2s 0 vdd 0 {t2}
-et1 t1s 0 vdd 0 {t1}
-et0 t0s 0 vdd 0 {t0}
+vt4 t4s 0 0
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
 
 * photodiode
 biin 0 pdn i=pwl(v(path), {iin})
 vpd pdn in 0
 cpd in 0 200f
+
+* The first point of every path holds each node at its woken voltage through a closed switch,
+* much as a nodeset does, and the next point lets go. Unlike a nodeset, the woken voltages are
+* sources that alter can move, so one session serves every state of the sample. A held node
+* with a behavioural source in place of the switch sent the first point into gmin stepping.
+bhold hold 0 v=pwl(v(path), {hold})
+.model holdsw sw vt=0.5 vh=0 ron={hold_ohm:g} roff={free_ohm:g}
+{holds}
 .end
 """
 
-# nodes of the wake deck that the dc deck does not have
+# nodes of the wake deck that the dc deck does not have, or drives from a source of its own
 WAKE_ONLY = {"selv", "level", "trimv", "codev", "g1r", "g0r", "t4r", "t3r", "t2r", "t1r", "t0r"}
+DRIVEN = {"vdd", "vss", "vrefs", "pds", "g1s", "g0s", "t4s", "t3s", "t2s", "t1s", "t0s"}
+HOLD_OHM = 1e-10
+FREE_OHM = 1e15
 
 # Each dc path starts at the woken state (code 0, START_UA) and only raises gain pins, one step
 # from rail to rail: a pin that falls in a dc step sends newton into gmin stepping (about 10 s a
@@ -227,6 +242,13 @@ WAKE_ONLY = {"selv", "level", "trimv", "codev", "g1r", "g0r", "t4r", "t3r", "t2r
 # Code 2 therefore has a path of its own, which starts again from the woken state.
 GAIN_PATHS = ((0, 1, 3), (0, 2))
 START_UA = 10.0
+
+# paths of the trim search, of the corner at the chosen trim and of the corner at nominal trim
+PLANS = {
+    "search": (((0, 3),), (10.0,)),
+    "corner": (GAIN_PATHS, INPUTS_UA),
+    "untrimmed": (GAIN_PATHS, (10.0,)),
+}
 
 
 def gain_pins(code):
@@ -236,9 +258,10 @@ def gain_pins(code):
 def dc_path(paths, inputs_ua):
     """Points of the dc paths, the point pairs that give each gain, and each path's span.
 
-    Every path starts at the woken state (code 0, START_UA) and measures each input of a code
-    not measured before by a chord of two points, then moves to its next code, whose inputs run
-    the other way. Returns ([(iin_ua, g1, g0)], {(code, input_ua): (low index, high index)},
+    Every path holds the woken state at its first point, lets go at the second (code 0,
+    START_UA), then measures each input of a code not measured before by a chord of two points
+    and moves to its next code, whose inputs run the other way. Returns
+    ([(iin_ua, g1, g0, hold)], {(code, input_ua): (low index, high index)},
     [(first index, last index)]), one span a path.
     """
     points, pairs, spans = [], {}, []
@@ -246,14 +269,15 @@ def dc_path(paths, inputs_ua):
         if codes[0] != 0:
             raise ValueError(f"path {codes} does not start at the woken code 0")
         first = len(points)
-        points.append((START_UA, *gain_pins(0)))
+        points.append((START_UA, *gain_pins(0), 1))
+        points.append((START_UA, *gain_pins(0), 0))
         rising = True
         for number, code in enumerate(codes):
             if number:
                 before, after = gain_pins(codes[number - 1]), gain_pins(code)
                 if any(b > a for b, a in zip(before, after)):
                     raise ValueError(f"path {codes} lowers a gain pin from code {codes[number - 1]} to {code}")
-                points.append((points[-1][0], *after))
+                points.append((points[-1][0], *after, 0))
             if any(key[0] == code for key in pairs):
                 continue
             for input_ua in sorted(inputs_ua, reverse=not rising):
@@ -262,13 +286,18 @@ def dc_path(paths, inputs_ua):
                     chord = chord[::-1]
                 indices = []
                 for current in chord:
-                    points.append((current, *gain_pins(code)))
+                    points.append((current, *gain_pins(code), 0))
                     indices.append(len(points) - 1)
                 pairs[(code, input_ua)] = (min(indices, key=lambda i: points[i][0]),
                                            max(indices, key=lambda i: points[i][0]))
             rising = not rising
         spans.append((first, len(points) - 1))
     return points, pairs, spans
+
+
+def released(spans):
+    """Index of the first point of each path that the hold has let go."""
+    return [first + 1 for first, _ in spans]
 
 
 def pwl_pairs(values):
@@ -292,27 +321,62 @@ class Bench:
                                      select=select_value))
         return path
 
-    def dc_deck(self, label, vdd, trim, points, nodes):
-        nodeset = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in nodes.items()
-                            if name not in WAKE_ONLY)
-        bits = {f"t{bit}": (trim >> bit) & 1 for bit in range(5)}
-        path = os.path.join(self.folder, f"trim_{label}.sp")
+    def dc_deck(self, points, held):
+        """The dc deck of every path in points, holding the nodes of held (name: voltage)."""
+        holds = []
+        for number, (name, value) in enumerate(held.items()):
+            holds.append(f"vhold{number} hold{number} 0 {value:.9g}")
+            holds.append(f"shold{number} {name} hold{number} hold 0 holdsw on")
+        path = os.path.join(self.folder, "trim_dc.sp")
         with open(path, "w") as handle:
             handle.write(DC_DECK.format(
-                label=label, header=self.header, netlist=self.netlist, root=self.root,
-                nodeset=nodeset, vdd=vdd, **bits,
+                header=self.header, netlist=self.netlist, root=self.root, vdd=TRIM_VDD,
                 g1=pwl_pairs([point[1] for point in points]),
                 g0=pwl_pairs([point[2] for point in points]),
-                iin=pwl_pairs([point[0] * 1e-6 for point in points])))
+                iin=pwl_pairs([point[0] * 1e-6 for point in points]),
+                hold=pwl_pairs([point[3] for point in points]), hold_ohm=HOLD_OHM, free_ohm=FREE_OHM,
+                holds="\n".join(holds)))
         return path
 
-    def sweeps(self, label, supply, temp, trim, nodes, points):
-        """A pipe session whose operating points start from the woken node voltages."""
-        deck = self.dc_deck(label, f"{supply:g}", trim, points, nodes)
-        session = Session(deck, self.folder, label, temp)
-        session.run([f"option temp={temp}", "set wr_singlescale",
-                     f"save {' '.join(COLUMNS)} v(path)"])
-        return session
+
+class Sweeps:
+    """The dc session of a sample: every path of PLANS, from whichever woken state it is given.
+
+    The deck is loaded once, with the nodes of the first state; each later state moves the held
+    voltages, the supply, the trim pins and the temperature by alter and option.
+    """
+
+    def __init__(self, bench, nodes):
+        self.plans, columns = {}, []
+        for name, (paths, inputs_ua) in PLANS.items():
+            points, pairs, spans = dc_path(paths, inputs_ua)
+            self.plans[name] = (len(columns), points, pairs, spans)
+            columns += points
+        self.held = sorted(name for name in nodes if name not in WAKE_ONLY | DRIVEN)
+        if not self.held:
+            raise measure.MeasureError("the woken state holds no node of the amplifier")
+        deck = bench.dc_deck(columns, {name: nodes[name] for name in self.held})
+        self.session = Session(deck, bench.folder, "dc")
+        self.session.run(["set wr_singlescale", f"save {' '.join(COLUMNS)} v(path)"])
+
+    def measure(self, label, plan, supply, temp, trim, nodes):
+        """Table of the plan's paths at a supply, temperature and trim, from the state nodes."""
+        missing = [name for name in self.held if name not in nodes]
+        extra = [name for name in nodes if name not in WAKE_ONLY | DRIVEN and name not in self.held]
+        if missing or extra:
+            raise measure.MeasureError(
+                f"{label}: the state's nodes differ from the first state's ({len(missing)} missing, {len(extra)} new)")
+        offset, _, _, spans = self.plans[plan]
+        commands = [f"alter vdd dc = {supply:.9g}"]
+        commands += [f"alter vt{bit} dc = {supply * ((trim >> bit) & 1):.9g}" for bit in range(5)]
+        commands += [f"alter vhold{number} dc = {nodes[name]:.9g}" for number, name in enumerate(self.held)]
+        commands.append(f"option temp={temp}")
+        self.session.run(commands)
+        self.session.temp = temp
+        return self.session.sweep(f"trim_{label}_sweep.txt", spans, offset)
+
+    def close(self):
+        self.session.close()
 
 
 class Wake:
@@ -329,6 +393,12 @@ class Wake:
 
     def __init__(self, bench, label, supply, temp, trim, visits):
         self.bench = bench
+        self.session = None
+        self.ramp_us = None
+        self.wake(label, supply, temp, trim, visits)
+
+    def wake(self, label, supply, temp, trim, visits):
+        """Power up from zero at a supply, temperature and trim; the process is kept if it can."""
         self.label = label
         self.trim = trim
         self.supply = supply
@@ -338,35 +408,48 @@ class Wake:
 
     def power_up(self, stop_count):
         """Wake at self.trim; a wake that stops on 'timestep too small' is tried again, the
-        next ramp of RAMPS_US each time, and the last stop fails the sample."""
+        next of TRIES each time, and the last stop fails the sample."""
         self.select = select(0, self.trim)
         while True:
-            ramp_us = RAMPS_US[self.attempts]
+            reltol, ramp_us, max_step = TRIES[self.attempts]
             self.attempts += 1
             name = f"{self.label}_wake" + ("" if self.attempts == 1 else f"{self.attempts}")
             try:
-                self.start(self.supply, self.temp, stop_count, ramp_us, name)
+                self.start(stop_count, reltol, ramp_us, max_step, name)
                 return
             except measure.MeasureError as error:
-                if "too small" not in str(error) or self.attempts >= len(RAMPS_US):
+                if "too small" not in str(error) or self.attempts >= len(TRIES):
                     raise
 
-    def start(self, supply, temp, stop_count, ramp_us, name):
+    def start(self, stop_count, reltol, ramp_us, max_step, name):
         self.count = 0
         release_us = ramp_us + RELEASE_US - RAMP_US
-        vdd = f"pwl(0 0 {ramp_us}u {supply:g})"
-        pd = f"pwl(0 0 {ramp_us}u {supply:g} {release_us:g}u {supply:g} {release_us + 0.002:g}u 0)"
-        # the reference comes up with the supply, as it does on the die
-        vref = f"pwl(0 0 {ramp_us}u {{vref}})"
-        deck = self.bench.deck(name, vdd, select(0, self.trim), pd, vref=vref)
-        self.session = Session(deck, self.bench.folder, name)
+        vdd = f"0 0 {ramp_us}u {self.supply:g}"
+        pd = f"0 0 {ramp_us}u {self.supply:g} {release_us:g}u {self.supply:g} {release_us + 0.002:g}u 0"
         end = release_us + WAKE_US
         self.stops = [(end + k * VISIT_US) * 1e-6 for k in range(stop_count)]
-        # below threshold every switch is open and its nodes float, which stops the supply ramp
-        # on 'timestep too small' at some samples; 1e12 ohm from each node keeps them defined
-        commands = [f"option temp={temp} rshunt=1e12", f"save v({NODES['in']}) v({NODES['g']})"]
+        options = f"option temp={self.temp}" + (f" reltol={reltol:g}" if reltol else "")
+        # The header's tolerance can't be restored in a running process, so a wake at that
+        # tolerance and one with another ramp start a process of their own. A process that is
+        # kept is woken again from zero by a new transient with uic.
+        if self.session and reltol and ramp_us == self.ramp_us:
+            commands = [f"alter @vdd[pwl] = [ {vdd} ]", f"alter @vpdn[pwl] = [ {pd} ]",
+                        f"alter @vsel[pwl] = [ 0 {self.select} 1 {self.select} ]", options,
+                        "delete all"]
+        else:
+            self.close()
+            # the reference comes up with the supply, as it does on the die
+            deck = self.bench.deck(name, f"pwl({vdd})", self.select, f"pwl({pd})",
+                                   vref=f"pwl(0 0 {ramp_us}u {{vref}})")
+            self.session = Session(deck, self.bench.folder, name)
+            self.ramp_us = ramp_us
+            # below threshold every switch is open and its nodes float, which stops the supply
+            # ramp on 'timestep too small' at some samples; 1e12 ohm from each node keeps them
+            # defined
+            commands = [f"{options} rshunt=1e12", f"save v({NODES['in']}) v({NODES['g']})"]
         commands += [f"stop when time={stop:.6g}" for stop in self.stops]
-        commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g} uic")
+        limit = f" 0 {max_step}" if max_step else ""
+        commands.append(f"tran {TRAN_STEP} {self.stops[-1] + 1e-8:.6g}{limit} uic")
         try:
             self.session.run(commands)
             self.state = self.settled()
@@ -402,7 +485,7 @@ class Wake:
         """Move to another trim code at 0 dB and return the state it settles to.
 
         A move that stops on 'timestep too small' powers the amplifier down and wakes it again
-        at the new code, as a tester would, if RAMPS_US has a ramp left.
+        at the new code, as a tester would, if TRIES has a try left.
         """
         if self.count >= len(self.stops):
             raise measure.MeasureError(f"{self.label}: no stop left for trim {trim}")
@@ -414,7 +497,7 @@ class Wake:
             self.session.run([f"alter @vsel[pwl] = {ramp}", "resume"])
         except measure.MeasureError as error:
             self.close()
-            if "too small" not in str(error) or self.attempts >= len(RAMPS_US):
+            if "too small" not in str(error) or self.attempts >= len(TRIES):
                 raise
             left = len(self.stops) - self.count
             self.trim = trim
@@ -426,7 +509,9 @@ class Wake:
         return self.state
 
     def close(self):
-        self.session.close()
+        if self.session:
+            self.session.close()
+        self.session = None
 
 
 class Session:
@@ -461,11 +546,12 @@ class Session:
             lines.append(line)
         raise measure.MeasureError(f"{self.label}: ngspice ended before the step was done")
 
-    def sweep(self, name, spans):
+    def sweep(self, name, spans, offset=0):
         """Run each dc path of spans and return their table, one row a column.
 
-        Every path is a dc sweep of its own, whose operating point starts from the nodesets;
-        below COLD_C each point is reached from the same point at TRIM_TEMP.
+        Every path is a dc sweep of its own, whose operating point starts from the held state;
+        below COLD_C each point is reached from the same point at TRIM_TEMP. The deck's path
+        runs offset points ahead of the indices of spans.
         """
         cold = self.temp is not None and self.temp < COLD_C
         tables = []
@@ -474,7 +560,7 @@ class Session:
             path = os.path.join(self.folder, part)
             if os.path.exists(path):
                 os.remove(path)
-            sweep = f"vpath {first} {last} 1"
+            sweep = f"vpath {offset + first} {offset + last} 1"
             if cold:
                 sweep = f"temp {TRIM_TEMP:g} {self.temp:g} {self.temp - TRIM_TEMP:g} {sweep}"
             self.run([f"dc {sweep}", f"wrdata {part} {' '.join(COLUMNS)} v(path)"])
@@ -487,9 +573,10 @@ class Session:
                         or not corner[1::2].all():
                     raise measure.MeasureError(f"{path}: the path does not alternate {TRIM_TEMP:g} C and {self.temp:g} C")
                 table = table[:, corner]
-            if table.shape[1] != count or not np.allclose(table[-1], np.arange(first, last + 1), atol=1e-6):
+            if table.shape[1] != count or \
+                    not np.allclose(table[-1], np.arange(offset + first, offset + last + 1), atol=1e-6):
                 raise measure.MeasureError(f"{path}: the path does not follow its {count} points")
-            tables.append(np.vstack([table[-1:], table[1:-1]]))
+            tables.append(np.vstack([table[-1:] - offset, table[1:-1]]))
         return np.concatenate(tables, axis=1)
 
     def close(self):
@@ -562,7 +649,7 @@ def agree(woken, table, where, starts=(0,), g_travel_mv=0.0):
                     f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
 
 
-def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATHS, g_travel_mv=0.0):
+def gains_at(sweeps, label, supply, temp, trim, nodes, plan, g_travel_mv=0.0):
     """Gains at one trim, from a state the wake reached at code 0 and 10 uA and checked.
 
     Returns {(code, input_ua): gain}.
@@ -571,18 +658,13 @@ def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATH
     reason = check_state(woken, supply)
     if reason:
         raise measure.MeasureError(f"{label}: woken state refused: {reason}")
-    points, pairs, spans = dc_path(paths, inputs_ua)
-    session = bench.sweeps(label, supply, temp, trim, nodes, points)
-    try:
-        table = session.sweep(f"trim_{label}_sweep.txt", spans)
-    finally:
-        session.close()
-    agree(woken, table, label, [first for first, _ in spans], g_travel_mv)
+    _, points, pairs, spans = sweeps.plans[plan]
+    table = sweeps.measure(label, plan, supply, temp, trim, nodes)
+    agree(woken, table, label, released(spans), g_travel_mv)
     return counted(path_gains(table, points, pairs), supply, label)
 
 
-
-def trim_search(bench, wake):
+def trim_search(sweeps, wake):
     """Trim code chosen by the trim procedure from gains that the wake and dc sweeps measure.
 
     The wake starts at nominal trim and visits each further code the search asks for.
@@ -590,8 +672,8 @@ def trim_search(bench, wake):
     def gains_at_trim(code_trim):
         nodes = wake.state if code_trim == NOMINAL_TRIM and not visited else wake.visit(code_trim)
         visited.append(code_trim)
-        gains = gains_at(bench, f"trim{code_trim}", TRIM_VDD, TRIM_TEMP, code_trim, nodes, (10.0,),
-                         paths=((0, 3),), g_travel_mv=wake.g_travel_mv)
+        gains = gains_at(sweeps, f"trim{code_trim}", TRIM_VDD, TRIM_TEMP, code_trim, nodes, "search",
+                         g_travel_mv=wake.g_travel_mv)
         return {code: gains[(code, 10.0)] for code in (0, 3)}
 
     visited = []
@@ -606,27 +688,28 @@ def run():
 
     # at the trim's own supply and temperature the same wake carries on to the corner's codes
     same = vdd == TRIM_VDD and temp == TRIM_TEMP
-    wake = Wake(sim, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, trim.MAX_TRIM_POINTS + 1)
+    wake, sweeps = None, None
     try:
-        chosen, predicted, table = trim_search(sim, wake)
+        wake = Wake(sim, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, trim.MAX_TRIM_POINTS + 1)
+        sweeps = Sweeps(sim, wake.state)
+        chosen, predicted, table = trim_search(sweeps, wake)
         if not same:
-            wake.close()
-            wake = None
-            wake = Wake(sim, "corner", vdd, temp, chosen, 1)
+            wake.wake("corner", vdd, temp, chosen, 1)
             state = wake.state
         else:
             state = wake.visit(chosen)
-        trimmed = gains_at(sim, "corner", vdd, temp, chosen, state, INPUTS_UA,
+        trimmed = gains_at(sweeps, "corner", vdd, temp, chosen, state, "corner",
                            g_travel_mv=wake.g_travel_mv)
         if chosen == NOMINAL_TRIM:
             untrimmed = trimmed
         else:
             state = wake.visit(NOMINAL_TRIM)
-            untrimmed = gains_at(sim, "untrimmed", vdd, temp, NOMINAL_TRIM, state, (10.0,),
+            untrimmed = gains_at(sweeps, "untrimmed", vdd, temp, NOMINAL_TRIM, state, "untrimmed",
                                  g_travel_mv=wake.g_travel_mv)
     finally:
-        if wake:
-            wake.close()
+        for process in (wake, sweeps):
+            if process:
+                process.close()
 
     def at(gains, input_ua):
         return {code: gains[(code, input_ua)] for code in range(4)}

@@ -53,7 +53,7 @@ def path_table(points, gains, state=None, offset_ua=0.0):
     """A dc path as wrdata writes it, from an amplifier of known gain at each code."""
     state = dict(state or good_state(), x=0.03, iout=0.05)
     rows = []
-    for index, (current, g1, g0) in enumerate(points):
+    for index, (current, g1, g0, _) in enumerate(points):
         code = 2 * round(g1) + round(g0)
         iout = gains[code] * (current + offset_ua) * 1e-6
         rows.append([index, iout] + [state[name] for name in trim_bench.STATE])
@@ -63,13 +63,18 @@ def path_table(points, gains, state=None, offset_ua=0.0):
 def test_dc_path_starts_at_the_woken_state():
     points, pairs, spans = trim_bench.dc_path(trim_bench.GAIN_PATHS, trim_bench.INPUTS_UA)
     assert len(spans) == len(trim_bench.GAIN_PATHS)
+    # the first point of a path holds the woken state and the second lets go at the same input
     for first, _ in spans:
-        assert points[first] == (trim_bench.START_UA, 0, 0)
+        assert points[first] == (trim_bench.START_UA, 0, 0, 1)
+        assert points[first + 1] == (trim_bench.START_UA, 0, 0, 0)
+    assert trim_bench.released(spans) == [first + 1 for first, _ in spans]
+    assert sum(point[3] for point in points) == len(spans)
     assert set(pairs) == {(code, current) for code in range(4) for current in trim_bench.INPUTS_UA}
     for (code, current), (low, high) in pairs.items():
         assert points[low][0] == pytest.approx(current - trim_bench.STEP_UA)
         assert points[high][0] == pytest.approx(current + trim_bench.STEP_UA)
-        assert trim_bench.gain_pins(code) == points[low][1:] == points[high][1:]
+        assert trim_bench.gain_pins(code) == points[low][1:3] == points[high][1:3]
+        assert points[low][3] == points[high][3] == 0
         assert any(first <= low <= last and first <= high <= last for first, last in spans)
     assert spans[-1][1] == len(points) - 1
 
@@ -78,8 +83,8 @@ def test_dc_path_only_raises_pins_and_moves_them_at_a_held_input():
     points, _, spans = trim_bench.dc_path(trim_bench.GAIN_PATHS, trim_bench.INPUTS_UA)
     for first, last in spans:
         for before, after in zip(points[first:last], points[first + 1:last + 1]):
-            assert all(a >= b for b, a in zip(before[1:], after[1:]))
-            if before[1:] != after[1:]:
+            assert all(a >= b for b, a in zip(before[1:3], after[1:3]))
+            if before[1:3] != after[1:3]:
                 assert before[0] == after[0]
     with pytest.raises(ValueError, match="lowers"):
         trim_bench.dc_path(((0, 3, 2),), (10.0,))
@@ -129,9 +134,12 @@ def test_sweep_joins_its_paths_and_fails_on_a_short_or_garbled_one(tmp_path):
             self.faults = {"short": short, "garbled": garbled, "missing": missing}
             self.commands = []
 
+        offset = 0
+        slip = 0
+
         def run(self, commands):
             self.commands.append(commands[0])
-            first, last = (int(word) for word in commands[0].split()[-3:-1])
+            first, last = (int(word) - self.offset for word in commands[0].split()[-3:-1])
             number = [span[0] for span in spans].index(first) + 1
             part = tmp_path / commands[1].split()[1]
             if number == self.faults["missing"]:
@@ -140,6 +148,7 @@ def test_sweep_joins_its_paths_and_fails_on_a_short_or_garbled_one(tmp_path):
                 part.write_text("1 2 3\n")
                 return []
             rows = wrdata_rows(table, first, last, self.temp if self.temp is not None and self.temp < 0 else None)
+            rows[-1] += self.offset + self.slip
             cut = 1 if number == self.faults["short"] else 0
             np.savetxt(part, rows[:, :rows.shape[1] - cut].T)
             return []
@@ -149,6 +158,16 @@ def test_sweep_joins_its_paths_and_fails_on_a_short_or_garbled_one(tmp_path):
         assert np.array_equal(session.sweep("trim_x_sweep.txt", spans), table)
         # below COLD_C each point is reached from TRIM_TEMP, and only the corner's rows count
         assert all(("dc temp 27 -10 -37 " in command) == (temp == -10.0) for command in session.commands)
+    # a plan further along the deck's path sweeps its own points and is indexed from its start
+    for temp in (None, -10.0):
+        session = FakeSession(temp)
+        session.offset = 7
+        assert np.array_equal(session.sweep("trim_x_sweep.txt", spans, offset=7), table)
+        assert session.commands[0].endswith(f"vpath {7 + spans[0][0]} {7 + spans[0][1]} 1")
+        session = FakeSession(temp)
+        session.offset, session.slip = 7, -1
+        with pytest.raises(measure.MeasureError, match="does not follow"):
+            session.sweep("trim_x_sweep.txt", spans, offset=7)
     for temp in (None, -10.0):
         for fault in ("short", "garbled", "missing"):
             for number in (1, 2):
@@ -350,9 +369,8 @@ def test_trim_search_matches_full_table(monkeypatch):
             def close(self):
                 pass
 
-        def fake_gains(bench, label, supply, temp, code_trim, nodes, inputs_ua, paths=None,
-                       g_travel_mv=0.0):
-            assert nodes == code_trim and g_travel_mv == 0.5
+        def fake_gains(sweeps, label, supply, temp, code_trim, nodes, plan, g_travel_mv=0.0):
+            assert nodes == code_trim and g_travel_mv == 0.5 and plan == "search"
             return {(code, 10.0): table[code_trim][code] for code in range(4)}
 
         monkeypatch.setattr(trim_bench, "gains_at", fake_gains)
@@ -363,3 +381,172 @@ def test_trim_search_matches_full_table(monkeypatch):
         assert len(measured) <= trim.MAX_TRIM_POINTS
 
 
+
+
+def amplifier_state(**changes):
+    """A wrnodev state of the wake deck: its own select nodes, the pins and three amplifier nodes."""
+    nodes = {name: 0.0 for name in trim_bench.WAKE_ONLY}
+    nodes.update({name: 1.2 for name in trim_bench.DRIVEN})
+    nodes.update({"in": 0.0301, "xrig.xdut.g": 0.61, "xrig.xdut.x": 0.031})
+    nodes.update(changes)
+    return nodes
+
+
+def test_dc_deck_holds_each_amplifier_node_at_the_first_point(tmp_path):
+    bench = trim_bench.Bench(str(tmp_path), "header", "netlist", "root")
+    points, _, spans = trim_bench.dc_path(trim_bench.GAIN_PATHS, (10.0,))
+    deck = open(bench.dc_deck(points, {"in": 0.0301, "xrig.xdut.g": 0.61})).read()
+    assert "vhold0 hold0 0 0.0301\nshold0 in hold0 hold 0 holdsw on" in deck
+    assert "vhold1 hold1 0 0.61\nshold1 xrig.xdut.g hold1 hold 0 holdsw on" in deck
+    assert deck.count("holdsw on") == 2
+    hold = [line for line in deck.splitlines() if line.startswith("bhold hold 0")][0]
+    values = [float(value) for value in hold.split("pwl(v(path), ")[1].rstrip(")").split(", ")[1::2]]
+    assert [index for index, value in enumerate(values) if value] == [first for first, _ in spans]
+
+
+class RecordingSession:
+    def __init__(self):
+        self.commands = []
+        self.sweeps = []
+        self.temp = None
+
+    def run(self, commands):
+        self.commands.append(commands)
+        return []
+
+    def sweep(self, name, spans, offset=0):
+        self.sweeps.append((name, spans, offset, self.temp))
+        return "table"
+
+
+def sweeps_for(nodes):
+    sweeps = trim_bench.Sweeps.__new__(trim_bench.Sweeps)
+    sweeps.plans, offset = {}, 0
+    for name, (paths, inputs_ua) in trim_bench.PLANS.items():
+        points, pairs, spans = trim_bench.dc_path(paths, inputs_ua)
+        sweeps.plans[name] = (offset, points, pairs, spans)
+        offset += len(points)
+    sweeps.held = sorted(name for name in nodes if name not in trim_bench.WAKE_ONLY | trim_bench.DRIVEN)
+    sweeps.session = RecordingSession()
+    return sweeps
+
+
+def test_sweeps_move_supply_trim_and_held_voltages_to_each_state():
+    sweeps = sweeps_for(amplifier_state())
+    assert sweeps.held == ["in", "xrig.xdut.g", "xrig.xdut.x"]
+    # trim 21 is 10101: pins 4, 2 and 0 at the supply
+    assert sweeps.measure("corner", "corner", 1.08, 100.0, 21, amplifier_state()) == "table"
+    commands = sweeps.session.commands[-1]
+    assert commands[0] == "alter vdd dc = 1.08"
+    assert commands[1:6] == ["alter vt0 dc = 1.08", "alter vt1 dc = 0", "alter vt2 dc = 1.08",
+                             "alter vt3 dc = 0", "alter vt4 dc = 1.08"]
+    assert commands[6:9] == ["alter vhold0 dc = 0.0301", "alter vhold1 dc = 0.61", "alter vhold2 dc = 0.031"]
+    assert commands[-1] == "option temp=100.0"
+    offset, _, _, spans = sweeps.plans["corner"]
+    assert offset == len(sweeps.plans["search"][1]) and offset > 0
+    assert sweeps.session.sweeps[-1] == ("trim_corner_sweep.txt", spans, offset, 100.0)
+    # trim 10 is 01010, and G and X swapped in the state are swapped in the held voltages
+    sweeps.measure("trim10", "search", 1.2, 27.0, 10, amplifier_state(**{"xrig.xdut.g": 0.031, "xrig.xdut.x": 0.61}))
+    commands = sweeps.session.commands[-1]
+    assert commands[1:6] == ["alter vt0 dc = 0", "alter vt1 dc = 1.2", "alter vt2 dc = 0",
+                             "alter vt3 dc = 1.2", "alter vt4 dc = 0"]
+    assert commands[7:9] == ["alter vhold1 dc = 0.031", "alter vhold2 dc = 0.61"]
+    assert sweeps.session.sweeps[-1][2] == 0
+
+
+def test_sweeps_refuse_a_state_with_other_nodes():
+    sweeps = sweeps_for(amplifier_state())
+    missing = amplifier_state()
+    del missing["xrig.xdut.x"]
+    with pytest.raises(measure.MeasureError, match="1 missing"):
+        sweeps.measure("corner", "corner", 1.08, 100.0, 21, missing)
+    with pytest.raises(measure.MeasureError, match="1 new"):
+        sweeps.measure("corner", "corner", 1.08, 100.0, 21, amplifier_state(**{"xrig.xdut.s": 0.03}))
+    assert sweeps.session.commands == []
+    # a state of pins and select nodes only can't be held
+    bare = {name: 0.0 for name in trim_bench.WAKE_ONLY | trim_bench.DRIVEN}
+    with pytest.raises(measure.MeasureError, match="no node"):
+        trim_bench.Sweeps(trim_bench.Bench("folder", "header", "netlist", "root"), bare)
+
+
+def test_wake_keeps_its_process_only_at_the_loose_tolerance(tmp_path, monkeypatch):
+    started = []
+
+    class FakeSession(RecordingSession):
+        def __init__(self, deck, folder, label):
+            super().__init__()
+            started.append(open(deck).read())
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(trim_bench, "Session", FakeSession)
+    monkeypatch.setattr(trim_bench.Wake, "settled", lambda self: "state")
+    wake = trim_bench.Wake(trim_bench.Bench(str(tmp_path), "header", "netlist", "root"),
+                           "trim", 1.2, 27.0, 16, 2)
+    first = wake.session
+    assert len(started) == 1 and "pwl(0 0 1.0u 1.2)" in started[0]
+    assert first.commands[0][0] == "option temp=27.0 reltol=0.001 rshunt=1e12"
+    assert first.commands[0][-1].endswith(" 0 10n uic")
+
+    # the corner wakes the same process again from zero, at its own supply and temperature
+    wake.wake("corner", 1.08, 100.0, 21, 1)
+    assert wake.session is first and len(started) == 1
+    commands = first.commands[-1]
+    assert commands[0] == "alter @vdd[pwl] = [ 0 0 1.0u 1.08 ]"
+    assert commands[1] == "alter @vpdn[pwl] = [ 0 0 1.0u 1.08 1.1u 1.08 1.102u 0 ]"
+    assert commands[2] == f"alter @vsel[pwl] = [ 0 {trim_bench.select(0, 21)} 1 {trim_bench.select(0, 21)} ]"
+    assert commands[3] == "option temp=100.0 reltol=0.001" and commands[4] == "delete all"
+    assert len([command for command in commands if command.startswith("stop when")]) == 2 * (1 + trim_bench.SETTLE_STOPS)
+
+    # after a stop the process is closed and the next try starts one at its own tolerance
+    wake.close()
+    wake.attempts = 1
+    wake.power_up(4)
+    assert len(started) == 2 and wake.session.commands[0][0] == "option temp=100.0 reltol=0.0005 rshunt=1e12"
+    first = wake.session
+    # the header's tolerance can't be restored in a running process, nor the ramp changed
+    for attempt, ramp in ((2, "1.0u"), (3, "1.3u")):
+        wake.attempts = attempt
+        wake.power_up(4)
+        assert wake.session is not first and len(started) == attempt + 1
+        assert f"pwl(0 0 {ramp} 1.08)" in started[-1]
+        assert wake.session.commands[0][0] == "option temp=100.0 rshunt=1e12"
+        assert wake.session.commands[0][-1].endswith("e-06 uic") and " 0 10n" not in wake.session.commands[0][-1]
+        first = wake.session
+
+
+def test_wake_tries_again_only_after_a_stop(tmp_path, monkeypatch):
+    class StoppingSession(RecordingSession):
+        """The first `stops` processes stop their transient with `message`."""
+        stops, message, count = 0, "", 0
+
+        def __init__(self, deck, folder, label):
+            super().__init__()
+            type(self).count += 1
+            self.number = type(self).count
+
+        def run(self, commands):
+            super().run(commands)
+            if self.number <= self.stops:
+                raise measure.MeasureError(f"wake: ngspice: {self.message}")
+            return []
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(trim_bench, "Session", StoppingSession)
+    monkeypatch.setattr(trim_bench.Wake, "settled", lambda self: "state")
+    bench = trim_bench.Bench(str(tmp_path), "header", "netlist", "root")
+    StoppingSession.stops, StoppingSession.message = 2, "Timestep too small; time = 1.15e-06"
+    wake = trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2)
+    assert wake.attempts == 3 and wake.state == "state"
+    assert (tmp_path / "trim_trim_wake3.sp").exists()
+    # every try stops, so the sample fails
+    StoppingSession.count, StoppingSession.stops = 0, len(trim_bench.TRIES)
+    with pytest.raises(measure.MeasureError, match="too small"):
+        trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2)
+    # any other error fails at once
+    StoppingSession.count, StoppingSession.stops, StoppingSession.message = 0, 1, "Error: no such vector"
+    with pytest.raises(measure.MeasureError, match="no such vector"):
+        trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2)
