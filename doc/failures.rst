@@ -501,12 +501,12 @@ Trim testbench CPU
 
 The trim testbench took 29 to 57 s of CPU a sample (build/trimold_*, 3 samples at each of the five
 corners, extracted core), against the budget of 30 s. A hand run of fast_cold sample 2 with each
-ngspice process timed gave 63 s in eight processes. The two wakes took 25.5 and 16.6 s, most of it
-in the 0.5 us after the PD release (about 2,850 Newton iterations at the header's reltol of 1e-4,
-86 % of the time in the device load). Each of the six dc sessions spent about 2 s loading the
-netlist (subcircuit and parameter expansion of 77,544 lines, then parsing) and 0.3 s on its
-sweeps at 27 C, and the corner and untrimmed sessions 5 s more on the nested temperature sweep
-at -10 C.
+ngspice process timed gave 63 s in eight processes. The two wake processes took 25.5 and 16.6 s
+with their trim moves, most of it in the 0.5 us after the PD release (about 2,850 Newton
+iterations at the header's reltol of 1e-4, 86 % of the time in the device load). Each of the six
+dc sessions spent about 2 s loading the netlist (subcircuit and parameter expansion of 77,544
+lines, then parsing) and 0.3 s on its sweeps at 27 C, and the corner and untrimmed sessions 5 s
+more on the nested temperature sweep at -10 C.
 
 The bench now runs two ngspice processes a sample. The dc deck is loaded once, and each path
 starts with a point that holds every node of the amplifier at its woken voltage through a closed
@@ -514,37 +514,53 @@ switch, much as a nodeset does, and lets go at the next point. The woken voltage
 alter moves them, with the supply, the trim pins and the temperature, to each new state. A
 behavioural source in place of the switch sent the first point into gmin stepping and then into
 ngspice's transient fallback. The corner's wake runs in the process of the trim wake, as a new
-transient from zero volts, and every wake runs at reltol 1e-3 with steps of at most 10 ns. Its
-state only seeds the dc sweeps, which keep the header's tolerance. Wakes at reltol 1e-3 stopped on
-'timestep too small' in 10 of 27 hand runs with steps up to 100 ns (in the supply ramp at 0.2 to
-0.4 us, or just after the PD release at the cold corners) and in 3 of 27 with steps up to 10 ns
-(just after the PD release). A wake that stops is powered up again in a fresh process at reltol
-5e-4, then at the header's tolerance, then with the slower ramp. With steps up to 100 ns, 4e-4 and
-5e-4 also stopped in some ramps, so no tolerance below the header's was found to wake every
-sample.
+transient from zero volts, and the bench's wakes run at reltol 1e-3 with steps of at most 10 ns.
+Their states only seed the dc sweeps, which keep the header's tolerance. Wakes at reltol 1e-3
+stopped on 'timestep too small' in 10 of 27 hand runs with steps up to 100 ns (in the supply ramp
+at 0.2 to 0.4 us, or just after the PD release at the cold corners) and in 3 of 27 with steps up
+to 10 ns (just after the PD release). A wake that stops is powered up again in a fresh process at
+reltol 5e-4, then at the header's tolerance, then with the slower ramp. At 5e-4 with steps up to
+100 ns, 6 of the 27 wakes stopped in the ramp, but not the three that stop at 1e-3 with 10 ns
+steps. Switching the tolerance inside a run (a deck's own .tran, the header's tolerance until
+1.2 us) took more iterations and still stopped 2 of 6 wakes. The model testbench and the tools
+that wake the amplifier keep the header's tolerance and open a dc session of their own for each
+state.
 
-The table compares the old and the new bench on the same samples (3 at each corner, extracted
-core, build/trimold_CORNER and build/trimnew2_CORNER). Each error column gives the worst of the
-three samples, old / new.
+In the new dc path the first chord after a pin step at fast_hot read up to 0.06 % away from the
+old bench (error_code1_12ua_pct, samples 2 and 3), because Newton stops within the header's
+tolerance after a jump and the two paths reach that point from slightly different solutions. A
+point reached by a pin step or by a move of more than a chord is now solved twice, and the chord
+takes the second solve. At fast_hot sample 2 the corner's gains still moved by up to 0.05 % when
+the dc session ran at reltol 1e-6 (code 3 at 8 uA, same woken state), an error that the old and
+the new bench share.
 
-+-----------+----------------+----------------+-----------------+-----------------+-----------------+
-| corner    | cpu_s old      | cpu_s new      | error_pct       | error_8ua_pct   | error_12ua_pct  |
-+===========+================+================+=================+=================+=================+
-| tt        | 32.7 34.5 29.2 | 11.7 14.6 12.7 | 1.059 / 1.059   | 1.971 / 1.970   | 1.323 / 1.323   |
-+-----------+----------------+----------------+-----------------+-----------------+-----------------+
-| slow_cold | 43.0 56.6 37.1 | 21.7 30.2 23.4 | 1.389 / 1.389   | 2.250 / 2.250   | 1.284 / 1.284   |
-+-----------+----------------+----------------+-----------------+-----------------+-----------------+
-| slow_hot  | 41.3 49.5 33.0 | 17.3 19.3 22.4 | 1.427 / 1.427   | 1.476 / 1.476   | 2.092 / 2.092   |
-+-----------+----------------+----------------+-----------------+-----------------+-----------------+
-| fast_hot  | 33.1 49.0 41.5 | 13.8 17.5 15.3 | 1.620 / 1.620   | 1.783 / 1.783   | 2.526 / 2.525   |
-+-----------+----------------+----------------+-----------------+-----------------+-----------------+
-| fast_cold | 39.8 53.2 52.6 | 16.4 20.1 21.9 | 1.101 / 1.101   | 1.938 / 1.938   | 1.395 / 1.394   |
-+-----------+----------------+----------------+-----------------+-----------------+-----------------+
+The table compares the two benches on the same samples, run at the same time on the shared
+machine, one process each (build/trimold2_CORNER from a copy of 4091445, build/trimnew4_CORNER,
+3 samples a corner, extracted core). cpu_s is given for samples 1 to 3, and each error column
+gives the worst of the three samples, old / new. The CPU time of one sample moved by up to 30 %
+between runs as the load of the machine changed.
+
++-----------+----------------+----------------+---------------+---------------+----------------+
+| corner    | cpu_s old      | cpu_s new      | error_pct     | error_8ua_pct | error_12ua_pct |
++===========+================+================+===============+===============+================+
+| tt        | 23.5 38.9 27.6 | 17.3 22.2 15.8 | 1.059 / 1.059 | 1.971 / 1.970 | 1.323 / 1.323  |
++-----------+----------------+----------------+---------------+---------------+----------------+
+| slow_cold | 43.3 56.8 42.1 | 26.2 35.0 30.6 | 1.389 / 1.389 | 2.250 / 2.250 | 1.284 / 1.284  |
++-----------+----------------+----------------+---------------+---------------+----------------+
+| slow_hot  | 36.3 55.5 40.1 | 20.0 26.2 25.0 | 1.427 / 1.430 | 1.476 / 1.480 | 2.092 / 2.092  |
++-----------+----------------+----------------+---------------+---------------+----------------+
+| fast_hot  | 32.4 46.3 40.0 | 21.8 23.6 19.4 | 1.620 / 1.627 | 1.783 / 1.785 | 2.526 / 2.530  |
++-----------+----------------+----------------+---------------+---------------+----------------+
+| fast_cold | 48.4 62.7 45.2 | 21.9 28.9 32.0 | 1.101 / 1.101 | 1.938 / 1.938 | 1.395 / 1.395  |
++-----------+----------------+----------------+---------------+---------------+----------------+
 
 Every sample chose the same trim code, and every printed figure of the 15 samples agrees within
-0.0022 % except error_code1_12ua_pct at fast_hot samples 2 and 3 (0.017 against -0.041 %, 0.857
-against 0.796 %). Three wakes stopped and woke again at 5e-4 (slow_cold samples 2 and 3, slow_hot
-sample 3), which took slow_cold sample 2 to 30.2 s. The chord gains carry the error that Newton
-leaves at the header's tolerance. At fast_hot sample 2 the corner's gains moved by up to 0.06 %
-when its dc session ran at reltol 1e-6 (new bench, same woken state), and the old and the new bench
-share that error except on the chord that follows the step from code 0 to code 1.
+0.007 % (error_code3_pct, fast_hot). Three wakes stopped and woke again at 5e-4 (the corner wake
+of slow_cold sample 2 and the trim wake of slow_cold and slow_hot sample 3). The stopped wake and
+its second try added about 8 s to slow_cold sample 2 in a hand run, and slow_cold samples 2 and 3
+exceed 30 s in the table. A run of the same code one corner after another, two samples at once
+(build/trimnew3_CORNER), took 12 to 24 s a sample without a stopped wake, and a hand run of
+fast_cold sample 3 took 23.9 s, 17.1 s in the transient process (with its loading) and 6.6 s in
+the dc session. The model testbench at tt
+(no mismatch) gave the same figures with the old and the new dc session (build/model_old,
+build/model_new).

@@ -33,9 +33,11 @@ RAMP_US = 1.0
 # state give figures. Looser wakes stop on 'timestep too small' more often, at the reference pin in
 # the supply ramp or just after the PD release, so a wake that stops is powered up again in a fresh
 # process at 5e-4, then at the header's tolerance, then with a slower ramp, as a tester would cycle
-# the supply; a fourth stop fails the sample.
+# the supply; a fourth stop fails the sample. Other benches that wake the amplifier keep the
+# header's tolerance.
 WAKE_RELTOL = 1e-3
-TRIES = ((WAKE_RELTOL, RAMP_US, "10n"), (5e-4, RAMP_US, None), (None, RAMP_US, None), (None, 1.3, None))
+HEADER_TRIES = ((None, RAMP_US, None), (None, 1.3, None))
+TRIES = ((WAKE_RELTOL, RAMP_US, "10n"), (5e-4, RAMP_US, None)) + HEADER_TRIES
 RELEASE_US = 1.1
 
 # state check limits
@@ -260,11 +262,22 @@ def dc_path(paths, inputs_ua):
 
     Every path holds the woken state at its first point, lets go at the second (code 0,
     START_UA), then measures each input of a code not measured before by a chord of two points
-    and moves to its next code, whose inputs run the other way. Returns
+    and moves to its next code, whose inputs run the other way. A point reached by a jump is
+    repeated, and the chord takes the repeat. Returns
     ([(iin_ua, g1, g0, hold)], {(code, input_ua): (low index, high index)},
     [(first index, last index)]), one span a path.
     """
     points, pairs, spans = [], {}, []
+
+    # A point after a pin step or a move of more than a chord is solved twice, because Newton
+    # leaves the first solve after a jump up to 0.06 % off in a chord gain (fast_hot).
+    def add(point):
+        last = points[-1]
+        if point[1:3] != last[1:3] or abs(point[0] - last[0]) > 2.5 * STEP_UA:
+            points.append(point)
+        points.append(point)
+        return len(points) - 1
+
     for codes in paths:
         if codes[0] != 0:
             raise ValueError(f"path {codes} does not start at the woken code 0")
@@ -277,17 +290,14 @@ def dc_path(paths, inputs_ua):
                 before, after = gain_pins(codes[number - 1]), gain_pins(code)
                 if any(b > a for b, a in zip(before, after)):
                     raise ValueError(f"path {codes} lowers a gain pin from code {codes[number - 1]} to {code}")
-                points.append((points[-1][0], *after, 0))
+                add((points[-1][0], *after, 0))
             if any(key[0] == code for key in pairs):
                 continue
             for input_ua in sorted(inputs_ua, reverse=not rising):
                 chord = (input_ua - STEP_UA, input_ua + STEP_UA)
                 if not rising:
                     chord = chord[::-1]
-                indices = []
-                for current in chord:
-                    points.append((current, *gain_pins(code), 0))
-                    indices.append(len(points) - 1)
+                indices = [add((current, *gain_pins(code), 0)) for current in chord]
                 pairs[(code, input_ua)] = (min(indices, key=lambda i: points[i][0]),
                                            max(indices, key=lambda i: points[i][0]))
             rising = not rising
@@ -321,13 +331,13 @@ class Bench:
                                      select=select_value))
         return path
 
-    def dc_deck(self, points, held):
+    def dc_deck(self, label, points, held):
         """The dc deck of every path in points, holding the nodes of held (name: voltage)."""
         holds = []
         for number, (name, value) in enumerate(held.items()):
             holds.append(f"vhold{number} hold{number} 0 {value:.9g}")
             holds.append(f"shold{number} {name} hold{number} hold 0 holdsw on")
-        path = os.path.join(self.folder, "trim_dc.sp")
+        path = os.path.join(self.folder, f"trim_{label}.sp")
         with open(path, "w") as handle:
             handle.write(DC_DECK.format(
                 header=self.header, netlist=self.netlist, root=self.root, vdd=TRIM_VDD,
@@ -346,17 +356,17 @@ class Sweeps:
     voltages, the supply, the trim pins and the temperature by alter and option.
     """
 
-    def __init__(self, bench, nodes):
+    def __init__(self, bench, nodes, plans=PLANS, label="dc"):
         self.plans, columns = {}, []
-        for name, (paths, inputs_ua) in PLANS.items():
+        for name, (paths, inputs_ua) in plans.items():
             points, pairs, spans = dc_path(paths, inputs_ua)
             self.plans[name] = (len(columns), points, pairs, spans)
             columns += points
         self.held = sorted(name for name in nodes if name not in WAKE_ONLY | DRIVEN)
         if not self.held:
             raise measure.MeasureError("the woken state holds no node of the amplifier")
-        deck = bench.dc_deck(columns, {name: nodes[name] for name in self.held})
-        self.session = Session(deck, bench.folder, "dc")
+        deck = bench.dc_deck(label, columns, {name: nodes[name] for name in self.held})
+        self.session = Session(deck, bench.folder, label)
         self.session.run(["set wr_singlescale", f"save {' '.join(COLUMNS)} v(path)"])
 
     def measure(self, label, plan, supply, temp, trim, nodes):
@@ -391,8 +401,9 @@ class Wake:
     a step. In the transient the trim settles in a fraction of a microsecond instead.
     """
 
-    def __init__(self, bench, label, supply, temp, trim, visits):
+    def __init__(self, bench, label, supply, temp, trim, visits, tries=HEADER_TRIES):
         self.bench = bench
+        self.tries = tries
         self.session = None
         self.ramp_us = None
         self.wake(label, supply, temp, trim, visits)
@@ -408,17 +419,17 @@ class Wake:
 
     def power_up(self, stop_count):
         """Wake at self.trim; a wake that stops on 'timestep too small' is tried again, the
-        next of TRIES each time, and the last stop fails the sample."""
+        next of its tries each time, and the last stop fails the sample."""
         self.select = select(0, self.trim)
         while True:
-            reltol, ramp_us, max_step = TRIES[self.attempts]
+            reltol, ramp_us, max_step = self.tries[self.attempts]
             self.attempts += 1
             name = f"{self.label}_wake" + ("" if self.attempts == 1 else f"{self.attempts}")
             try:
                 self.start(stop_count, reltol, ramp_us, max_step, name)
                 return
             except measure.MeasureError as error:
-                if "too small" not in str(error) or self.attempts >= len(TRIES):
+                if "too small" not in str(error) or self.attempts >= len(self.tries):
                     raise
 
     def start(self, stop_count, reltol, ramp_us, max_step, name):
@@ -485,7 +496,7 @@ class Wake:
         """Move to another trim code at 0 dB and return the state it settles to.
 
         A move that stops on 'timestep too small' powers the amplifier down and wakes it again
-        at the new code, as a tester would, if TRIES has a try left.
+        at the new code, as a tester would, if a try is left.
         """
         if self.count >= len(self.stops):
             raise measure.MeasureError(f"{self.label}: no stop left for trim {trim}")
@@ -497,7 +508,7 @@ class Wake:
             self.session.run([f"alter @vsel[pwl] = {ramp}", "resume"])
         except measure.MeasureError as error:
             self.close()
-            if "too small" not in str(error) or self.attempts >= len(TRIES):
+            if "too small" not in str(error) or self.attempts >= len(self.tries):
                 raise
             left = len(self.stops) - self.count
             self.trim = trim
@@ -649,8 +660,9 @@ def agree(woken, table, where, starts=(0,), g_travel_mv=0.0):
                     f"{where}: operating point leaves the woken state, {name} at {value:.4f} V against {woken[name]:.4f} V")
 
 
-def gains_at(sweeps, label, supply, temp, trim, nodes, plan, g_travel_mv=0.0):
-    """Gains at one trim, from a state the wake reached at code 0 and 10 uA and checked.
+def plan_gains(sweeps, label, supply, temp, trim, nodes, plan, g_travel_mv=0.0):
+    """Gains of a plan's paths at one trim, from a state the wake reached at code 0 and 10 uA
+    and checked.
 
     Returns {(code, input_ua): gain}.
     """
@@ -664,6 +676,15 @@ def gains_at(sweeps, label, supply, temp, trim, nodes, plan, g_travel_mv=0.0):
     return counted(path_gains(table, points, pairs), supply, label)
 
 
+def gains_at(bench, label, supply, temp, trim, nodes, inputs_ua, paths=GAIN_PATHS, g_travel_mv=0.0):
+    """Gains at one trim from one woken state, in a dc session of its own."""
+    sweeps = Sweeps(bench, nodes, {label: (paths, inputs_ua)}, label)
+    try:
+        return plan_gains(sweeps, label, supply, temp, trim, nodes, label, g_travel_mv)
+    finally:
+        sweeps.close()
+
+
 def trim_search(sweeps, wake):
     """Trim code chosen by the trim procedure from gains that the wake and dc sweeps measure.
 
@@ -672,8 +693,8 @@ def trim_search(sweeps, wake):
     def gains_at_trim(code_trim):
         nodes = wake.state if code_trim == NOMINAL_TRIM and not visited else wake.visit(code_trim)
         visited.append(code_trim)
-        gains = gains_at(sweeps, f"trim{code_trim}", TRIM_VDD, TRIM_TEMP, code_trim, nodes, "search",
-                         g_travel_mv=wake.g_travel_mv)
+        gains = plan_gains(sweeps, f"trim{code_trim}", TRIM_VDD, TRIM_TEMP, code_trim, nodes, "search",
+                           g_travel_mv=wake.g_travel_mv)
         return {code: gains[(code, 10.0)] for code in (0, 3)}
 
     visited = []
@@ -690,7 +711,7 @@ def run():
     same = vdd == TRIM_VDD and temp == TRIM_TEMP
     wake, sweeps = None, None
     try:
-        wake = Wake(sim, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, trim.MAX_TRIM_POINTS + 1)
+        wake = Wake(sim, "trim", TRIM_VDD, TRIM_TEMP, NOMINAL_TRIM, trim.MAX_TRIM_POINTS + 1, TRIES)
         sweeps = Sweeps(sim, wake.state)
         chosen, predicted, table = trim_search(sweeps, wake)
         if not same:
@@ -698,14 +719,14 @@ def run():
             state = wake.state
         else:
             state = wake.visit(chosen)
-        trimmed = gains_at(sweeps, "corner", vdd, temp, chosen, state, "corner",
-                           g_travel_mv=wake.g_travel_mv)
+        trimmed = plan_gains(sweeps, "corner", vdd, temp, chosen, state, "corner",
+                             g_travel_mv=wake.g_travel_mv)
         if chosen == NOMINAL_TRIM:
             untrimmed = trimmed
         else:
             state = wake.visit(NOMINAL_TRIM)
-            untrimmed = gains_at(sweeps, "untrimmed", vdd, temp, NOMINAL_TRIM, state, "untrimmed",
-                                 g_travel_mv=wake.g_travel_mv)
+            untrimmed = plan_gains(sweeps, "untrimmed", vdd, temp, NOMINAL_TRIM, state, "untrimmed",
+                                   g_travel_mv=wake.g_travel_mv)
     finally:
         for process in (wake, sweeps):
             if process:

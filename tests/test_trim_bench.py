@@ -92,6 +92,26 @@ def test_dc_path_only_raises_pins_and_moves_them_at_a_held_input():
         trim_bench.dc_path(((1, 3),), (10.0,))
 
 
+def test_dc_path_solves_a_point_after_a_jump_twice():
+    points, pairs, spans = trim_bench.dc_path(trim_bench.GAIN_PATHS, trim_bench.INPUTS_UA)
+    # each chord's first point repeats the point before it, which the jump reached
+    for low, high in pairs.values():
+        first = min(low, high)
+        assert points[first - 1] == points[first]
+        assert points[max(low, high) - 1] != points[max(low, high)]
+    # every pin step is repeated, and a point never three times but where a chord starts on it
+    for start, last in spans:
+        for index in range(start + 2, last + 1):
+            before, point = points[index - 1], points[index]
+            if before[1:3] != point[1:3]:
+                assert points[index + 1] == point
+    # the trim search: 0.1 uA from the woken input and 0.2 uA inside a chord are no jumps
+    search, pairs, _ = trim_bench.dc_path(((0, 3),), (10.0,))
+    assert search[2:] == [(9.9, 0, 0, 0), (10.1, 0, 0, 0), (10.1, 1, 1, 0), (10.1, 1, 1, 0),
+                          (10.1, 1, 1, 0), (9.9, 1, 1, 0)]
+    assert pairs == {(0, 10.0): (2, 3), (3, 10.0): (7, 6)}
+
+
 def test_path_gains_known_answer():
     gains = (1.0, 1.585, 2.512, 3.981)
     points, pairs, _ = trim_bench.dc_path(trim_bench.GAIN_PATHS, trim_bench.INPUTS_UA)
@@ -373,7 +393,7 @@ def test_trim_search_matches_full_table(monkeypatch):
             assert nodes == code_trim and g_travel_mv == 0.5 and plan == "search"
             return {(code, 10.0): table[code_trim][code] for code in range(4)}
 
-        monkeypatch.setattr(trim_bench, "gains_at", fake_gains)
+        monkeypatch.setattr(trim_bench, "plan_gains", fake_gains)
         chosen, predicted, measured = trim_bench.trim_search(
             None, FakeWake(None, "trim", 1.2, 27, trim.NOMINAL_TRIM, trim.MAX_TRIM_POINTS - 1))
         assert chosen == trim.choose_trim(table)
@@ -395,7 +415,7 @@ def amplifier_state(**changes):
 def test_dc_deck_holds_each_amplifier_node_at_the_first_point(tmp_path):
     bench = trim_bench.Bench(str(tmp_path), "header", "netlist", "root")
     points, _, spans = trim_bench.dc_path(trim_bench.GAIN_PATHS, (10.0,))
-    deck = open(bench.dc_deck(points, {"in": 0.0301, "xrig.xdut.g": 0.61})).read()
+    deck = open(bench.dc_deck("dc", points, {"in": 0.0301, "xrig.xdut.g": 0.61})).read()
     assert "vhold0 hold0 0 0.0301\nshold0 in hold0 hold 0 holdsw on" in deck
     assert "vhold1 hold1 0 0.61\nshold1 xrig.xdut.g hold1 hold 0 holdsw on" in deck
     assert deck.count("holdsw on") == 2
@@ -483,7 +503,7 @@ def test_wake_keeps_its_process_only_at_the_loose_tolerance(tmp_path, monkeypatc
     monkeypatch.setattr(trim_bench, "Session", FakeSession)
     monkeypatch.setattr(trim_bench.Wake, "settled", lambda self: "state")
     wake = trim_bench.Wake(trim_bench.Bench(str(tmp_path), "header", "netlist", "root"),
-                           "trim", 1.2, 27.0, 16, 2)
+                           "trim", 1.2, 27.0, 16, 2, trim_bench.TRIES)
     first = wake.session
     assert len(started) == 1 and "pwl(0 0 1.0u 1.2)" in started[0]
     assert first.commands[0][0] == "option temp=27.0 reltol=0.001 rshunt=1e12"
@@ -539,14 +559,51 @@ def test_wake_tries_again_only_after_a_stop(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_bench.Wake, "settled", lambda self: "state")
     bench = trim_bench.Bench(str(tmp_path), "header", "netlist", "root")
     StoppingSession.stops, StoppingSession.message = 2, "Timestep too small; time = 1.15e-06"
-    wake = trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2)
+    wake = trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2, trim_bench.TRIES)
     assert wake.attempts == 3 and wake.state == "state"
     assert (tmp_path / "trim_trim_wake3.sp").exists()
     # every try stops, so the sample fails
     StoppingSession.count, StoppingSession.stops = 0, len(trim_bench.TRIES)
     with pytest.raises(measure.MeasureError, match="too small"):
-        trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2)
+        trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2, trim_bench.TRIES)
     # any other error fails at once
     StoppingSession.count, StoppingSession.stops, StoppingSession.message = 0, 1, "Error: no such vector"
     with pytest.raises(measure.MeasureError, match="no such vector"):
-        trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2)
+        trim_bench.Wake(bench, "trim", 1.2, 27.0, 16, 2, trim_bench.TRIES)
+    # other benches keep the header's tolerance and the two ramps
+    StoppingSession.count, StoppingSession.stops, StoppingSession.message = 0, 1, "Timestep too small"
+    wake = trim_bench.Wake(bench, "model", 1.2, 27.0, 16, 0)
+    assert wake.attempts == 2 and wake.session.commands[0][0] == "option temp=27.0 rshunt=1e12"
+    assert wake.session.commands[0][-1].endswith("e-06 uic")
+
+
+def test_gains_at_runs_one_state_in_a_session_of_its_own(tmp_path, monkeypatch):
+    made = []
+
+    class OneSession(RecordingSession):
+        def __init__(self, deck, folder, label):
+            super().__init__()
+            self.label = label
+            self.closed = False
+            made.append((open(deck).read(), self))
+
+        def sweep(self, name, spans, offset=0):
+            self.sweeps.append((name, spans, offset, self.temp))
+            points, _, _ = trim_bench.dc_path(trim_bench.GAIN_PATHS, (10.0,))
+            state = dict(good_state(), x=0.031, iout=0.05)
+            state["in"], state["g"] = 0.0301, 0.61
+            return path_table(points, (1.0, 1.585, 2.512, 3.981), state)
+
+        def close(self):
+            self.closed = True
+
+    monkeypatch.setattr(trim_bench, "Session", OneSession)
+    bench = trim_bench.Bench(str(tmp_path), "header", "netlist", "root")
+    nodes = {"in": 0.0301, "xrig.xdut.g": 0.61, "xrig.xdut.x": 0.031, "iout": 0.05,
+             "xrig.xdut.xamp.vc1": 0.0300, "xrig.xdut.xamp.rdy": 1.2, "xrig.xdut.xamp.pdi": 0.0}
+    gains = trim_bench.gains_at(bench, "model", 1.2, 27.0, 16, nodes, (10.0,))
+    assert gains == pytest.approx({(code, 10.0): gain for code, gain in enumerate((1.0, 1.585, 2.512, 3.981))})
+    deck, session = made[0]
+    assert len(made) == 1 and session.label == "model" and session.closed
+    assert (tmp_path / "trim_model.sp").exists() and deck.count("holdsw on") == len(nodes)
+    assert session.sweeps[0][2] == 0
