@@ -173,8 +173,9 @@ A move of the trim inside a wake that stops on 'timestep too small' (slow_cold s
 it again at the new code with the next ramp, as a tester would. Hand runs of the trim bench on
 that sample's CI models and netlist then gave a value (0.61 % trimmed, extracted core). A first
 wake at ngspice's default reltol of 1e-3, tried to cut the wake's CPU, stopped on 'timestep too
-small' at five of six samples tried (tt, the slow and the fast corners), so the wakes keep the
-header's tolerance.
+small' at five of six samples tried (tt, the slow and the fast corners), so the wakes kept the
+header's tolerance then. The trim bench's wakes now run at 1e-3 with retries at tighter
+tolerances (Trim testbench CPU, below).
 
 CPU of the dc paths. In the CI run on a399be4 the corner and untrimmed dc paths went into gmin
 stepping in 160 of 186 runs, 10 to 20 s each. Two causes were found. A gain pin that falls in a dc
