@@ -291,7 +291,8 @@ per-code figures and the yield record.
        higher) broke the G headroom at slow_hot and the follower's output range at slow_cold. Not
        fixed; the rows stay in ``signoff/pending`` with their best figures.
      - ``gain_error_trimmed_8ua`` and ``gain_error_trimmed_12ua`` at every corner; ``mirror_gm``
-       at every corner; the design failures (The 12 dB code at 8 and 12 uA).
+       at every corner, run outside CI for the budget record (no row reads it, so signoff run
+       leaves it out); the design failures (The 12 dB code at 8 and 12 uA).
    * - D11
      - The common drift of the VC1 path under mismatch and the IOUT mirror's code dependence at
        fast_hot.
@@ -311,7 +312,8 @@ per-code figures and the yield record.
        cut the offset sigma from 0.42 to 0.31 mV over 200 samples at tt and raised
        pm_follower_design to 61 degrees; the bandwidth at slow_hot fell from 12.2 to 11.2 MHz. In
        the trim bench's 20 samples e(12 dB) - e(0 dB) spreads 0.88 % sigma at slow_cold (1.24
-       before) and 0.91 % at fast_hot (0.99), with the new device count drawing other values.
+       before) and 0.91 % at fast_hot (0.99) in a trial run, but 1.0 % at every corner in the CI run
+       on d07103c, whose draws differ with the new device count.
      - ``offset`` over 20 samples at every corner; ``loop_follower`` and ``ac`` on the extracted
        core.
    * - D13
@@ -323,8 +325,9 @@ per-code figures and the yield record.
    * - D14
      - The mean chosen trim code was 17.6 to 18.1 and one sample needed 28 or 29 of 31.
      - minor
-     - The re-centred taps bring the mean to about 17; the bench prints ``code_margin``, held by
-       the project row ``trim_code_margin`` (2 codes or more) at every corner and sample.
+     - With the re-centred taps the mean chosen code is 16.2 to 16.9 at the five corners and the
+       codes span 13 to 21 (CI run on d07103c); the bench prints ``code_margin``, held by the
+       project row ``trim_code_margin`` (2 codes or more) at every corner and sample.
      - ``trim_code_margin`` over 20 samples at every corner; 40-sample runs (crossings document).
    * - D15
      - The product's trim procedure and its simulation testbench shared one module.
