@@ -142,14 +142,16 @@ def woken_state(nodes):
         raise measure.MeasureError(f"node {missing} is not in the woken state")
 
 
-DECK = """tayvo trim {label}
-.include {header}
+INCLUDES = """.include {header}
 .include {netlist}
 .include {root}/spice/core.spice
 .include {root}/spice/amp.spice
 .include {root}/spice/tayvo.spice
 .include {root}/benches/board.inc
-{nodeset}
+"""
+
+DECK = """tayvo trim {label}
+""" + INCLUDES + """{nodeset}
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vrefs 0 {vref}
@@ -195,13 +197,7 @@ cpd in 0 200f
 """
 
 DC_DECK = """tayvo trim dc
-.include {header}
-.include {netlist}
-.include {root}/spice/core.spice
-.include {root}/spice/amp.spice
-.include {root}/spice/tayvo.spice
-.include {root}/benches/board.inc
-vdd vdd 0 {vdd}
+""" + INCLUDES + """vdd vdd 0 {vdd}
 vss vss 0 0
 vref vrefs 0 {{vref}}
 vpdn pds 0 0
