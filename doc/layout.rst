@@ -15,7 +15,8 @@ The picture is drawn from ``build/gds/core.gds`` by ``klayout -b -r layout/pictu
 Floorplan
 ---------
 
-The cell is 87.4 um wide and 401.3 um tall (35,086 um2 as LVS reports it in ``core.area_um2``).
+The cell is 87.4 um wide and 404.3 um tall (35,348 um2 as LVS reports it in ``core.area_um2``, CI
+run on 38e8e70).
 Devices are placed in sixteen rows, numbered from the bottom.
 
 .. list-table::
@@ -208,9 +209,9 @@ files. Layout dummies are shorted devices and drop out of the comparison.
 Extracted wiring capacitance
 ----------------------------
 
-Magic's extraction (capacitance only) gives 1,486 fF of wiring capacitance in all
-(``core.wiring_fF``). The table lists the capacitance of each net to all other nets, from the
-extracted layout (``signoff extract signoff/core.toml core``). The estimated wire loads that the
+Magic's extraction (capacitance only) gives 1,499 fF of wiring capacitance in all
+(``core.wiring_fF``, CI run on 38e8e70). The table lists the capacitance of each net to all other nets, from the
+extracted layout before the 0.3 um power-down headers and the 50 kohm XRP (``signoff extract signoff/core.toml core``). The estimated wire loads that the
 schematic of the core carried before it was drawn are given for comparison.
 
 .. list-table::
