@@ -2,10 +2,14 @@
 
 import math
 import os
+import re
 
 import numpy as np
 
 GAIN_DB = (0.0, 4.0, 8.0, 12.0)
+
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(Exception):
@@ -51,6 +55,25 @@ def read_single(path):
     if not all(math.isfinite(value) for value in values):
         raise MeasureError(f"{path}: non-finite value")
     return values
+
+
+def read_figures(path):
+    """{name: value} of the name = value lines that a bench or command printed into its log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such log")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"{path}: {match.group(1)} is not a number: {line.strip()}")
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path}: {match.group(1)} is not finite")
+                figures[match.group(1)] = value
+    return figures
 
 
 # transient gain per code

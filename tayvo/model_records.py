@@ -333,19 +333,10 @@ def trimmed_errors(trim_params, corner_params, sigmas, draws, seed):
 
 def read_figures(path):
     """The name = value lines of a bench log."""
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-            if match:
-                try:
-                    value = float(match.group(2))
-                except ValueError:
-                    raise RecordError(f"{path}: {match.group(1)} is not a number")
-                if not math.isfinite(value):
-                    raise RecordError(f"{path}: {match.group(1)} is not finite")
-                figures[match.group(1)] = value
-    return figures
+    try:
+        return measure.read_figures(path)
+    except measure.MeasureError as error:
+        raise RecordError(str(error))
 
 
 def trim_samples(folder, corner, count):

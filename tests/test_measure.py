@@ -170,3 +170,21 @@ def test_read_single(tmp_path):
     path = write(tmp_path / "two.txt", [[0, 1], [1, 2]])
     with pytest.raises(measure.MeasureError):
         measure.read_single(path)
+
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("Circuit: tayvo\ncode = 17\nerror_code3_pct = -1.25e-1\ntrim tt: code=17, cpu_s=20\n")
+    assert measure.read_figures(str(log)) == {"code": 17.0, "error_code3_pct": -0.125}
+
+
+def test_read_figures_bad(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such log"):
+        measure.read_figures(str(tmp_path / "missing.log"))
+    log = tmp_path / "command.log"
+    log.write_text("code = seventeen\n")
+    with pytest.raises(measure.MeasureError, match="code is not a number"):
+        measure.read_figures(str(log))
+    log.write_text("error_code0_pct = nan\n")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.read_figures(str(log))

@@ -13,7 +13,6 @@ least. Usage:
 import argparse
 import itertools
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -23,7 +22,6 @@ from tools import gen_ladder  # noqa: E402
 
 INPUTS = {"": 10.0, "_8ua": 8.0, "_12ua": 12.0}
 PROCESS = {"tt": "tt", "slow_cold": "ss", "slow_hot": "ss", "fast_hot": "ff", "fast_cold": "ff"}
-LINE = re.compile(r"^(\w+) = (\S+)$")
 SPAN = 6
 # design targets of the trimmed error: 2.0 % at 10 uA, the limit itself at 8 and 12 uA
 TARGET_PCT = {10.0: 2.0, 8.0: 2.5, 12.0: 2.5}
@@ -34,15 +32,7 @@ def read_run(folder):
     path = os.path.join(folder, "command.log")
     if not os.path.isfile(path):
         raise measure.MeasureError(f"{path}: no trim testbench log")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            match = LINE.match(line.strip())
-            if match:
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise measure.MeasureError(f"{path}: not a number: {line.strip()}")
+    values = measure.read_figures(path)
     errors = {}
     for code in range(4):
         for suffix, input_ua in INPUTS.items():

@@ -17,6 +17,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from tayvo import measure  # noqa: E402
+
 CROSSINGS = (
     # name, process, vdd, temp, passives
     ("slow_cold_high", "ss", 1.32, -10, "wcs"),
@@ -30,7 +34,6 @@ BENCHES = ("function", "wakeup", "startup", "supply_dip", "loop_gate", "loop_fol
 
 FOLDER = "build/crossings"
 ROW = re.compile(r"^row (?P<row>\S+), (?P<verdict>met|missed|measured|not measured)[^:]*: (?P<text>.*)$")
-FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
 
 TRIM_INPUTS = ((8.0, "_8ua"), (10.0, ""), (12.0, "_12ua"))
 TRIM_CODES = range(4)
@@ -43,17 +46,10 @@ class TrimError(Exception):
 
 def trim_figures(path):
     """Figures a trim sample printed, {name: value}; a sample that printed none failed."""
-    if not os.path.isfile(path):
-        raise TrimError(f"{path}: no such log")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    figures[match.group("name")] = float(match.group("value"))
-                except ValueError:
-                    raise TrimError(f"{path}: not a number: {line.strip()}")
+    try:
+        figures = measure.read_figures(path)
+    except measure.MeasureError as error:
+        raise TrimError(str(error))
     names = ["code"] + [f"error_code{code}{suffix}_pct" for _, suffix in TRIM_INPUTS for code in TRIM_CODES]
     missing = [name for name in names if name not in figures]
     if missing:
