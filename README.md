@@ -42,8 +42,9 @@ only, and the other blocks (VC1 driver, ibias, ladder, pdctl) from their schemat
 estimated wire loads; signoff labels such runs "schematic" because part of the netlist is.
 Mismatch rows show the least and greatest value of their 20 fixed-seed samples. Limits are in
 `signoff/tayvo.limits.toml` (the specification's) and `signoff/tayvo.toml` (the project's design
-rows). The datasheet, `doc/datasheet.rst`, gives each row with its minimum, typical and maximum,
-its source and its run.
+rows). The two bandwidth rows are the -3 dB bandwidth of IOUT over IN at 12 dB and 10 uA DC input;
+the bandwidth falls as the input current rises (datasheet, Frequency response). The datasheet,
+`doc/datasheet.rst`, gives each row with its minimum, typical and maximum, its source and its run.
 
 | row | unit | tt | slow_cold | slow_hot | fast_hot | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
