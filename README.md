@@ -110,7 +110,8 @@ prints the CPU time of each bench at each corner.
 
 Open items, with their best figures, are in `signoff/pending`, which CI prints: the trimmed gain
 error at 12 uA, the trim bench's CPU (17 to 30 s a sample on average at each corner, 13 of 100
-samples over the 30 s budget), the trim bench's misses at three crossings of the specification's
+samples over the 30 s budget), the whole CI's CPU on a slower machine (9,970 s, 2.77 hours against
+2.5, in the CI run on cafd1e0), the trim bench's misses at three crossings of the specification's
 ranges, and a note on how signoff reports a row without a limit. The 12 dB code's rise with the
 input and its temperature move come from M2's drain-end inversion, and more M2 overdrive is
 blocked by the G headroom at slow_hot and the follower's output range at slow_cold; the analysis
