@@ -42,9 +42,9 @@ only, and the other blocks (VC1 driver, ibias, ladder, pdctl) from their schemat
 estimated wire loads; signoff labels such runs "schematic" because part of the netlist is.
 Mismatch rows show the least and greatest value of their 20 fixed-seed samples. Limits are in
 `signoff/tayvo.limits.toml` (the specification's) and `signoff/tayvo.toml` (the project's design
-rows). The two bandwidth rows are the -3 dB bandwidth of IOUT over IN at 12 dB and 10 uA DC input;
-the bandwidth falls as the input current rises (datasheet, Frequency response). The datasheet,
-`doc/datasheet.rst`, gives each row with its minimum, typical and maximum, its source and its run.
+rows); the two bandwidth rows are at 12 dB and 10 uA DC input (datasheet, Frequency response).
+The datasheet, `doc/datasheet.rst`, gives each row with its minimum, typical and maximum, its
+source and its run.
 
 | row | unit | tt | slow_cold | slow_hot | fast_hot | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
@@ -110,15 +110,15 @@ prints the CPU time of each bench at each corner.
 
 Open items, with their best figures, are in `signoff/pending`, which CI prints: the trimmed gain
 error at 12 uA, the trim bench's CPU (17 to 30 s a sample on average at each corner, 13 of 100
-samples over the 30 s budget), the whole CI's CPU on a slower machine (9,970 s, 2.77 hours against
-2.5, in the CI run on cafd1e0), the trim bench's misses at three crossings of the specification's
-ranges, and a note on how signoff reports a row without a limit. The 12 dB code's rise with the
-input and its temperature move come from M2's drain-end inversion, and more M2 overdrive is
-blocked by the G headroom at slow_hot and the follower's output range at slow_cold; the analysis
-is in the drift document (Budget after trim) and the attempts in the design failures. The design
-review findings and the tests that cover them are in `doc/design_review.rst`, the design failures
-in `doc/failures.rst`, the gain model in `doc/model.rst`, the gain drift budget in
-`doc/drift.rst`, the follower offset by device pair in `doc/offset.rst`, and runs at the
+samples over the 30 s budget, in the CI run on d07103c), the whole CI's CPU (9,970 s, 2.77 hours
+against 2.5, in the CI run on cafd1e0 on a slower machine), the trim bench's misses at three
+crossings of the specification's ranges, and a note on how signoff reports a row without a limit.
+The 12 dB code's rise with the input and its temperature move come from M2's drain-end inversion,
+and more M2 overdrive is blocked by the G headroom at slow_hot and the follower's output range at
+slow_cold; the analysis is in the drift document (Budget after trim) and the attempts in the design
+failures. The design review findings and the tests that cover them are in `doc/design_review.rst`,
+the design failures in `doc/failures.rst`, the gain model in `doc/model.rst`, the gain drift budget
+in `doc/drift.rst`, the follower offset by device pair in `doc/offset.rst`, and runs at the
 crossings of the specification's ranges in `doc/crossings.rst`.
 
 Pins
