@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/tayvo.toml
 CONFIGS = core tayvo
 
-.PHONY: setup typical test unit signoff ladder corners clean layout
+.PHONY: setup typical test unit signoff ladder corners clean layout latchup
 
 setup:
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -24,7 +24,7 @@ signoff: setup layout
 	$(PYTHON) tools/cpu_table.py $(addprefix build/signoff/,$(CONFIGS)) || status=1; \
 	exit $$status
 
-test: unit signoff
+test: unit latchup signoff
 
 ladder:
 	$(PYTHON) tools/gen_ladder.py
@@ -33,6 +33,11 @@ ladder:
 .PHONY: layout
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/core.py
+
+# LU.b on the drawn core, every part of each N+ area (the kit's deck reports only an area with no
+# part near a tie), as the specification asks the project to measure it itself
+latchup: setup layout
+	$(or $(PYTHON_EXE),$(PYTHON)) tools/latchup.py build/gds/core.gds core
 
 # wake-up trace at slow_hot from the wakeup testbench, schematic
 .PHONY: wakeup-plot

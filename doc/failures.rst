@@ -91,6 +91,14 @@ When the OTA load cascodes grew to 12 um fingers, the top of their row lay 26 um
 tie, and DRC reported LU.a (P+ active in an n-well within 20 um of a tie) four times. A row whose
 devices reach more than 15 um above its tie now gets a second tie above its gate tracks.
 
+The OTA cascode row held the sink bias XNG/XNP, whose 18 um fingers sat above the row's eleven
+source and drain tracks. The row's two substrate ties were 40.7 um apart, so a 0.7 um band across
+the middle of those fingers lay 20.36 um from both, over the 20 um of LU.b. The kit's main deck
+did not report it, because its LU.b flags only an N+ area with no part near a tie; a check of
+every part (in a run outside the project) reported eight areas. XNG/XNP now have a row of their
+own, whose ties leave every part of them within 20 um, and ``tools/latchup.py`` measures every
+part of the drawn core's N+ active in ``make test``.
+
 With the extracted core in the amplifier, the OTA boosters (XBA/XBB with XDA/XDB) went into a limit
 cycle after the timed wake from power-down. IOUT swung between about 30 and 140 uA to the end of
 the 4 us record at slow_cold and fast_cold, and settled only after 2.4 us at tt, where the

@@ -8,7 +8,7 @@ schematic files of the core, flattens them, and stops if a device or port is lef
 layout follows the schematic's sizes. ``make layout`` writes ``build/gds/core.gds``.
 
 .. image:: layout.png
-   :alt: core layout, sixteen rows of devices joined by vertical Metal3 spines
+   :alt: core layout, seventeen rows of devices joined by vertical Metal3 spines
 
 The picture is drawn from ``build/gds/core.gds`` by ``klayout -b -r layout/picture.py``.
 
@@ -17,7 +17,7 @@ Floorplan
 
 The cell is 87.4 um wide and 404.3 um tall (35,348 um2 as LVS reports it in ``core.area_um2``, CI
 run on 38e8e70).
-Devices are placed in sixteen rows, numbered from the bottom.
+Devices are placed in seventeen rows, numbered from the bottom.
 
 .. list-table::
    :header-rows: 1
@@ -70,17 +70,20 @@ Devices are placed in sixteen rows, numbered from the bottom.
    * - 12
      - NMOS
      - VSS
-     - OTA cascodes XCA/XCB and their boosters XBA/XBB, sink bias XNG/XNP, OTA footer and output
-       pull-down
-   * - 13, 14
+     - OTA cascodes XCA/XCB and their boosters XBA/XBB, OTA footer and output pull-down
+   * - 13
+     - NMOS
+     - VSS
+     - sink bias XNG/XNP
+   * - 14, 15
      - NMOS
      - VSS
      - OTA degenerated sinks XNA/XNB
-   * - 15
+   * - 16
      - rppd
      - VSS
      - degeneration XRA/XRB, sink bias resistors XRG/XRS, cascode bias XRP, zero resistor XRZ
-   * - 16
+   * - 17
      - MIM
      - VSS
      - compensation capacitor XCC and the booster capacitors XDA/XDB
@@ -88,8 +91,11 @@ Devices are placed in sixteen rows, numbered from the bottom.
 The OTA's input pair, cascodes and sinks sit in adjacent rows, so the fold nodes stay short.
 Every row has a substrate or n-well tie (ptap1 or ntap1) along its lower edge, over the whole row
 length, on the row's bulk net. A row whose devices reach more than 15 um above that tie gets a
-second tie above its gate tracks, which keeps every active area well inside the 20 um of the
-latch-up rules. Source, drain and resistor terminals drop to Metal2 tracks below the devices, and
+second tie above its gate tracks. The latch-up rules (LU.a, LU.b) ask every part of an active area
+to lie within 20 um of a tie, and in a row with two ties that holds only while the ties are at
+most 40 um apart. The sink bias XNG/XNP (18 um fingers) therefore has a row of its own: beside the
+OTA cascodes, under that row's eleven source and drain tracks, the middle of its fingers would be
+20.36 um from both ties. Source, drain and resistor terminals drop to Metal2 tracks below the devices, and
 gates rise to Metal2 tracks above them. Tracks are placed on a 0.8 um pitch, wider than the rules
 need, because the tracks of the interleaved devices run in parallel over the whole row. A net
 that spans several rows is carried by one vertical Metal3 spine, 0.2 um wide on a pitch of at
@@ -193,13 +199,20 @@ Verification
 follower offset of the extracted core. ``signoff run signoff/core.toml`` runs all of them.
 
 DRC runs the PDK's KLayout decks on one thread: the main deck (front end and back end, with the
-recommended rules) and the maximal deck. The cell has no error in either. The two rules that the
-specification asks to be measured as well are among these decks' rules, so the project has no
-script of its own for them:
+recommended rules) and the maximal deck. The cell has no error in either. The specification asks
+for two of the kit's rules to be measured by a script of the project's own as well:
 
-* LU.b, every part of an N+ area outside an n-well within 20 um of a substrate tie;
+* LU.b, every part of an N+ area outside an n-well within 20 um of a substrate tie. The main
+  deck's LU.b reports an N+ area only when no part of it is within 20 um of a tie, so an area
+  whose ends are near ties and whose middle is not passes there; the maximal deck has no LU.b.
+  ``tools/latchup.py`` measures every part: it grows the substrate ties by a distance until they
+  cover all N+ active outside the n-wells, and prints that distance and where it is. ``make
+  latchup`` runs it on ``build/gds/core.gds`` and fails over 20 um; ``make test`` runs it before
+  signoff. Its tests include the deliberate bug ``tests/faults/sink_bias_in_cascode_row.patch``,
+  which draws the sink bias back in the cascode row and must be measured at 20.36 um.
 * the spacing beside wide lines, M1.e and M1.f on Metal1, M2.e to M5.e and M2.f to M5.f on
-  Metal2 to Metal5, and TM2.bR on TopMetal2.
+  Metal2 to Metal5, and TM2.bR on TopMetal2. The project has no script of its own for these; it
+  relies on the decks' rules of those names.
 
 Density rules are left to the finished chip, and antenna rules are not run.
 

@@ -26,7 +26,7 @@ POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 PITCH = 0.8  # twice the metal 2 rules, because tracks of interleaved devices run in parallel over a whole row
 SPINES = 1.0  # wider than the metal 3 rules need, to keep the coupling between long spines low
-REACH = 15.0  # farthest active edge from a row's tie, under the 20 um of the latch-up rules
+REACH = 15.0  # a row whose active reaches farther than this above its tie gets a second tie on top
 
 
 def pattern(a, b, order, rows=1):
@@ -56,7 +56,10 @@ ROWS = [
                      ("XCC.XHD", 1), ("XCC.XA.XHD", 1)]),
     ("pmos", "VDD", flanked(pattern("XCC.XA.XIA", "XCC.XA.XIB", "BAABBAABBA", rows=2))),
     ("nmos", "VSS", [*flanked(pattern("XCC.XA.XCA", "XCC.XA.XCB", "ABBA")), *flanked(pattern("XCC.XA.XBA", "XCC.XA.XBB", "AB")),
-                     ("XCC.XA.XNG", 1), ("XCC.XA.XNP", 1), ("XCC.XA.XFT", 1), ("XCC.XA.XPO", 1)]),
+                     ("XCC.XA.XFT", 1), ("XCC.XA.XPO", 1)]),
+    # the sink bias has a row of its own, beside the sinks it mirrors: in the cascode row, under
+    # that row's eleven tracks, the middle of its 18 um fingers would be over 20 um from both ties (LU.b)
+    ("nmos", "VSS", [("XCC.XA.XNG", 1), ("XCC.XA.XNP", 1)]),
     ("nmos", "VSS", flanked(pattern("XCC.XA.XNA", "XCC.XA.XNB", "ABBAABBAAB", rows=2))),
     ("nmos", "VSS", flanked(pattern("XCC.XA.XNA", "XCC.XA.XNB", "BAABBAABBA", rows=2))),
     ("res", "VSS", [*pattern("XCC.XA.XRA", "XCC.XA.XRB", "ABBA"), *pattern("XCC.XA.XRG", "XCC.XA.XRS", "ABBA"),

@@ -146,8 +146,9 @@ code; the second runs the unit tests and the whole sign-off, as CI does.
     make typical
     make test
 
-`make test` builds the core layout (`make layout`), runs the unit tests and then `signoff run` on
-both configurations, timing every simulation, and prints the CPU time of each bench at each
+`make test` builds the core layout (`make layout`), runs the unit tests, measures the latch-up
+rule LU.b on every part of the core's N+ active (`make latchup`, `tools/latchup.py`), and then runs
+`signoff run` on both configurations, timing every simulation, and prints the CPU time of each bench at each
 corner. `make corners BENCH=ac` runs one testbench at every corner while designing, `make
 wakeup-plot` draws `doc/wakeup.png`, and `make ladder` regenerates `spice/ladder.spice` from
 `tools/gen_ladder.py`. `make nodesets` writes `benches/nodesets.inc` and
@@ -170,6 +171,6 @@ Layout of the repository
 | `benches/` | the ngspice testbenches that `signoff/tayvo.toml` runs; `benches/blocks/` holds the block benches |
 | `tayvo/` | the trim procedure, the gain model and its testbench, and the measurements that turn bench data into figures |
 | `layout/` | the core layout script (`core.py`) and its picture (`picture.py`) |
-| `tools/` | the ladder generator, the CPU table, the results table, the crossings runner and the wake-up plot |
+| `tools/` | the ladder generator, the latch-up measurement, the CPU table, the results table, the crossings runner and the wake-up plot |
 | `tests/` | unit tests of the measurements, the trim procedure and the tools, and the planted faults |
 | `doc/` | datasheet, gain model, design review findings, design failures, drift budget, crossings, layout, and the wake-up and layout pictures |
