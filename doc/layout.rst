@@ -15,8 +15,8 @@ The picture is drawn from ``build/gds/core.gds`` by ``klayout -b -r layout/pictu
 Floorplan
 ---------
 
-The cell is 87.4 um wide and 404.3 um tall (35,348 um2 as LVS reports it in ``core.area_um2``, CI
-run on 38e8e70).
+The cell is 87.4 um wide and 416.8 um tall (36,438 um2 as LVS reports it in ``core.area_um2``, CI
+run on 16ecdb4).
 Devices are placed in seventeen rows, numbered from the bottom.
 
 .. list-table::
@@ -95,14 +95,17 @@ second tie above its gate tracks. The latch-up rules (LU.a, LU.b) ask every part
 to lie within 20 um of a tie, and in a row with two ties that holds only while the ties are at
 most 40 um apart. The sink bias XNG/XNP (18 um fingers) therefore has a row of its own: beside the
 OTA cascodes, under that row's eleven source and drain tracks, the middle of its fingers would be
-20.36 um from both ties. Source, drain and resistor terminals drop to Metal2 tracks below the devices, and
-gates rise to Metal2 tracks above them. Tracks are placed on a 0.8 um pitch, wider than the rules
-need, because the tracks of the interleaved devices run in parallel over the whole row. A net
-that spans several rows is carried by one vertical Metal3 spine, 0.2 um wide on a pitch of at
-least 1 um. Adjacent PMOS rows on the same bulk net share one n-well rectangle, so the buried
-layer that the PDK derives from it has no notch. Resistors are rppd hairpins of two segments
-joined on Metal1. The MIM plates come down to Metal1 through via stacks, the top plate through
-TopVia1 and a Metal5 island of its own.
+20.36 um from both ties. In the present layout every part of the N+ active outside the n-wells
+is within 14.11 um of a substrate tie (``make latchup``, CI run on 16ecdb4).
+
+Source, drain and resistor terminals drop to Metal2 tracks below the devices, and gates rise to
+Metal2 tracks above them. Tracks are placed on a 0.8 um pitch, wider than the rules need, because
+the tracks of the interleaved devices run in parallel over the whole row. A net that spans several
+rows is carried by one vertical Metal3 spine, 0.2 um wide on a pitch of at least 1 um. Adjacent
+PMOS rows on the same bulk net share one n-well rectangle, so the buried layer that the PDK derives
+from it has no notch. Resistors are rppd hairpins of two segments joined on Metal1. The MIM plates
+come down to Metal1 through via stacks, the top plate through TopVia1 and a Metal5 island of its
+own.
 
 The two halves of the OTA are kept apart where they would run side by side. The spines of the
 booster outputs (ga, gb) and of the fold nodes (fa, fb) keep at least 6 um from each other, and
@@ -222,8 +225,8 @@ files. Layout dummies are shorted devices and drop out of the comparison.
 Extracted wiring capacitance
 ----------------------------
 
-Magic's extraction (capacitance only) gives 1,499 fF of wiring capacitance in all
-(``core.wiring_fF``, CI run on 38e8e70). The table lists the capacitance of each net to all other nets, from the
+Magic's extraction (capacitance only) gives 1,475 fF of wiring capacitance in all
+(``core.wiring_fF``, CI run on 16ecdb4). The table lists the capacitance of each net to all other nets, from the
 extracted layout before the 0.3 um power-down headers and the 50 kohm XRP (``signoff extract signoff/core.toml core``). The estimated wire loads that the
 schematic of the core carried before it was drawn are given for comparison.
 
