@@ -45,7 +45,7 @@ def disc(radius):
 
 def beyond(nplus, ties, distance):
     # the parts of N+ active farther than distance (dbu) from every tie
-    return nplus - ties.minkowski_sum(disc(distance)) if distance > 0 else nplus - ties
+    return nplus - ties.minkowski_sum(disc(distance))
 
 
 def farthest(nplus, ties, dbu):
@@ -56,8 +56,6 @@ def farthest(nplus, ties, dbu):
         raise ValueError("no substrate tie")
     box = (nplus + ties).bbox()
     low, high = 0.0, math.hypot(box.width(), box.height()) * dbu + 1.0
-    if beyond(nplus, ties, 0).is_empty():
-        return 0.0, nplus.bbox().center().to_dtype(dbu)
     while high - low > STEP:
         middle = (low + high) / 2
         if beyond(nplus, ties, round(middle / dbu)).is_empty():
