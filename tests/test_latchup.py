@@ -104,9 +104,8 @@ def test_bad_inputs_fail(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout\n" * 10)
     assert run(str(garbled)).returncode == 1
-    no_ties = gds(tmp_path / "no_ties.gds", [(ACTIV, 0, 2, 10, 30)])
-    assert "no substrate tie" in run(no_ties).stderr and run(no_ties).returncode == 1
-    no_nplus = gds(tmp_path / "no_nplus.gds", tie(0, 0, 10, 1))
-    assert "no N+ active" in run(no_nplus).stderr and run(no_nplus).returncode == 1
+    for boxes, reason in (([(ACTIV, 0, 2, 10, 30)], "no substrate tie"), (tie(0, 0, 10, 1), "no N+ active")):
+        result = run(gds(tmp_path / "bad.gds", boxes))
+        assert result.returncode == 1 and reason in result.stderr
     assert run(gds(tmp_path / "cell.gds", [*tie(0, 0, 10, 1), (ACTIV, 0, 2, 10, 5)]), "nocell").returncode == 1
     assert run().returncode == 1
