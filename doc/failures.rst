@@ -351,6 +351,14 @@ another. The offset of the shifter's booster pair held the M3 and M4 drains 10 t
 and the VGS3 - VGS4 error that this leaves moved by 0.3 to 0.5 mV between tt and fast_hot. The pair
 and its loads got four to six times the area, which halves the drain mismatch.
 
+When the sink bias got a row of its own (core layout, above), the extraction listed the core's
+devices in another order, so each fixed seed gave each device another mismatch draw. The 20 seeds,
+which had met 2.5 % at 8 and 10 uA, then missed at both: 2.66 % at 10 uA (fast_hot sample 4) and
+2.84 % at 8 uA (slow_cold sample 17), each by its 12 dB code, the spread between samples of the
+12 uA row. Sixty seeds at tt give the same spread in both orders (worst trimmed error at 10 uA
+2.28 % with the former order, 1.41 % with the new). Nothing is mended: the two rows are open beside
+the 12 uA row.
+
 OTA cascode boosters
 --------------------
 

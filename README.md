@@ -120,10 +120,12 @@ CI took 904 s on 8 cores and 6,559 s of CPU (1.8 hours, against 2.5) in that run
 prints the CPU time of each bench at each corner.
 
 Open items, with their best figures, are in `signoff/pending`, which CI prints: the trimmed gain
-error at 8, 10 and 12 uA, the trim bench's CPU (17 to 30 s a sample on average at each corner, 13 of 100
-samples over the 30 s budget, in the CI run on d07103c), the whole CI's CPU (9,970 s, 2.77 hours
-against 2.5, in the CI run on cafd1e0 on a slower machine), the trim bench's misses at three
-crossings of the specification's ranges, and a note on how signoff reports a row without a limit.
+error at 8, 10 and 12 uA, the trim bench's CPU (27 to 43 s a sample on average at each corner, 63
+of 100 samples over the 30 s budget, in the CI run on 348041f), the trim bench's misses at three
+crossings of the specification's ranges, the project's own script for the wide-line spacing rules,
+which is not built, and a note on how signoff reports a row without a limit. The whole CI took
+7,186 s of CPU in the run on 348041f, within the 2.5 hours; on the slower machine of the runs on
+cafd1e0 and 7a610aa it took 9,970 and 10,829 s, over them.
 The 12 dB code's rise with the input and its temperature move come from M2's drain-end inversion,
 and more M2 overdrive is blocked by the G headroom at slow_hot and the follower's output range at
 slow_cold; the analysis is in the drift document (Budget after trim) and the attempts in the design
