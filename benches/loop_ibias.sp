@@ -14,7 +14,7 @@ xpin high high high vss vss vss vss pd vrefs g1 g0 t4 t3 t2 t1 t0 pdin vref pinr
 xlad vref vc1 vc2 vtap g1 g0 t4 t3 t2 t1 t0 pdin vdd vss ladder
 
 * the dc path is closed through a large inductor and the test signal enters through a large capacitor
-xdut ib ib4 ibv ibc vtap pdin rdy out shg vdd vss ibias_open
+xdut ib ib4 ibv ibc vtap iov pdin rdy out shg vdd vss ibias_open
 lbreak out shg 1g
 cinject shg inject 1
 vinject inject 0 dc 0 ac 1

@@ -53,146 +53,126 @@ own section below.
      - Rows
    * - slow_cold_high
      - function
-     - function_typical: met, 0.807963 % (at most 12) at slow_cold_high; function: met, 0.807963 % (at most 12) at slow_cold_high
+     - function_typical: met, 0.341833 % (at most 12) at slow_cold_high; function: met, 0.341833 % (at most 12) at slow_cold_high
    * - slow_cold_high
      - ota_dc
-     - ota_gain: met, 82.0694 dB (at least 66) at slow_cold_high
+     - ota_gain: met, 83.3768 dB (at least 66) at slow_cold_high
    * - slow_cold_high
      - offset
-     - follower_offset_nominal: met, 0.0133801 mV (at most 0.3) at slow_cold_high
+     - follower_offset_nominal: met, 0.0106791 mV (at most 0.3) at slow_cold_high
    * - slow_cold_high
      - loop_vc1
-     - pm_vc1: met, 74.5991 deg (at least 45) at slow_cold_high
+     - pm_vc1: met, 67.2264 deg (at least 45) at slow_cold_high
    * - slow_cold_high
      - loop_ibias
-     - pm_ibias: met, 78.379 deg (at least 45) at slow_cold_high; gm_ibias: met, 9.35207 dB (at least 6) at slow_cold_high
+     - pm_ibias: met, 78.7259 deg (at least 45) at slow_cold_high; gm_ibias: met, 9.48703 dB (at least 6) at slow_cold_high
    * - slow_cold_high
      - startup
-     - startup: met, 14.7342 uA (at least 1) at slow_cold_high; input_clamp_peak: met, 0.421003 V (at most 0.6) at slow_cold_high
+     - startup: met, 15.4011 uA (at least 1) at slow_cold_high; input_clamp_peak: met, 0.420779 V (at most 0.6) at slow_cold_high
    * - slow_cold_high
      - shifter_booster
      - booster_overshoot: met, 4.04802 % (at most 10) at slow_cold_high
    * - slow_cold_high
      - wakeup
-     - wakeup: met, 0.59266 us (at most 2) at slow_cold_high; wakeup_ready_once: met, 1 (at least 1, at most 1) at slow_cold_high; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at slow_cold_high; wakeup_cold: met, 0.750056 us (at most 2) at slow_cold_high; wakeup_target: met, 0.59266 us (at most 1.5) at slow_cold_high
+     - wakeup: met, 0.729004 us (at most 2) at slow_cold_high; wakeup_ready_once: met, 1 (at least 1, at most 1) at slow_cold_high; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at slow_cold_high; wakeup_cold: met, 0.943161 us (at most 2) at slow_cold_high; wakeup_target: met, 0.729004 us (at most 1.5) at slow_cold_high
    * - slow_cold_high
      - window
-     - window_ota_margin: met, 168.711 mV (at least 100) at slow_cold_high; window_follower_gain: met, 88.0018 dB (at least 66) at slow_cold_high; window_m2_margin: met, 134.464 mV (at least 30) at slow_cold_high; window_g_headroom: met, 350.82 mV (at least 0) at slow_cold_high
+     - window_ota_margin: met, 177.11 mV (at least 100) at slow_cold_high; window_follower_gain: met, 89.3637 dB (at least 66) at slow_cold_high; window_m2_margin: met, 166.705 mV (at least 30) at slow_cold_high; window_follower_gain_0db: met, 88.4635 dB (at least 66) at slow_cold_high; window_g_headroom: met, 288.871 mV (at least 0) at slow_cold_high
    * - fast_hot_low
      - function
-     - function_typical: met, 2.95285 % (at most 12) at fast_hot_low; function: met, 2.95285 % (at most 12) at fast_hot_low
+     - function_typical: met, 1.44412 % (at most 12) at fast_hot_low; function: met, 1.44412 % (at most 12) at fast_hot_low
    * - fast_hot_low
      - ota_dc
-     - ota_gain: met, 73.6839 dB (at least 66) at fast_hot_low
+     - ota_gain: met, 72.2055 dB (at least 66) at fast_hot_low
    * - fast_hot_low
      - offset
-     - follower_offset_nominal: met, 0.104395 mV (at most 0.3) at fast_hot_low
+     - follower_offset_nominal: met, 0.115394 mV (at most 0.3) at fast_hot_low
    * - fast_hot_low
      - loop_vc1
-     - pm_vc1: met, 73.9904 deg (at least 45) at fast_hot_low
+     - pm_vc1: met, 66.7181 deg (at least 45) at fast_hot_low
    * - fast_hot_low
      - loop_ibias
-     - pm_ibias: met, 71.8631 deg (at least 45) at fast_hot_low; gm_ibias: met, 8.82017 dB (at least 6) at fast_hot_low
+     - pm_ibias: met, 72.228 deg (at least 45) at fast_hot_low; gm_ibias: met, 8.96981 dB (at least 6) at fast_hot_low
    * - fast_hot_low
      - startup
-     - startup: met, 8.27749 uA (at least 1) at fast_hot_low; input_clamp_peak: met, 0.291213 V (at most 0.6) at fast_hot_low
+     - startup: met, 8.62239 uA (at least 1) at fast_hot_low; input_clamp_peak: met, 0.290402 V (at most 0.6) at fast_hot_low
    * - fast_hot_low
      - shifter_booster
      - booster_overshoot: met, 5.3029 % (at most 10) at fast_hot_low
    * - fast_hot_low
      - wakeup
-     - wakeup: met, 0.999961 us (at most 2) at fast_hot_low; wakeup_ready_once: met, 1 (at least 1, at most 1) at fast_hot_low; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at fast_hot_low; wakeup_cold: met, 1.08146 us (at most 2) at fast_hot_low; wakeup_target: met, 0.999961 us (at most 1.5) at fast_hot_low
+     - wakeup: met, 0.959608 us (at most 2) at fast_hot_low; wakeup_ready_once: met, 1 (at least 1, at most 1) at fast_hot_low; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at fast_hot_low; wakeup_cold: met, 1.11158 us (at most 2) at fast_hot_low; wakeup_target: met, 0.959608 us (at most 1.5) at fast_hot_low
    * - fast_hot_low
      - window
-     - window_ota_margin: met, 113.42 mV (at least 100) at fast_hot_low; window_follower_gain: met, 73.3089 dB (at least 66) at fast_hot_low; window_m2_margin: met, 197.816 mV (at least 30) at fast_hot_low; window_g_headroom: met, 157.573 mV (at least 0) at fast_hot_low
+     - window_ota_margin: met, 118.853 mV (at least 100) at fast_hot_low; window_follower_gain: met, 72.3744 dB (at least 66) at fast_hot_low; window_m2_margin: met, 217.1 mV (at least 30) at fast_hot_low; window_follower_gain_0db: met, 67.8564 dB (at least 66) at fast_hot_low; window_g_headroom: met, 121.683 mV (at least 0) at fast_hot_low
    * - slow_mos_bcs
      - function
-     - function_typical: met, 2.34826 % (at most 12) at slow_mos_bcs; function: met, 2.34826 % (at most 12) at slow_mos_bcs
+     - function_typical: met, 0.429825 % (at most 12) at slow_mos_bcs; function: met, 0.429825 % (at most 12) at slow_mos_bcs
    * - slow_mos_bcs
      - ota_dc
-     - ota_gain: met, 73.0204 dB (at least 66) at slow_mos_bcs
+     - ota_gain: met, 71.4693 dB (at least 66) at slow_mos_bcs
    * - slow_mos_bcs
      - offset
-     - follower_offset_nominal: met, 0.0650366 mV (at most 0.3) at slow_mos_bcs
+     - follower_offset_nominal: met, 0.0710529 mV (at most 0.3) at slow_mos_bcs
    * - slow_mos_bcs
      - loop_vc1
-     - pm_vc1: met, 73.3048 deg (at least 45) at slow_mos_bcs
+     - pm_vc1: met, 65.5389 deg (at least 45) at slow_mos_bcs
    * - slow_mos_bcs
      - loop_ibias
-     - pm_ibias: met, 73.5829 deg (at least 45) at slow_mos_bcs; gm_ibias: met, 9.05651 dB (at least 6) at slow_mos_bcs
+     - pm_ibias: met, 73.8682 deg (at least 45) at slow_mos_bcs; gm_ibias: met, 9.20148 dB (at least 6) at slow_mos_bcs
    * - slow_mos_bcs
      - startup
-     - startup: met, 7.54182 uA (at least 1) at slow_mos_bcs; input_clamp_peak: met, 0.379454 V (at most 0.6) at slow_mos_bcs
+     - startup: met, 7.84214 uA (at least 1) at slow_mos_bcs; input_clamp_peak: met, 0.379037 V (at most 0.6) at slow_mos_bcs
    * - slow_mos_bcs
      - shifter_booster
      - booster_overshoot: met, 5.1748 % (at most 10) at slow_mos_bcs
    * - slow_mos_bcs
      - wakeup
-     - wakeup: met, 1.07833 us (at most 2) at slow_mos_bcs; wakeup_ready_once: met, 1 (at least 1, at most 1) at slow_mos_bcs; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at slow_mos_bcs; wakeup_cold: met, 1.27037 us (at most 2) at slow_mos_bcs; wakeup_target: met, 1.07833 us (at most 1.5) at slow_mos_bcs
+     - wakeup: met, 1.11292 us (at most 2) at slow_mos_bcs; wakeup_ready_once: met, 1 (at least 1, at most 1) at slow_mos_bcs; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at slow_mos_bcs; wakeup_cold: met, 1.24147 us (at most 2) at slow_mos_bcs; wakeup_target: met, 1.11292 us (at most 1.5) at slow_mos_bcs
    * - slow_mos_bcs
      - window
-     - window_ota_margin: met, 139.538 mV (at least 100) at slow_mos_bcs; window_follower_gain: met, 72.3251 dB (at least 66) at slow_mos_bcs; window_m2_margin: met, 198.486 mV (at least 30) at slow_mos_bcs; window_g_headroom: met, 55.0699 mV (at least 0) at slow_mos_bcs
+     - window_ota_margin: met, 146.685 mV (at least 100) at slow_mos_bcs; window_follower_gain: met, 71.1119 dB (at least 66) at slow_mos_bcs; window_m2_margin: met, 207.566 mV (at least 30) at slow_mos_bcs; window_follower_gain_0db: met, 72.5266 dB (at least 66) at slow_mos_bcs; window_g_headroom: met, 41.4833 mV (at least 0) at slow_mos_bcs
    * - fast_mos_wcs
      - function
-     - function_typical: met, 1.67712 % (at most 12) at fast_mos_wcs; function: met, 1.67712 % (at most 12) at fast_mos_wcs
+     - function_typical: met, 1.76136 % (at most 12) at fast_mos_wcs; function: met, 1.76136 % (at most 12) at fast_mos_wcs
    * - fast_mos_wcs
      - ota_dc
-     - ota_gain: met, 87.0308 dB (at least 66) at fast_mos_wcs
+     - ota_gain: met, 88.3901 dB (at least 66) at fast_mos_wcs
    * - fast_mos_wcs
      - offset
-     - follower_offset_nominal: met, 0.021501 mV (at most 0.3) at fast_mos_wcs
+     - follower_offset_nominal: met, 0.0163729 mV (at most 0.3) at fast_mos_wcs
    * - fast_mos_wcs
      - loop_vc1
-     - pm_vc1: met, 74.2478 deg (at least 45) at fast_mos_wcs
+     - pm_vc1: met, 66.87 deg (at least 45) at fast_mos_wcs
    * - fast_mos_wcs
      - loop_ibias
-     - pm_ibias: met, 77.6266 deg (at least 45) at fast_mos_wcs; gm_ibias: met, 9.36299 dB (at least 6) at fast_mos_wcs
+     - pm_ibias: met, 78.0684 deg (at least 45) at fast_mos_wcs; gm_ibias: met, 9.51951 dB (at least 6) at fast_mos_wcs
    * - fast_mos_wcs
      - startup
-     - startup: met, 15.7849 uA (at least 1) at fast_mos_wcs; input_clamp_peak: met, 0.331406 V (at most 0.6) at fast_mos_wcs
+     - startup: met, 16.6006 uA (at least 1) at fast_mos_wcs; input_clamp_peak: met, 0.331477 V (at most 0.6) at fast_mos_wcs
    * - fast_mos_wcs
      - shifter_booster
      - booster_overshoot: met, 4.18159 % (at most 10) at fast_mos_wcs
    * - fast_mos_wcs
      - wakeup
-     - wakeup: met, 0.553938 us (at most 2) at fast_mos_wcs; wakeup_ready_once: met, 1 (at least 1, at most 1) at fast_mos_wcs; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at fast_mos_wcs; wakeup_cold: met, 0.670204 us (at most 2) at fast_mos_wcs; wakeup_target: met, 0.553938 us (at most 1.5) at fast_mos_wcs
+     - wakeup: met, 0.85415 us (at most 2) at fast_mos_wcs; wakeup_ready_once: met, 1 (at least 1, at most 1) at fast_mos_wcs; wakeup_ready_once_cold: met, 1 (at least 1, at most 1) at fast_mos_wcs; wakeup_cold: met, 0.916178 us (at most 2) at fast_mos_wcs; wakeup_target: met, 0.85415 us (at most 1.5) at fast_mos_wcs
    * - fast_mos_wcs
      - window
-     - window_ota_margin: met, 143.744 mV (at least 100) at fast_mos_wcs; window_follower_gain: met, 88.077 dB (at least 66) at fast_mos_wcs; window_m2_margin: met, 135.909 mV (at least 30) at fast_mos_wcs; window_g_headroom: met, 450.992 mV (at least 0) at fast_mos_wcs
+     - window_ota_margin: met, 153.652 mV (at least 100) at fast_mos_wcs; window_follower_gain: met, 89.5649 dB (at least 66) at fast_mos_wcs; window_m2_margin: met, 179.023 mV (at least 30) at fast_mos_wcs; window_follower_gain_0db: met, 86.8531 dB (at least 66) at fast_mos_wcs; window_g_headroom: met, 366.753 mV (at least 0) at fast_mos_wcs
 
 Trim bench at the crossings
 ---------------------------
 
 The trim bench was run with 3 mismatch samples (signoff's fixed-seed samples 1 to 3) at each
-crossing, outside CI, on b771a21 with the extracted core and the other blocks as schematic, by
-``python3 tools/crossings.py -j 2 --samples 3 trim`` (runs in build/crossings/CROSSING.trim). Every
-sample gave a value. At 10 uA every crossing met the specification's 2.5 %, worst 2.34 % (12 dB,
-slow_cold_high sample 1). Three crossings miss the specification's 2.5 % at 8 or 12 uA, each at
-the 12 dB code:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Row
-     - Worst
-     - Sample (others)
-   * - slow_cold_high
-     - ``gain_error_trimmed_8ua``
-     - 3.33 %
-     - 1 (samples 2 and 3: 2.33 and 1.89 %)
-   * - fast_hot_low
-     - ``gain_error_trimmed_12ua``
-     - 2.90 %
-     - 2 (samples 1 and 3: 2.10 and 1.86 %)
-   * - fast_mos_wcs
-     - ``gain_error_trimmed_8ua``
-     - 2.52 %
-     - 1 (samples 2 and 3: 1.32 and 1.52 %)
-
-slow_mos_bcs met every row, worst 2.33 % (12 dB, 12 uA). The table below gives each code's
-error, worst of the three samples with the sample that sets it, as printed by the command above
-(over: beyond 2.5 %).
+crossing, outside CI, on the commit that adds the overdrive current to ibias, with the extracted
+core and the other blocks as schematic, by ``python3 tools/crossings.py -j 8 --samples 3 trim``
+(runs in build/crossings/CROSSING.trim). Every sample gave a value. At 10 and 8 uA every crossing
+met the specification's 2.5 %, worst 1.87 % at 10 uA (fast_hot_low sample 3) and 1.72 % at 8 uA
+(fast_mos_wcs sample 3). Two crossings miss at 12 uA, each at the 12 dB code of sample 3:
+fast_hot_low with 2.92 % and slow_mos_bcs with 2.69 %. Both are hot, where the 12 uA row of the
+five corners misses too. The table
+gives each code's error, worst of the three samples with the sample that sets it, as printed by
+the command above (over: beyond 2.5 %).
 
 .. list-table::
    :header-rows: 1
@@ -207,100 +187,100 @@ error, worst of the three samples with the sample that sets it, as printed by th
      - 12 dB
    * - build/crossings/slow_cold_high.trim
      - 3 of 3
-     - 16 to 22
+     - 12 to 18
      - 8 uA
-     - +0.90 % (slow_cold_high sample 1)
-     - -0.84 % (slow_cold_high sample 2)
-     - -1.72 % (slow_cold_high sample 1)
-     - -3.33 % (slow_cold_high sample 1) (over)
+     - -1.06 % (slow_cold_high sample 3)
+     - +0.39 % (slow_cold_high sample 1)
+     - -0.17 % (slow_cold_high sample 1)
+     - -0.94 % (slow_cold_high sample 1)
    * - build/crossings/slow_cold_high.trim
      - 3 of 3
-     - 16 to 22
+     - 12 to 18
      - 10 uA
-     - +0.96 % (slow_cold_high sample 1)
-     - -0.63 % (slow_cold_high sample 2)
-     - -1.25 % (slow_cold_high sample 1)
-     - -2.34 % (slow_cold_high sample 1)
+     - -0.94 % (slow_cold_high sample 3)
+     - +0.54 % (slow_cold_high sample 1)
+     - +0.39 % (slow_cold_high sample 2)
+     - +0.33 % (slow_cold_high sample 3)
    * - build/crossings/slow_cold_high.trim
      - 3 of 3
-     - 16 to 22
+     - 12 to 18
      - 12 uA
-     - +1.01 % (slow_cold_high sample 1)
-     - -0.45 % (slow_cold_high sample 2)
-     - -0.84 % (slow_cold_high sample 1)
-     - -1.48 % (slow_cold_high sample 1)
+     - -0.84 % (slow_cold_high sample 3)
+     - +0.68 % (slow_cold_high sample 1)
+     - +0.72 % (slow_cold_high sample 3)
+     - +1.06 % (slow_cold_high sample 3)
    * - build/crossings/fast_hot_low.trim
      - 3 of 3
-     - 16 to 23
+     - 13 to 19
      - 8 uA
-     - +2.31 % (fast_hot_low sample 1)
-     - +0.76 % (fast_hot_low sample 2)
-     - -0.80 % (fast_hot_low sample 1)
-     - -1.11 % (fast_hot_low sample 1)
+     - +1.01 % (fast_hot_low sample 1)
+     - -0.36 % (fast_hot_low sample 2)
+     - -0.89 % (fast_hot_low sample 1)
+     - -1.02 % (fast_hot_low sample 1)
    * - build/crossings/fast_hot_low.trim
      - 3 of 3
-     - 16 to 23
+     - 13 to 19
      - 10 uA
-     - +2.20 % (fast_hot_low sample 1)
-     - +0.83 % (fast_hot_low sample 2)
-     - +0.97 % (fast_hot_low sample 2)
-     - +1.92 % (fast_hot_low sample 2)
+     - +0.89 % (fast_hot_low sample 1)
+     - -0.34 % (fast_hot_low sample 2)
+     - +0.76 % (fast_hot_low sample 3)
+     - +1.87 % (fast_hot_low sample 3)
    * - build/crossings/fast_hot_low.trim
      - 3 of 3
-     - 16 to 23
+     - 13 to 19
      - 12 uA
-     - +2.10 % (fast_hot_low sample 1)
-     - +0.89 % (fast_hot_low sample 2)
-     - +1.36 % (fast_hot_low sample 2)
-     - +2.90 % (fast_hot_low sample 2) (over)
+     - +0.77 % (fast_hot_low sample 1)
+     - +0.35 % (fast_hot_low sample 3)
+     - +1.19 % (fast_hot_low sample 3)
+     - +2.92 % (fast_hot_low sample 3) (over)
    * - build/crossings/slow_mos_bcs.trim
      - 3 of 3
-     - 16 to 22
+     - 12 to 18
      - 8 uA
-     - +1.78 % (slow_mos_bcs sample 1)
-     - +0.41 % (slow_mos_bcs sample 1)
-     - -0.56 % (slow_mos_bcs sample 1)
-     - -1.13 % (slow_mos_bcs sample 1)
+     - +0.82 % (slow_mos_bcs sample 1)
+     - -0.67 % (slow_mos_bcs sample 2)
+     - -0.94 % (slow_mos_bcs sample 2)
+     - -1.43 % (slow_mos_bcs sample 2)
    * - build/crossings/slow_mos_bcs.trim
      - 3 of 3
-     - 16 to 22
+     - 12 to 18
      - 10 uA
-     - +1.82 % (slow_mos_bcs sample 1)
-     - +0.63 % (slow_mos_bcs sample 1)
-     - +0.76 % (slow_mos_bcs sample 2)
-     - +1.35 % (slow_mos_bcs sample 2)
+     - +0.83 % (slow_mos_bcs sample 1)
+     - +0.68 % (slow_mos_bcs sample 3)
+     - +1.15 % (slow_mos_bcs sample 3)
+     - +1.60 % (slow_mos_bcs sample 3)
    * - build/crossings/slow_mos_bcs.trim
      - 3 of 3
-     - 16 to 22
+     - 12 to 18
      - 12 uA
-     - +1.85 % (slow_mos_bcs sample 1)
-     - +0.79 % (slow_mos_bcs sample 1)
-     - +1.15 % (slow_mos_bcs sample 2)
-     - +2.33 % (slow_mos_bcs sample 2)
+     - +0.81 % (slow_mos_bcs sample 1)
+     - +0.85 % (slow_mos_bcs sample 3)
+     - +1.55 % (slow_mos_bcs sample 3)
+     - +2.69 % (slow_mos_bcs sample 3) (over)
    * - build/crossings/fast_mos_wcs.trim
      - 3 of 3
-     - 16 to 23
+     - 13 to 19
      - 8 uA
-     - +0.70 % (fast_mos_wcs sample 1)
-     - -1.26 % (fast_mos_wcs sample 3)
-     - -1.71 % (fast_mos_wcs sample 1)
-     - -2.52 % (fast_mos_wcs sample 1) (over)
+     - -1.72 % (fast_mos_wcs sample 3)
+     - -1.09 % (fast_mos_wcs sample 3)
+     - -0.30 % (fast_mos_wcs sample 3)
+     - +0.72 % (fast_mos_wcs sample 2)
    * - build/crossings/fast_mos_wcs.trim
      - 3 of 3
-     - 16 to 23
+     - 13 to 19
      - 10 uA
-     - -0.80 % (fast_mos_wcs sample 3)
-     - -1.16 % (fast_mos_wcs sample 3)
-     - -1.19 % (fast_mos_wcs sample 1)
-     - -1.46 % (fast_mos_wcs sample 1)
+     - -1.71 % (fast_mos_wcs sample 3)
+     - -0.92 % (fast_mos_wcs sample 3)
+     - +0.33 % (fast_mos_wcs sample 2)
+     - +1.40 % (fast_mos_wcs sample 2)
    * - build/crossings/fast_mos_wcs.trim
      - 3 of 3
-     - 16 to 23
+     - 13 to 19
      - 12 uA
-     - -0.89 % (fast_mos_wcs sample 3)
-     - -1.06 % (fast_mos_wcs sample 3)
-     - -0.72 % (fast_mos_wcs sample 1)
-     - +0.74 % (fast_mos_wcs sample 2)
+     - -1.70 % (fast_mos_wcs sample 3)
+     - -0.75 % (fast_mos_wcs sample 3)
+     - +0.66 % (fast_mos_wcs sample 2)
+     - +2.00 % (fast_mos_wcs sample 2)
 
 Forty samples
 -------------

@@ -37,13 +37,17 @@ Block diagram
                      +------ M1 drain    [mirror]    M2 drain +
                              sources of M1 and M2 at VSS
 
-     [ibias]  reference that tracks the M1/M2 beta, start-up, cascode bias outputs
+     [ibias]  reference that tracks the M1/M2 beta, start-up, cascode bias outputs,
+              overdrive current into IN
      [pdctl]  power-down buffer, bias-ready gating, internal power-down PDI
 
 The shifter closes the M1 gate loop, which puts IN at VC1 through the matched pair M3/M4, with S
 held at the VC1 tap by the VC1 driver. The conveyor follower forces the M2 drain (X) to VC2 (Y),
 and its dual-output cascode mirror delivers IOUT and a quarter-size copy on IMON. The mirror,
-shifter and conveyor form the drawn core.
+shifter and conveyor form the drawn core. Beside the photodiode current and IB, M1 carries an
+overdrive current from the bias generator, which falls with temperature faster than the M1/M2
+beta (at the slow corner 3.2 uA at -10 C and 0.5 uA at 100 C), so M2 keeps its drain end well
+inverted in the cold without more G headroom at 100 C.
 
 Pins
 ----
@@ -102,12 +106,12 @@ Pins
      - 0
      - 8
      - 2.512
-     - 314
+     - 313
    * - 1
      - 1
      - 12
      - 3.981
-     - 499
+     - 495
 
 VC1 sits at tap 109 plus the trim code (tap 125 at the nominal code 16), so one trim step moves
 every gain by about 0.8 % and the 32 codes span -12.8 to +12 %. The VC2 taps are placed to centre

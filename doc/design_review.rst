@@ -277,8 +277,8 @@ per-code figures and the yield record.
        above the 0 dB code at tt after trim.
      - serious
      - tools/center_taps.py chooses the taps from trim runs without mismatch at the five corners
-       and the trim points: 198, 314 and 500, and 499 for the 12 dB code after the follower OTA was resized. The VC1 tap base stays at 109, as the mean chosen
-       code over 20 samples at slow_hot is 16.9.
+       and the trim points: now 198, 313 and 495. The VC1 tap base stays at 109, as the mean
+       chosen code over 20 samples at slow_hot is 16.9.
      - ``trim`` per-code errors at every corner; ``tests/test_center_taps.py``; the runs in the
        design failures (Stale VC2 taps).
    * - D10
@@ -287,12 +287,13 @@ per-code figures and the yield record.
      - serious
      - The mirror_gm bench traces both to M2's drain-end inversion (the charge-sheet share of
        gm2/gm1, -5.6 to -4.3 % at tt from 8 to 12 uA, -6.5 % at slow_cold against -3.1 % at
-       slow_hot). More M2 overdrive removes it, but two trials (VTAP 40 mV higher, IB and IB4 17 %
-       higher) broke the G headroom at slow_hot and the follower's output range at slow_cold. Not
-       fixed; the rows stay in ``signoff/pending`` with their best figures.
+       slow_hot). An overdrive current from ibias into IN, falling with temperature faster than
+       beta, gives M2 more overdrive in the cold, leaves IB and the OTA biases as they were and
+       keeps G at slow_hot within its headroom. The 12 uA row stays in ``signoff/pending``.
      - ``gain_error_trimmed_8ua`` and ``gain_error_trimmed_12ua`` at every corner; ``mirror_gm``
        at every corner, run outside CI for the budget record (no row reads it, so signoff run
-       leaves it out); the design failures (The 12 dB code at 8 and 12 uA).
+       leaves it out); the design failures (The 12 dB code at 8 and 12 uA, The 12 dB code
+       between samples).
    * - D11
      - The common drift of the VC1 path under mismatch and the IOUT mirror's code dependence at
        fast_hot.
@@ -319,8 +320,9 @@ per-code figures and the yield record.
    * - D13
      - The trim bench was never run at the crossings.
      - serious
-     - Run with 3 samples at each of the four crossings. Every crossing meets 2.5 % at 10 uA; three
-       miss at 8 or 12 uA at the 12 dB code (D10), and are listed in ``signoff/pending``.
+     - Run with 3 samples at each of the four crossings. Every crossing meets 2.5 % at 8 and
+       10 uA; two hot ones miss at 12 uA at the 12 dB code (D10), and are listed in
+       ``signoff/pending``.
      - The crossings document, Trim bench at the crossings.
    * - D14
      - The mean chosen trim code was 17.6 to 18.1 and one sample needed 28 or 29 of 31.

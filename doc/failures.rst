@@ -356,8 +356,8 @@ devices in another order, so each fixed seed gave each device another mismatch d
 which had met 2.5 % at 8 and 10 uA, then missed at both: 2.66 % at 10 uA (fast_hot sample 4) and
 2.84 % at 8 uA (slow_cold sample 17), each by its 12 dB code, the spread between samples of the
 12 uA row. Sixty seeds at tt give the same spread in both orders (worst trimmed error at 10 uA
-2.28 % with the former order, 1.41 % with the new). Nothing is mended: the two rows are open beside
-the 12 uA row.
+2.28 % with the former order, 1.41 % with the new). The fix is described in The 12 dB code
+between samples, below.
 
 OTA cascode boosters
 --------------------
@@ -681,3 +681,54 @@ fast_cold sample 3 took 23.9 s, 17.1 s in the transient process (with its loadin
 the dc session. The model testbench at tt
 (no mismatch) gave the same figures with the old and the new dc session (build/model_old,
 build/model_new).
+
+The 12 dB code between samples
+------------------------------
+
+The misses of the 8 and 10 uA rows after the layout change for LU.b came from the budget of the
+12 dB code, not from the new draws alone. Without mismatch its trimmed error spanned -1.66 %
+(slow_cold, 8 uA) to +1.84 % (slow_hot, 12 uA), which left under 0.7 % for the spread between
+samples. In fast_hot sample 4 (mirror_gm bench at 1.2 V and 27 C at its trim code 18) the follower
+term alone moved e(12 dB) - e(0 dB) by 1.4 % (-1.85 % at 0 dB, -0.47 % at 12 dB), so trim left
+-0.84 and +1.43 %, and from 27 to 100 C both codes rose by another 1.2 to 1.6 %. The cure is more
+M2 overdrive in the cold, where the charge-sheet shortfall is largest, without more G at slow_hot.
+
+Each attempt was run without mismatch at the five corners and the ss and ff trim points, the VC2
+taps re-centred by tools/center_taps.py, then with 20 fixed-seed samples at each corner (trim
+testbench, extracted core, in a trial worktree of 9d98d38). Figures are the worst nominal error as
+a share of the targets of tools/center_taps.py (0.737 before), and the worst of the 100 samples at
+10, 8 and 12 uA (2.66, 2.84 and 3.55 % before).
+
+* VTAP with a slope of -1.2e-3 per kelvin, an ideal source that left 100 C alone, so every ibias
+  output was 31 % higher at -10 C: 0.467, taps 198, 313 and 495, samples 2.26, 2.48 and 2.35 %.
+  The window testbench at slow_cold then gave the follower OTA 49 mV and the VC1 driver -2 mV of
+  output margin against 100 mV, because the OTA biases rose with IB and IB4 raised the shunt gate.
+  A wider Mx and Msh and a smaller XRP moved the miss to the bottom of the range at fast_hot
+  (28 mV) and cost 6 dB of follower gain at 0 dB. Not kept.
+* The extra current into IN instead, an ideal source of 4.5 uA (100 - T)/110 C: only M1 needs the
+  overdrive, while IB also sets M3, IB4 and the gate loop. 0.535, samples 2.26, 2.49 and 2.32 %,
+  but 390.7 uA of supply current at tt. Zero above 60 C with 3 uA at -10 C gave 0.468, zero above
+  27 C gave 0.688.
+* Five mirror units of PB into IN less an 8 kohm rppd from IN to VSS, which draws VC1/R: 0.479,
+  supply 380.7 uA. Slow_cold sample 1 read -6.8 % at 12 dB and 12 uA, where V(IN) moved 82 ohm
+  times the input step (0.5 ohm in the other samples) with the IB cascode XPIBC0 12 mV over VDSAT;
+  a 48 um cascode brought it to -0.6 %. Fast_hot sample 17 read 2.51 % at 0 dB and 8 uA. With
+  the 48 um cascode the samples gave 2.27, 2.51 and 2.45 % (fast_hot sample 17 again). The
+  resistor adds to gds1 in the gate loop: the bandwidth at slow_hot fell from 11.28 to 10.09 MHz,
+  and to 9.33 MHz with the 48 um cascode (10.82 MHz with a 36 um one alone). Not kept.
+
+Kept: the overdrive source of ibias. Two NB sink units draw from a PMOS diode that has a 210 kohm
+rppd across it, and four copies of the diode feed IN, so no resistor loads IN. The diode carries
+the sink current less VSG/R, which falls with temperature faster than beta, and at ss the higher
+VSG takes more of it away where G is nearest its headroom. ibias alone, woken, gives 2.12 uA at
+tt, 3.18 at slow_cold, 0.54 at slow_hot, 1.13 at fast_hot and 3.89 at fast_cold. Nominal 0.486
+with taps 198, 313 and 495; samples 1.97 % at 10 uA (fast_hot sample 4), 2.38 % at 8 uA
+(slow_cold sample 12) and 2.78 % at 12 uA (fast_hot sample 4, 3 of 100 over). The other rows at
+the five corners: bandwidth 10.90 MHz at slow_hot (11.28), supply current 384.8 uA at tt (362.4),
+G headroom 29.3 mV at slow_hot (44.0), input noise 24.6 pA/rtHz at tt (21.9), because gds1 =
+I1/V(IN) turns the same noise voltage at IN into more current. The highest G at slow_cold over the
+20 samples is 0.782 V, and V(IN) moves at most 0.5 ohm times the input on the 12 dB, 12 uA chord
+there. The 12 uA row stays open with its best figure: its misses are the 12 dB code at fast_hot
+and 12 uA, where the rise from 8 to 12 uA is M2's own and more overdrive at 100 C has no G
+headroom at slow_hot.
+

@@ -9,10 +9,11 @@ the same testbench then measures the whole amplifier, so the two gains meet in o
 Equations
 ---------
 
-M1 and M2 share the gate G. M1 carries the input current and the bias current that M3 brings into
-IN, at the drain level V(IN); M2 carries I2 at V(X)::
+M1 and M2 share the gate G. M1 carries the input current, the bias current that M3 brings into
+IN and the overdrive current that the bias generator puts into IN, at the drain level V(IN); M2
+carries I2 at V(X)::
 
-    I1 = IB + Iin
+    I1 = IB + IOV + Iin
     V(IN) = VC1 + Vos,driver + Vos,shifter + R_IN Iin
     V(X) = VC2 + Vos,follower - RX I2
 
@@ -41,7 +42,8 @@ Parameters and their fit
 parameter          block simulation (benches/blocks/model_*.sp)
 =================  ==========================================================================
 VC1, VC2           ladder alone, pins by sources, VC1 at nominal trim, VC2 at each code
-IB                 bias generator woken from power-down in a transient, mean over its last 0.3 us
+IB, IOV            bias generator woken from power-down in a transient, mean over its last 0.3 us,
+                   the overdrive output held at the VC1 level
 beta, VT, n,       M1 and M2 in the powered core, G swept over 80 mV around the working point and
 theta              the drain from 20 to 140 mV; the IN current less the M3 current from GC, less
                    the clamp current with G at VSS
@@ -94,8 +96,9 @@ The first term is the noise voltage at IN from the VC1 tap of the ladder, the VC
 M3/M4 shifter with its cascodes and booster. Deep in triode gds1 = I1/V(IN), so the gate loop
 turns that voltage into an input current. The second term is the follower's noise voltage at X,
 referred back through gds2 and the gain. The last term is the bias generator's share of the
-input noise, because IB flows through M3 into M1 beside the input and also sets the M4 level.
-The sources are taken as uncorrelated. M1, M2, the conveyor mirror and the load are left out.
+input noise, because IB flows through M3 into M1 beside the input and also sets the M4 level,
+and the overdrive current flows into IN itself. The sources are taken as uncorrelated. M1, M2,
+the conveyor mirror and the load are left out.
 
 At tt the model testbench runs three .noise analyses of the whole amplifier at 12 dB and 1 MHz,
 with the output at IOUT, IN and X, each in its own deck because ngspice stops on any analysis

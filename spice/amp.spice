@@ -2,7 +2,7 @@
 .subckt amp IN IOUT IMON VREF G1 G0 T4 T3 T2 T1 T0 PD GC G XS X SS S VDD VSS
 XCORE IN G GC X XS VC2 S IB4 IOUT IMON IBC VDD VSS PDI PDIB core
 XDRV VC1 S SS IBV VDD VSS PDI PDIB vc1drv
-XBIAS GC IB4 IBV IBC VTAP PD RDY VDD VSS ibias
+XBIAS GC IB4 IBV IBC VTAP IN PD RDY VDD VSS ibias
 XLAD VREF VC1 VC2 VTAP G1 G0 T4 T3 T2 T1 T0 PD VDD VSS ladder
 XPDC PD RDY PDI PDIB VDD VSS pdctl
 
@@ -11,6 +11,7 @@ XWVC1 VC1 VSS cparasitic c=15f
 XWVC2 VC2 VSS cparasitic c=15f
 XWIB4 IB4 VSS cparasitic c=10f
 XWGC GC VSS cparasitic c=20f $ ib route from ibias to the m3c drain and the m1/m2 gates, about 150 um
+XWIN IN VSS cparasitic c=20f $ overdrive route from ibias to in, about 150 um
 XWIBV IBV VSS cparasitic c=10f
 XWIBC IBC VSS cparasitic c=10f
 XWOUT IOUT VSS cparasitic c=20f

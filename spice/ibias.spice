@@ -1,4 +1,4 @@
-.subckt ibias_open IB IB4 IBV IBC VTAP PD RDY OUT SHG VDD VSS
+.subckt ibias_open IB IB4 IBV IBC VTAP IOV PD RDY OUT SHG VDD VSS
 
 * power-down inverter
 XPDP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -116,6 +116,7 @@ XPIB49 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
 XPIB410 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
 XPIB411 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
 XPIB4C0 IB4 CIB4 XIB4 VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
+
 XNIBVC0 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC1 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC2 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
@@ -158,6 +159,23 @@ XNIBC7 YIBC NB LIBC VSS sg13_lv_nmos w=2u l=2u ng=1
 XNIBC8 YIBC NB LIBC VSS sg13_lv_nmos w=2u l=2u ng=1
 XNIBC9 YIBC NB LIBC VSS sg13_lv_nmos w=2u l=2u ng=1
 XTIBC LIBC PDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+
+* overdrive current into in
+* m1 alone needs more overdrive in the cold, where m2's drain end nears weak inversion, so this
+* current enters in beside the photodiode and leaves ib, m3 and the gate loop as they are.
+* the sink follows mobility and xrov takes a share set by the diode's vsg, so the diode carries
+* their difference: at ss four times it is 3.2 ua at -10 c and 0.5 ua at 100 c, where g has no
+* headroom left
+XSOV HOV PD VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XROV HOV OVY VSS rppd w=0.5u l=400u b=0 $ about 210 kohm across the diode
+XDOV OVY OVY HOV VDD sg13_lv_pmos w=8u l=4u ng=1
+XPOV0 IOV OVY HOV VDD sg13_lv_pmos w=8u l=4u ng=1 $ four times the diode
+XPOV1 IOV OVY HOV VDD sg13_lv_pmos w=8u l=4u ng=1
+XPOV2 IOV OVY HOV VDD sg13_lv_pmos w=8u l=4u ng=1
+XPOV3 IOV OVY HOV VDD sg13_lv_pmos w=8u l=4u ng=1
+XNOVC OVY NC YOV VSS sg13_lv_nmos w=8u l=0.5u ng=1 $ two units of the ibv cascode
+XNOV YOV NB LOV VSS sg13_lv_nmos w=4u l=2u ng=1 $ two units of the ibv sink
+XTOV LOV PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * regulated ib and ib4 cascodes
 * a folded nmos pair for each output holds the unit drains at the replica level xr, so ib and ib4
@@ -245,6 +263,6 @@ XKQ Q PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends ibias_open
 
 * shunt loop closed; ibias_open leaves it broken at the shunt gate for benches/loop_ibias.sp
-.subckt ibias IB IB4 IBV IBC VTAP PD RDY VDD VSS
-XLOOP IB IB4 IBV IBC VTAP PD RDY SH SH VDD VSS ibias_open
+.subckt ibias IB IB4 IBV IBC VTAP IOV PD RDY VDD VSS
+XLOOP IB IB4 IBV IBC VTAP IOV PD RDY SH SH VDD VSS ibias_open
 .ends ibias

@@ -15,7 +15,7 @@ CODES = range(4)
 INPUT_REFERENCE = 10e-6
 
 DEVICE_KEYS = ("beta", "vt", "n", "theta")
-SCALAR_KEYS = ("temp", "vc1", "ib", "vos_driver", "vos_shifter", "r_in")
+SCALAR_KEYS = ("temp", "vc1", "ib", "iov", "vos_driver", "vos_shifter", "r_in")
 CODED_KEYS = ("vc2", "vos_follower", "rx", "mirror_ratio", "mirror_offset")
 
 
@@ -61,8 +61,8 @@ def checked(params):
             raise ModelError(f"parameter {name} is not a device: {device}")
     if out["vc1"] <= 0 or min(out["vc2"]) <= 0:
         raise ModelError("the drain levels vc1 and vc2 must be positive")
-    if out["ib"] < 0 or min(out["mirror_ratio"]) <= 0 or out["temp"] <= -273.15:
-        raise ModelError("ib, mirror_ratio or temp out of range")
+    if min(out["ib"], out["iov"]) < 0 or min(out["mirror_ratio"]) <= 0 or out["temp"] <= -273.15:
+        raise ModelError("ib, iov, mirror_ratio or temp out of range")
     return out
 
 
@@ -135,8 +135,9 @@ def m1_drain(p, iin):
 
 
 def m1_current(p, iin):
-    """I1 = IB + Iin: the bias flows through M3 into IN and on through M1 beside the input."""
-    return p["ib"] + iin
+    """I1 = IB + IOV + Iin: the bias flows through M3 into IN, and the overdrive current straight
+    into IN, and both on through M1 beside the input."""
+    return p["ib"] + p["iov"] + iin
 
 
 def m2_current(p, code, vg, ut):
@@ -186,7 +187,7 @@ def output_current(params, code, iin):
 
 
 def pedestal(params, code):
-    """IOUT at zero input: k I2(I1 = IB) + I0, the second term of I2 = (VC2/VC1) I1 - beta VC2 (VC2 - VC1)/2 and its kin."""
+    """IOUT at zero input: k I2(I1 = IB + IOV) + I0, the second term of I2 = (VC2/VC1) I1 - beta VC2 (VC2 - VC1)/2 and its kin."""
     return output_current(params, code, 0.0)
 
 

@@ -97,11 +97,14 @@ def ladder(run):
     return values["vc1"], values["vtap"], [values[f"vc2_code{code}"] for code in model.CODES]
 
 
-def bias(run, vtap, supply):
-    """IB, IB4 and the two ota bias currents after a wake of the bias generator."""
-    values = run.simulate("bias", {"VTAP": vtap}, ["ib", "ib4", "ibv", "ibc", "rdy"])
+def bias(run, vtap, vc1, supply):
+    """IB, IB4, the two ota bias currents and the overdrive current after a wake of the bias
+    generator."""
+    values = run.simulate("bias", {"VTAP": vtap, "VC1": vc1}, ["ib", "ib4", "ibv", "ibc", "iov", "rdy"])
     if values["rdy"] < 0.8 * supply:
         raise measure.MeasureError(f"bias generator not ready after its wake: RDY at {values['rdy']:.3f} V")
+    if not 0 <= values["iov"] < 100e-6:
+        raise measure.MeasureError(f"overdrive current out of range: {values['iov']:g} A")
     for name in ("ib", "ib4", "ibv", "ibc"):
         if not 1e-6 < values[name] < 100e-6:
             raise measure.MeasureError(f"bias current {name} out of range: {values[name]:g} A")
@@ -110,7 +113,7 @@ def bias(run, vtap, supply):
 
 def mirror(run, vc1, currents, temp):
     """M1 and M2 fitted over the gate window around the working point."""
-    target = currents["ib"] + model.INPUT_REFERENCE
+    target = currents["ib"] + currents["iov"] + model.INPUT_REFERENCE
     values = run.simulate("mirror", {"VC1": vc1, "TARGET": target, "IB4": currents["ib4"],
                                      "IBC": currents["ibc"]}, ["vg_work"])
     data = run.table("model_mirror.txt", 3)
@@ -184,10 +187,10 @@ def m2_targets(params):
 
 def fit(run, supply, temp):
     vc1, vtap, levels = ladder(run)
-    currents = bias(run, vtap, supply)
+    currents = bias(run, vtap, vc1, supply)
     devices, fits, vg_work = mirror(run, vc1, currents, temp)
     path = vc1_path(run, vc1, levels[0], currents)
-    params = {"temp": temp, "vc1": vc1, "vc2": levels, "ib": currents["ib"], **devices,
+    params = {"temp": temp, "vc1": vc1, "vc2": levels, "ib": currents["ib"], "iov": currents["iov"], **devices,
               "vos_driver": path["vos_driver"], "vos_shifter": path["vos_shifter"], "r_in": path["r_in"],
               "vos_follower": [0.0] * 4, "rx": [0.0] * 4, "mirror_ratio": [1.0] * 4,
               "mirror_offset": [0.0] * 4}
@@ -337,7 +340,7 @@ echo "ib = $&ib"
 """
 
 
-def noise(run, netlist, woken):
+def noise(run, netlist, woken, iov):
     """Input noise at 1 MHz and 12 dB from the .noise of the amplifier and from the model.
 
     Each output node gets a deck of its own, because ngspice fails on any analysis that follows
@@ -373,7 +376,7 @@ def noise(run, netlist, woken):
     for name, density in contributions.items():
         if density <= 0:
             raise measure.MeasureError(f"no noise from {name}: its devices were not found")
-    i1 = values["ib"] + model.INPUT_REFERENCE
+    i1 = values["ib"] + iov + model.INPUT_REFERENCE
     estimate = model.input_noise(contributions, i1, values["v_in"], values["v_x"])
     shares = {name: groups["out"][name] / transfer for name in sorted(groups["out"])}
     return out["inoise_spectrum"], estimate, contributions, shares, values
@@ -414,6 +417,7 @@ def bench():
 
     yield "vc1_mv", 1e3 * params["vc1"]
     yield "ib_ua", 1e6 * params["ib"]
+    yield "iov_ua", 1e6 * params["iov"]
     for name in ("m1", "m2"):
         device = params[name]
         yield f"{name}_beta_ma_v2", 1e3 * device["beta"]
@@ -433,7 +437,7 @@ def bench():
     # the noise row is typical only
     if os.environ.get("SIGNOFF_CORNER") == NOISE_CORNER:
         spectrum, estimate, contributions, shares, values = noise(Run(folder, header, netlist, root), netlist,
-                                                                  woken)
+                                                                  woken, params["iov"])
         yield "noise_pa_rthz", 1e12 * spectrum
         yield "noise_estimate_pa_rthz", 1e12 * estimate
         for name in model.NOISE_AT_IN + model.NOISE_AT_X:

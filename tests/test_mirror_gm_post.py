@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from tayvo import measure, post
+from tools import gen_ladder
 
 UNIT_V = 0.24e-3
-TAPS = (125, 198, 314, 500)
+TAPS = post.MIRROR_TAPS
 IDEAL = [10 ** (db / 20) for db in measure.GAIN_DB]
 # gm1 dG + gds1 dIN equals the 0.2 uA step of I1, so the loop term is exactly -1 %
 GM1 = 0.99e-4
@@ -96,7 +97,7 @@ def test_known_terms(tmp_path, environment):
             assert found[f"series_{label}_pct"] == pytest.approx(1.8, abs=1e-6)
             assert found[f"charge_sheet_{label}_pct"] == pytest.approx(-3.0, abs=1e-6)
         assert found[f"drain_margin_code{code}_10ua_mv"] == pytest.approx(1e3 * (0.3 - TAPS[code] * UNIT_V * (1 + FOLLOWER[code])))
-    assert found["drain_margin_code3_10ua_ut"] == pytest.approx((0.3 - 0.12 * 1.0003) / 0.025852, rel=1e-3)
+    assert found["drain_margin_code3_10ua_ut"] == pytest.approx((0.3 - TAPS[3] * UNIT_V * 1.0003) / 0.025852, rel=1e-3)
     assert found["overdrive_code0_10ua_mv"] == pytest.approx(1e3 * (0.7 - 0.25))
     assert found["ib_ua"] == pytest.approx(12.0)
 
@@ -178,3 +179,7 @@ def test_needs_the_temperature(tmp_path, monkeypatch):
     write(tmp_path)
     with pytest.raises(measure.MeasureError, match="SIGNOFF_TEMP"):
         figures(tmp_path)
+
+
+def test_taps_are_the_ladders():
+    assert post.MIRROR_TAPS == gen_ladder.VC2_TAPS

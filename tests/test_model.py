@@ -11,7 +11,7 @@ SQUARE = {"beta": 2e-5, "vt": 0.3, "n": 1.3, "theta": 0.0}
 
 
 def square_law(**changes):
-    params = {"temp": 27.0, "vc1": 0.03, "vc2": [0.03, 0.048, 0.076, 0.12], "ib": 12e-6,
+    params = {"temp": 27.0, "vc1": 0.03, "vc2": [0.03, 0.048, 0.076, 0.12], "ib": 12e-6, "iov": 0.0,
               "m1": dict(SQUARE), "m2": dict(SQUARE), "vos_driver": 0.0, "vos_shifter": 0.0,
               "r_in": 0.0, "vos_follower": [0.0] * 4, "rx": [0.0] * 4, "mirror_ratio": [1.0] * 4,
               "mirror_offset": [0.0] * 4}
@@ -92,6 +92,15 @@ def test_gate_loop_resistance():
     overdrive = square_gate(params["ib"] + iin, v1)
     gds1 = SQUARE["beta"] * (overdrive - SQUARE["n"] * v1)
     assert model.incremental_gain(params, 2) == pytest.approx(0.076 / v1 * (1 - gds1 * r_in), rel=1e-9)
+
+
+def test_overdrive_current_joins_ib_in_m1():
+    # 3 uA of overdrive with 9 uA of IB is the pedestal of 12 uA of IB alone
+    params = square_law(ib=9e-6, iov=3e-6)
+    assert model.pedestal(params, 0) == pytest.approx(12e-6, rel=1e-9)
+    assert model.pedestal(params, 3) == pytest.approx(model.pedestal(square_law(), 3), rel=1e-9)
+    assert model.m1_current(model.checked(params), 2e-6) == pytest.approx(14e-6, rel=1e-12)
+    assert model.pedestal(square_law(iov=3e-6), 0) > model.pedestal(square_law(), 0) + 2.9e-6
 
 
 def test_mirror_ratio_and_offset():
@@ -179,7 +188,7 @@ def test_worst_delta_in_both_orders():
         model.worst_delta_db([1.0], [1.0, 2.0])
 
 
-@pytest.mark.parametrize("key", ["vc1", "ib", "temp", "rx", "vc2", "mirror_ratio", "m1"])
+@pytest.mark.parametrize("key", ["vc1", "ib", "iov", "temp", "rx", "vc2", "mirror_ratio", "m1"])
 def test_missing_parameter_fails(key):
     params = square_law()
     del params[key]
@@ -191,6 +200,7 @@ def test_missing_parameter_fails(key):
     (("vc1",), "30m"), (("vc1",), float("nan")), (("vc1",), -0.03), (("ib",), None),
     (("vc2",), [0.03, 0.05]), (("rx",), 0.1), (("m2", "beta"), -1e-3), (("m1", "n"), 0.5),
     (("m1", "theta"), "x"), (("mirror_ratio",), [1.0, 1.0, 1.0, float("inf")]), (("temp",), True),
+    (("iov",), -1e-6), (("iov",), "3u"),
 ])
 def test_garbled_parameter_fails(path, value):
     params = copy.deepcopy(square_law())

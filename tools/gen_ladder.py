@@ -3,7 +3,7 @@ from fractions import Fraction
 from pathlib import Path
 
 # gain taps in string units, for G1:G0 = 0..3
-VC2_TAPS = (125, 198, 314, 499)
+VC2_TAPS = (125, 198, 313, 495)
 
 # trim taps: tap = TRIM_FIRST + code, code 0..31
 TRIM_FIRST = 109

@@ -13,7 +13,7 @@ vpd pdsrc 0 0
 xra ref vtap vss rppd w=0.5u l=245u b=0
 xrb vtap vss vss rppd w=0.5u l=163u b=0
 rpd pdsrc pd 1k
-xdut ib ib4 ibv ibc vtap pd rdy vdd vss ibias
+xdut ib ib4 ibv ibc vtap iov pd rdy vdd vss ibias
 
 * loads: gate node, m4 diode, two ota bias diodes
 vmib ib g 0
@@ -30,7 +30,7 @@ xoc oc oc vddl vddl sg13_lv_pmos w=4u l=1u ng=1
 vdd2 vdd2 0 {vdd}
 xra2 ref vtap2 vss rppd w=0.5u l=245u b=0
 xrb2 vtap2 vss vss rppd w=0.5u l=163u b=0
-xdut2 ib2 ib42 ibv2 ibc2 vtap2 pd rdy2 vdd2 vss ibias
+xdut2 ib2 ib42 ibv2 ibc2 vtap2 iov2 pd rdy2 vdd2 vss ibias
 vforce ib2 0 dc 0.7 ac 1
 xb42 ib42 ib42 vss vss sg13_lv_nmos w=3.5u l=0.5u ng=2
 xov2 ibv2 ibv2 vddl vddl sg13_lv_pmos w=4u l=1u ng=1

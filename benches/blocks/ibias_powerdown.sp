@@ -18,8 +18,8 @@ xraa ref tapa vss rppd w=0.5u l=245u b=0
 xrba tapa vss vss rppd w=0.5u l=163u b=0
 xrab ref tapb vss rppd w=0.5u l=245u b=0
 xrbb tapb vss vss rppd w=0.5u l=163u b=0
-xduta iba ib4a ibva ibca tapa pdina rdya vdda vss ibias
-xdutb ibb ib4b ibvb ibcb tapb pdinb rdyb vddb vss ibias
+xduta iba ib4a ibva ibca tapa iova pdina rdya vdda vss ibias
+xdutb ibb ib4b ibvb ibcb tapb iovb pdinb rdyb vddb vss ibias
 
 * loads
 vma iba ga 0

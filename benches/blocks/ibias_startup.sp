@@ -25,9 +25,9 @@ rpda pda pdina 1k
 rpdb pdb pdinb 1k
 rpdc pdc pdinc 1k
 
-xduta iba ib4a ibva ibca tapa pdina rdya vdda vss ibias
-xdutb ibb ib4b ibvb ibcb tapb pdinb rdyb vddb vss ibias
-xdutc ibc ib4c ibvc ibcc tapc pdinc rdyc vddc vss ibias
+xduta iba ib4a ibva ibca tapa iova pdina rdya vdda vss ibias
+xdutb ibb ib4b ibvb ibcb tapb iovb pdinb rdyb vddb vss ibias
+xdutc ibc ib4c ibvc ibcc tapc iovc pdinc rdyc vddc vss ibias
 
 * loads as in the dc bench
 vma iba ga 0

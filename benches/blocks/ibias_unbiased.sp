@@ -11,7 +11,7 @@ rpd pdsrc pd 1k
 * vtap ladder, 0.2 v from about 50 kohm
 xra ref vtap vss rppd w=0.5u l=245u b=0
 xrb vtap vss vss rppd w=0.5u l=163u b=0
-xdut ib ib4 ibv ibc vtap pd rdy vdd vss ibias
+xdut ib ib4 ibv ibc vtap iov pd rdy vdd vss ibias
 
 * loads as in the dc bench
 vmib ib g 0

@@ -20,7 +20,7 @@ vddr vddr 0 pwl(0 0 1u {vdd})
 vpdr pdr 0 0
 xra ref tap vss rppd w=0.5u l=245u b=0
 xrb tap vss vss rppd w=0.5u l=163u b=0
-xbias ib ib4 ibv ibc tap pdr rdyr vddr vss ibias
+xbias ib ib4 ibv ibc tap iov pdr rdyr vddr vss ibias
 xg ib ib vss vss sg13_lv_nmos w=1u l=4u ng=1
 xb4 ib4 ib4 vss vss sg13_lv_nmos w=3.5u l=0.5u ng=2
 xov ibv ibv vddr vddr sg13_lv_pmos w=4u l=1u ng=1

@@ -19,7 +19,8 @@ from one rppd ladder, and the incremental gain is VC2/VC1. It powers down betwee
                      |                            |     |
                      +-------- M1  [mirror]  M2 --+-----+
                               VSS            VSS
-   [ibias: beta-tracking reference, start-up, cascode outputs IB, IB4 and OTA biases]
+   [ibias: beta-tracking reference, start-up, cascode outputs IB, IB4 and OTA biases,
+           overdrive current into IN]
    [pdctl: power-down, bias-ready gating, internal PDI]
 ```
 
@@ -100,14 +101,6 @@ samples, one is over at 10 uA, two at 8 uA and eight at 12 uA, each by its 12 dB
 error at each corner, at 8, 10 and 12 uA: tt 1.59, 1.40 and 1.89 %; slow_cold 2.84, 1.95 and
 1.19 %; slow_hot 1.19, 1.98 and 3.08 %; fast_hot 2.49, 2.66 and 3.55 %; fast_cold 1.95, 1.52 and
 1.77 %. The model agrees with the transistors within 0.025 to 0.053 dB at the five corners.
-
-The core's extraction lists its devices in another order since the sink bias got a row of its own
-(16ecdb4), so each fixed seed gives each device another mismatch draw, while the nominal figures move
-little (at tt, function 0.5366 % in both runs, bandwidth 25.49 and 25.64 MHz). The 20 seeds met
-2.5 % at 8 and 10 uA with the former order (CI run on 38e8e70) and miss with this one. Sixty seeds
-at tt give the same spread in both orders: worst trimmed error at 10 uA 2.28 % with the former
-order and 1.41 % with this one, untrimmed median 1.87 and 2.33 % (trim bench, 60 samples, runs
-outside CI on 7a610aa and 16ecdb4).
 
 The core is 87.4 by 416.8 um (36,438 um2 as LVS reports it) with 1,475 fF of extracted wiring
 capacitance (`signoff run signoff/core.toml`); its follower offset over 20 samples at every
