@@ -269,7 +269,7 @@ per-code figures and the yield record.
      - The budget after trim in the drift document splits every code's error at 8, 10 and 12 uA
        into its terms at the five corners (the terms add up to the trim bench within 0.06 %).
        The yield record's sigmas are refitted to the trim bench's 40 transistor samples (common
-       terms 1.35 times the kit's sigmas), and its draws choose codes 5 to 29.
+       terms 0.88 times the kit's sigmas on 9c6ce47), and its draws choose codes 7 to 27.
      - ``trim`` over 20 samples at every corner; ``make yield`` (model document);
        ``python3 -m tayvo.model_records budget`` (drift document, Budget after trim).
    * - D9

@@ -412,27 +412,27 @@ temperature in steps.
 
 .. begin budget
 
-Written by ``python3 -m tayvo.model_records budget``. Each corner's trim bench ran without mismatch (``signoff sim signoff/tayvo.toml trim --corner C --samples 0``), and the mirror_gm bench at the code it chose (``--at trim=CODE``), both on the extracted core. Columns are gain in dB over input in uA, figures in % of the gain. With their cross products the terms add up to the mirror_gm bench's own chord error, which meets the trim bench within 0.05 % at tt, 0.00 % at slow_cold, 0.05 % at slow_hot, 0.05 % at fast_hot, 0.00 % at fast_cold.
+Written by ``python3 -m tayvo.model_records budget``. Each corner's trim bench ran without mismatch (``signoff sim signoff/tayvo.toml trim --corner C --samples 0``), and the mirror_gm bench at the code it chose (``--at trim=CODE``), both on the extracted core. Columns are gain in dB over input in uA, figures in % of the gain. With their cross products the terms add up to the mirror_gm bench's own chord error, which meets the trim bench within 0.04 % at tt, 0.00 % at slow_cold, 0.05 % at slow_hot, 0.05 % at fast_hot, 0.00 % at fast_cold.
 
 tt, trim code 16 (runs ``build/budget/trim_tt`` and ``build/budget/mirror_gm_tt``):
 
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 term                     0/8    0/10   0/12   4/8    4/10   4/12   8/8    8/10   8/12   12/8   12/10  12/12
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  +0.00  +0.00  +0.00  +0.48  +0.48  +0.48
+tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  -0.31  -0.31  -0.31  -0.53  -0.53  -0.53
 trim step                +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00
 ladder                   -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
-VC1 path                 +0.10  +0.10  +0.10  +0.10  +0.10  +0.10  +0.10  +0.10  +0.10  +0.10  +0.10  +0.10
-follower                 +0.07  +0.07  +0.07  +0.04  +0.04  +0.04  +0.02  +0.02  +0.02  +0.01  +0.01  +0.01
-gm2/gm1 over V(X)/V(IN)  -0.00  +0.00  +0.00  -0.05  +0.11  +0.24  -0.31  +0.12  +0.49  -1.16  -0.22  +0.57
-gate loop                -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
-RX                       -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-IOUT mirror              -0.03  -0.08  -0.12  -0.16  -0.14  -0.12  -0.03  +0.02  +0.06  +0.11  +0.14  +0.18
+VC1 path                 +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09
+follower                 +0.07  +0.06  +0.06  +0.04  +0.04  +0.03  +0.02  +0.02  +0.02  +0.01  +0.01  +0.01
+gm2/gm1 over V(X)/V(IN)  +0.00  +0.00  +0.00  +0.16  +0.28  +0.39  +0.25  +0.60  +0.90  +0.08  +0.81  +1.45
+gate loop                -0.01  -0.02  -0.02  -0.01  -0.02  -0.02  -0.01  -0.02  -0.02  -0.01  -0.02  -0.02
+RX                       -0.01  -0.01  -0.01  -0.00  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
+IOUT mirror              -0.11  -0.14  -0.16  -0.15  -0.12  -0.08  +0.03  +0.07  +0.10  +0.16  +0.20  +0.26
 input share, rest        -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-cross products           -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  +0.00  +0.00  -0.01  -0.00  +0.01
-sum of the terms         +0.12  +0.07  +0.03  -0.15  +0.02  +0.18  -0.23  +0.24  +0.64  -0.49  +0.48  +1.31
-trim bench               +0.13  +0.07  +0.03  -0.14  +0.03  +0.18  -0.26  +0.22  +0.62  -0.54  +0.44  +1.27
-sum less trim bench      -0.00  -0.00  -0.00  -0.01  -0.01  -0.01  +0.03  +0.02  +0.02  +0.05  +0.04  +0.04
+cross products           -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
+sum of the terms         +0.03  -0.01  -0.04  +0.05  +0.21  +0.35  +0.06  +0.44  +0.76  -0.21  +0.56  +1.24
+trim bench               +0.03  -0.01  -0.04  +0.06  +0.21  +0.36  +0.04  +0.42  +0.75  -0.25  +0.52  +1.21
+sum less trim bench      -0.00  -0.00  -0.00  -0.01  -0.01  -0.01  +0.02  +0.02  +0.02  +0.04  +0.04  +0.03
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 slow_cold, trim code 16 (runs ``build/budget/trim_slow_cold`` and ``build/budget/mirror_gm_slow_cold``):
@@ -440,20 +440,20 @@ slow_cold, trim code 16 (runs ``build/budget/trim_slow_cold`` and ``build/budget
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 term                     0/8    0/10   0/12   4/8    4/10   4/12   8/8    8/10   8/12   12/8   12/10  12/12
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  +0.00  +0.00  +0.00  +0.48  +0.48  +0.48
+tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  -0.31  -0.31  -0.31  -0.53  -0.53  -0.53
 trim step                +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00
 ladder                   -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-VC1 path                 +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08
-follower                 +0.02  +0.01  +0.01  +0.01  +0.00  +0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-gm2/gm1 over V(X)/V(IN)  -0.00  -0.00  +0.00  -0.24  -0.08  +0.06  -0.86  -0.43  -0.06  -2.46  -1.52  -0.72
-gate loop                -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02
+VC1 path                 +0.08  +0.08  +0.07  +0.08  +0.08  +0.07  +0.08  +0.08  +0.07  +0.08  +0.08  +0.07
+follower                 +0.01  +0.01  +0.01  +0.00  +0.00  +0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
+gm2/gm1 over V(X)/V(IN)  +0.00  +0.00  +0.00  +0.05  +0.18  +0.29  -0.06  +0.27  +0.56  -0.71  -0.02  +0.60
+gate loop                -0.02  -0.03  -0.04  -0.02  -0.03  -0.04  -0.02  -0.03  -0.04  -0.02  -0.03  -0.04
 RX                       -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-IOUT mirror              +0.04  +0.06  +0.07  +0.09  +0.09  +0.09  +0.10  +0.10  +0.10  +0.10  +0.11  +0.13
-input share, rest        -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-cross products           +0.00  +0.00  +0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.01  -0.01  -0.00
-sum of the terms         +0.11  +0.12  +0.13  -0.15  +0.01  +0.14  -0.70  -0.28  +0.09  -1.84  -0.90  -0.08
-trim bench               +0.11  +0.12  +0.13  -0.15  +0.01  +0.14  -0.70  -0.28  +0.09  -1.84  -0.90  -0.08
-sum less trim bench      +0.00  -0.00  -0.00  +0.00  -0.00  -0.00  +0.00  -0.00  +0.00  +0.00  -0.00  +0.00
+IOUT mirror              +0.07  +0.07  +0.08  +0.09  +0.09  +0.09  +0.09  +0.10  +0.10  +0.12  +0.14  +0.18
+input share, rest        -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
+cross products           +0.00  +0.00  -0.00  -0.00  +0.00  +0.00  -0.00  -0.00  -0.00  +0.00  -0.00  -0.00
+sum of the terms         +0.12  +0.12  +0.11  +0.14  +0.25  +0.35  -0.24  +0.08  +0.37  -1.08  -0.37  +0.27
+trim bench               +0.12  +0.12  +0.11  +0.14  +0.25  +0.35  -0.24  +0.08  +0.37  -1.08  -0.37  +0.27
+sum less trim bench      -0.00  -0.00  -0.00  +0.00  -0.00  +0.00  -0.00  -0.00  +0.00  -0.00  +0.00  -0.00
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 slow_hot, trim code 16 (runs ``build/budget/trim_slow_hot`` and ``build/budget/mirror_gm_slow_hot``):
@@ -461,20 +461,20 @@ slow_hot, trim code 16 (runs ``build/budget/trim_slow_hot`` and ``build/budget/m
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 term                     0/8    0/10   0/12   4/8    4/10   4/12   8/8    8/10   8/12   12/8   12/10  12/12
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  +0.00  +0.00  +0.00  +0.48  +0.48  +0.48
+tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  -0.31  -0.31  -0.31  -0.53  -0.53  -0.53
 trim step                +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00  +0.00
 ladder                   -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-VC1 path                 +0.15  +0.15  +0.14  +0.15  +0.15  +0.14  +0.15  +0.15  +0.14  +0.15  +0.15  +0.14
-follower                 +0.16  +0.16  +0.16  +0.09  +0.09  +0.08  +0.04  +0.04  +0.04  +0.02  +0.02  +0.02
-gm2/gm1 over V(X)/V(IN)  +0.00  +0.00  +0.00  -0.01  +0.14  +0.26  -0.15  +0.25  +0.58  -0.66  +0.21  +0.90
-gate loop                -0.02  -0.03  -0.06  -0.02  -0.03  -0.06  -0.02  -0.03  -0.06  -0.02  -0.03  -0.06
-RX                       -0.02  -0.02  -0.03  -0.02  -0.02  -0.02  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
-IOUT mirror              -0.08  -0.10  -0.10  -0.07  -0.04  -0.00  +0.06  +0.10  +0.14  +0.19  +0.29  +0.46
-input share, rest        -0.00  -0.01  -0.01  -0.00  -0.01  -0.01  -0.00  -0.01  -0.01  -0.00  -0.01  -0.01
-cross products           -0.00  -0.00  -0.00  -0.00  -0.00  +0.00  -0.00  +0.00  +0.00  -0.00  +0.00  +0.01
-sum of the terms         +0.18  +0.14  +0.09  +0.05  +0.22  +0.33  +0.07  +0.50  +0.81  +0.14  +1.10  +1.93
-trim bench               +0.18  +0.14  +0.10  +0.06  +0.23  +0.34  +0.04  +0.48  +0.80  +0.09  +1.06  +1.89
-sum less trim bench      +0.00  +0.00  -0.00  -0.01  -0.01  -0.00  +0.03  +0.02  +0.01  +0.05  +0.04  +0.04
+VC1 path                 +0.16  +0.15  +0.14  +0.16  +0.15  +0.14  +0.16  +0.15  +0.14  +0.16  +0.15  +0.14
+follower                 +0.18  +0.17  +0.17  +0.10  +0.09  +0.09  +0.05  +0.05  +0.04  +0.02  +0.02  +0.02
+gm2/gm1 over V(X)/V(IN)  +0.00  +0.00  +0.00  +0.05  +0.19  +0.30  +0.03  +0.39  +0.69  -0.26  +0.52  +1.15
+gate loop                -0.03  -0.04  -0.11  -0.03  -0.04  -0.11  -0.03  -0.04  -0.11  -0.03  -0.04  -0.11
+RX                       -0.03  -0.03  -0.03  -0.02  -0.02  -0.02  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
+IOUT mirror              -0.10  -0.11  -0.11  -0.07  -0.03  +0.01  +0.08  +0.12  +0.15  +0.23  +0.37  +0.61
+input share, rest        -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02
+cross products           -0.00  -0.00  -0.00  -0.00  +0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
+sum of the terms         +0.17  +0.13  +0.04  +0.13  +0.28  +0.34  -0.05  +0.33  +0.58  -0.42  +0.46  +1.24
+trim bench               +0.18  +0.13  +0.06  +0.14  +0.29  +0.34  -0.08  +0.31  +0.57  -0.47  +0.42  +1.21
+sum less trim bench      -0.00  -0.00  -0.01  -0.01  -0.01  +0.00  +0.02  +0.01  +0.01  +0.05  +0.04  +0.04
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 fast_hot, trim code 17 (runs ``build/budget/trim_fast_hot`` and ``build/budget/mirror_gm_fast_hot``):
@@ -482,20 +482,20 @@ fast_hot, trim code 17 (runs ``build/budget/trim_fast_hot`` and ``build/budget/m
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 term                     0/8    0/10   0/12   4/8    4/10   4/12   8/8    8/10   8/12   12/8   12/10  12/12
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  +0.00  +0.00  +0.00  +0.48  +0.48  +0.48
+tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  -0.31  -0.31  -0.31  -0.53  -0.53  -0.53
 trim step                -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79
-ladder                   -0.01  -0.01  -0.01  -0.03  -0.03  -0.03  -0.05  -0.05  -0.05  -0.04  -0.04  -0.04
-VC1 path                 +0.37  +0.36  +0.35  +0.37  +0.36  +0.35  +0.37  +0.36  +0.35  +0.37  +0.36  +0.36
-follower                 +0.40  +0.40  +0.39  +0.23  +0.22  +0.22  +0.13  +0.12  +0.12  +0.07  +0.07  +0.07
-gm2/gm1 over V(X)/V(IN)  -0.00  -0.00  -0.00  +0.10  +0.25  +0.38  +0.16  +0.57  +0.90  -0.04  +0.86  +1.57
-gate loop                -0.06  -0.07  -0.08  -0.06  -0.07  -0.08  -0.06  -0.07  -0.08  -0.06  -0.07  -0.08
-RX                       -0.07  -0.06  -0.06  -0.02  -0.02  -0.02  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
-IOUT mirror              +0.89  +0.75  +0.62  +0.35  +0.22  +0.10  -0.06  -0.13  -0.17  -0.17  -0.11  +0.00
-input share, rest        -0.01  -0.01  -0.01  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.01
-cross products           -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.01  -0.01  -0.00  -0.01  -0.01
-sum of the terms         +0.71  +0.55  +0.39  +0.08  +0.07  +0.05  -0.33  -0.02  +0.25  -0.21  +0.73  +1.53
-trim bench               +0.72  +0.56  +0.40  +0.08  +0.07  +0.05  -0.35  -0.04  +0.23  -0.26  +0.68  +1.49
-sum less trim bench      -0.01  -0.01  -0.00  -0.00  +0.00  +0.00  +0.02  +0.02  +0.01  +0.05  +0.05  +0.04
+ladder                   -0.02  -0.02  -0.02  -0.03  -0.03  -0.03  -0.05  -0.05  -0.05  -0.05  -0.05  -0.05
+VC1 path                 +0.41  +0.40  +0.39  +0.41  +0.40  +0.39  +0.41  +0.40  +0.39  +0.41  +0.40  +0.39
+follower                 +0.43  +0.43  +0.42  +0.25  +0.24  +0.24  +0.14  +0.14  +0.14  +0.08  +0.08  +0.08
+gm2/gm1 over V(X)/V(IN)  +0.00  +0.00  -0.00  +0.22  +0.35  +0.45  +0.46  +0.81  +1.10  +0.63  +1.37  +1.98
+gate loop                -0.06  -0.08  -0.09  -0.06  -0.07  -0.09  -0.06  -0.07  -0.09  -0.06  -0.07  -0.09
+RX                       -0.06  -0.06  -0.05  -0.02  -0.02  -0.02  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
+IOUT mirror              +0.77  +0.62  +0.50  +0.20  +0.08  -0.02  -0.18  -0.22  -0.22  -0.14  -0.01  +0.17
+input share, rest        -0.01  -0.01  -0.01  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02
+cross products           -0.01  -0.01  -0.01  -0.00  -0.00  -0.01  -0.00  -0.01  -0.01  -0.01  -0.01  -0.02
+sum of the terms         +0.66  +0.49  +0.34  +0.09  +0.07  +0.05  -0.42  -0.14  +0.11  -0.48  +0.37  +1.13
+trim bench               +0.66  +0.50  +0.34  +0.09  +0.07  +0.05  -0.44  -0.15  +0.10  -0.53  +0.32  +1.09
+sum less trim bench      -0.01  -0.01  -0.00  +0.00  +0.00  -0.00  +0.02  +0.02  +0.01  +0.05  +0.04  +0.04
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 fast_cold, trim code 17 (runs ``build/budget/trim_fast_cold`` and ``build/budget/mirror_gm_fast_cold``):
@@ -503,20 +503,20 @@ fast_cold, trim code 17 (runs ``build/budget/trim_fast_cold`` and ``build/budget
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 term                     0/8    0/10   0/12   4/8    4/10   4/12   8/8    8/10   8/12   12/8   12/10  12/12
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  +0.00  +0.00  +0.00  +0.48  +0.48  +0.48
+tap placement            +0.00  +0.00  +0.00  -0.06  -0.06  -0.06  -0.31  -0.31  -0.31  -0.53  -0.53  -0.53
 trim step                -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79  -0.79
 ladder                   -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.02  -0.02  -0.02  -0.02  -0.02  -0.02
-VC1 path                 +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.09  +0.10  +0.09  +0.09
-follower                 +0.08  +0.08  +0.08  +0.04  +0.04  +0.04  +0.02  +0.02  +0.02  +0.01  +0.01  +0.01
-gm2/gm1 over V(X)/V(IN)  -0.00  -0.00  -0.00  -0.01  +0.15  +0.29  -0.23  +0.20  +0.58  -1.15  -0.19  +0.64
-gate loop                -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01  -0.01
+VC1 path                 +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08  +0.08
+follower                 +0.06  +0.06  +0.06  +0.04  +0.03  +0.03  +0.02  +0.02  +0.02  +0.01  +0.01  +0.01
+gm2/gm1 over V(X)/V(IN)  -0.00  -0.01  -0.01  +0.33  +0.45  +0.55  +0.70  +1.02  +1.31  +0.91  +1.60  +2.22
+gate loop                -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02  -0.01  -0.01  -0.02
 RX                       -0.01  -0.01  -0.01  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-IOUT mirror              +0.38  +0.28  +0.19  -0.08  -0.15  -0.19  -0.26  -0.25  -0.22  -0.11  -0.04  +0.03
-input share, rest        -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00
-cross products           -0.00  -0.00  -0.00  +0.00  -0.00  -0.00  +0.00  -0.00  -0.00  +0.00  -0.00  -0.01
-sum of the terms         -0.28  -0.38  -0.47  -0.83  -0.74  -0.66  -1.19  -0.75  -0.35  -1.50  -0.48  +0.42
-trim bench               -0.28  -0.38  -0.47  -0.83  -0.74  -0.66  -1.19  -0.75  -0.35  -1.50  -0.47  +0.42
-sum less trim bench      +0.00  +0.00  +0.00  -0.00  +0.00  -0.00  +0.00  +0.00  +0.00  -0.00  -0.00  +0.00
+IOUT mirror              +0.13  +0.05  -0.02  -0.26  -0.28  -0.30  -0.23  -0.17  -0.12  +0.07  +0.12  +0.18
+input share, rest        -0.00  -0.00  -0.00  -0.00  +0.00  -0.00  +0.00  -0.00  -0.00  -0.00  -0.00  -0.00
+cross products           -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.00  -0.01  -0.01  -0.01  -0.02  -0.02
+sum of the terms         -0.56  -0.64  -0.71  -0.69  -0.60  -0.52  -0.57  -0.21  +0.13  -0.29  +0.44  +1.10
+trim bench               -0.55  -0.64  -0.71  -0.69  -0.61  -0.52  -0.58  -0.21  +0.13  -0.29  +0.44  +1.10
+sum less trim bench      -0.00  -0.00  +0.00  +0.00  +0.00  -0.00  +0.00  -0.00  +0.00  -0.00  +0.00  +0.00
 =======================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 Where the ratio gm2/gm1 of the 12 dB code departs from V(X)/V(IN), from the same runs: the ratio, then its shares, each the change when the mirror_gm bench takes one more effect out of the model card of M1 and M2 alone (mobility reduction, velocity saturation, series resistance), the charge sheet being what is left; then M2's saturation voltage over its drain level, in mV and in UT, and its overdrive over VT. Shares in %.
@@ -524,21 +524,21 @@ Where the ratio gm2/gm1 of the 12 dB code departs from V(X)/V(IN), from the same
 =========  ==  ========  ============  ========  ========  ========  =========  =========  ============
 corner     uA  gm ratio  charge sheet  mobility  series R  velocity  margin mV  margin UT  overdrive mV
 =========  ==  ========  ============  ========  ========  ========  =========  =========  ============
-tt         8   -1.16     -5.62         +3.22     +1.54     -0.30     173.8      6.7        343.2
-tt         10  -0.22     -4.87         +3.38     +1.58     -0.31     192.9      7.5        372.1
-tt         12  +0.57     -4.27         +3.54     +1.62     -0.33     212.3      8.2        401.4
-slow_cold  8   -2.46     -7.22         +3.77     +1.61     -0.61     149.8      6.6        321.3
-slow_cold  10  -1.52     -6.50         +3.95     +1.66     -0.64     165.2      7.3        345.2
-slow_cold  12  -0.72     -5.90         +4.13     +1.72     -0.66     180.7      8.0        369.3
-slow_hot   8   -0.66     -3.77         +2.31     +0.96     -0.16     224.7      7.0        397.9
-slow_hot   10  +0.21     -3.08         +2.47     +0.99     -0.17     254.2      7.9        443.2
-slow_hot   12  +0.90     -2.56         +2.63     +1.01     -0.17     284.4      8.8        489.0
-fast_hot   8   -0.04     -3.81         +2.46     +1.41     -0.09     223.4      6.9        394.4
-fast_hot   10  +0.86     -3.11         +2.62     +1.45     -0.10     251.7      7.8        437.3
-fast_hot   12  +1.57     -2.57         +2.77     +1.47     -0.10     280.9      8.7        480.8
-fast_cold  8   -1.15     -6.98         +3.85     +2.36     -0.37     151.8      6.7        321.5
-fast_cold  10  -0.19     -6.24         +4.00     +2.42     -0.39     166.9      7.4        344.1
-fast_cold  12  +0.64     -5.60         +4.15     +2.49     -0.40     182.3      8.0        366.8
+tt         8   +0.08     -4.58         +3.39     +1.58     -0.31     200.8      7.8        382.2
+tt         10  +0.81     -4.02         +3.54     +1.61     -0.32     220.3      8.5        411.6
+tt         12  +1.45     -3.55         +3.69     +1.64     -0.33     240.2      9.3        441.3
+slow_cold  8   -0.71     -5.83         +4.07     +1.69     -0.65     181.5      8.0        368.6
+slow_cold  10  -0.02     -5.32         +4.24     +1.74     -0.68     197.1      8.7        392.7
+slow_cold  12  +0.60     -4.89         +4.41     +1.78     -0.70     212.9      9.4        417.2
+slow_hot   8   -0.26     -3.41         +2.35     +0.96     -0.16     238.2      7.4        416.8
+slow_hot   10  +0.52     -2.81         +2.51     +0.98     -0.17     268.0      8.3        462.2
+slow_hot   12  +1.15     -2.35         +2.66     +1.00     -0.17     298.5      9.3        508.3
+fast_hot   8   +0.63     -3.24         +2.54     +1.42     -0.09     244.9      7.6        425.2
+fast_hot   10  +1.37     -2.67         +2.70     +1.44     -0.10     273.9      8.5        468.5
+fast_hot   12  +1.98     -2.22         +2.84     +1.46     -0.10     303.8      9.4        512.7
+fast_cold  8   +0.91     -5.31         +4.15     +2.47     -0.40     189.0      8.3        374.9
+fast_cold  10  +1.60     -4.80         +4.29     +2.52     -0.41     204.7      9.0        398.0
+fast_cold  12  +2.22     -4.35         +4.42     +2.56     -0.42     220.7      9.7        421.5
 =========  ==  ========  ============  ========  ========  ========  =========  =========  ============
 
 slow_hot under mismatch: the first 10 of the trim bench's 20 samples (``build/trim_samples/slow_hot``), and the mirror_gm bench with the same samples at each one's trim code (``build/budget/mirror_gm_slow_hot_trimmed``). Both benches draw the amplifier's devices alike, so the samples match. The sum of the terms (the mirror_gm bench's error) and the trim bench's error at 0 and 12 dB (10 uA), the worst miss over the 12 points, the follower at 0 and 12 dB, the VC1 path, its drift from 1.2 V, 27 C at nominal trim (``mirror_gm_slow_hot_samples`` and ``_point_samples``), and the rest at 12 dB, which holds M1/M2 mismatch. Figures in %.
@@ -546,27 +546,27 @@ slow_hot under mismatch: the first 10 of the trim bench's 20 samples (``build/tr
 ======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
 sample  code  e0 sum  e0 trim  e3 sum  e3 trim  worst miss  foll. 0  foll. 12  VC1 path  VC1 drift  rest 12
 ======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
-1       18    +1.74   +1.74    +0.10   +0.05    0.06        +3.71    +0.89     +0.38     +0.20      -0.71
-2       16    +0.05   +0.05    +1.29   +1.24    0.06        -0.24    -0.09     +0.36     +0.43      -0.97
-3       22    -0.24   -0.24    +0.74   +0.69    0.05        +0.02    -0.02     +3.68     +0.08      +0.05
-4       17    +0.45   +0.44    +0.56   +0.52    0.06        +0.56    +0.11     -0.40     -0.07      -0.01
-5       16    +0.33   +0.33    +1.65   +1.61    0.05        -0.25    -0.09     +0.48     +0.08      +1.14
-6       15    +0.50   +0.50    +0.81   +0.77    0.05        +1.40    +0.33     -1.67     -0.08      +1.27
-7       21    +0.39   +0.38    +0.54   +0.50    0.06        +0.97    +0.21     +2.13     +0.07      +1.17
-8       19    +1.07   +1.07    +0.33   +0.29    0.06        +2.02    +0.48     +0.50     -0.08      -0.26
-9       13    +0.99   +0.99    +0.98   +0.94    0.06        +1.30    +0.31     -1.15     +0.13      -0.04
-10      17    -0.24   -0.24    +1.31   +1.26    0.05        -0.30    -0.10     +1.22     +0.03      +0.21
+1       18    +0.79   +0.79    +0.02   -0.03    0.05        +1.61    +0.38     +0.86     -0.07      +0.90
+2       12    -0.46   -0.45    -0.26   -0.30    0.05        +0.49    +0.10     -3.70     -0.33      +0.44
+3       15    -1.03   -1.03    +0.93   +0.88    0.06        -1.06    -0.29     +0.10     +0.11      +0.02
+4       17    -0.69   -0.69    +1.23   +1.18    0.05        -1.82    -0.48     +1.89     +0.19      +0.74
+5       15    +0.24   +0.24    +0.90   +0.86    0.05        -0.40    -0.13     +0.81     +0.38      -0.36
+6       11    +0.03   +0.03    +1.51   +1.48    0.04        -1.43    -0.39     -3.84     +0.28      +1.76
+7       14    -0.21   -0.21    +1.56   +1.51    0.05        -1.25    -0.35     +0.42     +0.21      -0.50
+8       19    +0.60   +0.60    -0.07   -0.11    0.05        +1.48    +0.35     +1.29     +0.19      +0.51
+9       15    -0.00   +0.00    +0.39   +0.35    0.05        +0.66    +0.14     -1.35     +0.02      -0.14
+10      19    +0.37   +0.38    +0.07   +0.03    0.05        +1.09    +0.25     +1.43     +0.16      +1.41
 ======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
 
 =================================  ==============
 10 uA                              mean / sigma %
 =================================  ==============
-VC1 path drift, mirror_gm          +0.08 / 0.15
-VC1 path drift, drift bench        +0.08 / 0.15
-follower at 0 dB                   +0.92 / 1.27
-follower at 12 dB                  +0.20 / 0.32
-e(12 dB) - e(0 dB), first samples  +0.28 / 1.00
-e(12 dB) - e(0 dB), all samples    +0.57 / 0.98
+VC1 path drift, mirror_gm          +0.11 / 0.20
+VC1 path drift, drift bench        +0.11 / 0.21
+follower at 0 dB                   -0.06 / 1.28
+follower at 12 dB                  -0.04 / 0.32
+e(12 dB) - e(0 dB), first samples  +0.62 / 1.06
+e(12 dB) - e(0 dB), all samples    +0.35 / 0.98
 =================================  ==============
 
 fast_hot under mismatch: the first 10 of the trim bench's 20 samples (``build/trim_samples/fast_hot``), and the mirror_gm bench with the same samples at each one's trim code (``build/budget/mirror_gm_fast_hot_trimmed``). Both benches draw the amplifier's devices alike, so the samples match. The sum of the terms (the mirror_gm bench's error) and the trim bench's error at 0 and 12 dB (10 uA), the worst miss over the 12 points, the follower at 0 and 12 dB, the VC1 path, its drift from 1.2 V, 27 C at nominal trim (``mirror_gm_fast_hot_samples`` and ``_point_samples``), and the rest at 12 dB, which holds M1/M2 mismatch. Figures in %.
@@ -574,73 +574,74 @@ fast_hot under mismatch: the first 10 of the trim bench's 20 samples (``build/tr
 ======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
 sample  code  e0 sum  e0 trim  e3 sum  e3 trim  worst miss  foll. 0  foll. 12  VC1 path  VC1 drift  rest 12
 ======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
-1       18    +2.15   +2.16    -0.25   -0.30    0.06        +4.20    +1.01     -0.21     -0.04      -0.70
-2       16    +1.26   +1.26    +1.77   +1.71    0.06        +0.13    -0.01     +0.51     +0.53      -0.97
-3       23    +0.64   +0.65    +1.03   +0.98    0.05        +0.28    +0.03     +4.46     +0.79      -0.04
-4       17    +0.90   +0.90    +0.51   +0.46    0.06        +0.82    +0.17     -0.79     -0.27      +0.05
-5       17    +0.17   +0.18    +0.76   +0.71    0.05        -0.07    -0.05     +0.31     +0.03      +1.06
-6       16    +1.09   +1.10    +0.58   +0.53    0.05        +1.61    +0.37     -1.29     +0.31      +1.24
-7       21    +1.54   +1.55    +0.82   +0.77    0.05        +1.36    +0.30     +2.11     +0.16      +1.15
-8       20    +0.46   +0.46    -1.05   -1.11    0.06        +2.23    +0.52     -0.28     -0.80      -0.27
-9       14    +0.75   +0.76    +0.01   -0.05    0.05        +1.30    +0.30     -1.45     -0.27      -0.08
-10      18    -0.64   -0.63    +0.01   -0.04    0.05        +0.00    -0.03     +0.69     -0.43      +0.18
+1       19    +1.09   +1.10    -0.14   -0.18    0.05        +1.93    +0.45     +1.01     +0.07      +0.94
+2       13    +0.46   +0.47    +0.24   +0.20    0.04        +0.65    +0.14     -2.93     +0.18      +0.52
+3       15    +0.20   +0.20    +1.83   +1.78    0.05        -0.93    -0.26     +0.51     +0.60      +0.03
+4       18    +0.47   +0.48    +2.01   +1.97    0.05        -1.52    -0.42     +2.88     +0.98      +0.83
+5       16    +1.07   +1.08    +1.36   +1.32    0.05        -0.10    -0.06     +1.60     +1.19      -0.36
+6       12    +0.06   +0.07    +0.94   +0.91    0.04        -1.02    -0.29     -4.04     +0.17      +1.65
+7       15    -0.68   -0.67    +0.46   +0.42    0.05        -0.82    -0.24     -0.30     -0.22      -0.48
+8       19    +1.56   +1.57    +0.50   +0.45    0.05        +1.73    +0.41     +1.27     +0.46      +0.61
+9       16    +0.62   +0.63    +0.38   +0.34    0.05        +0.95    +0.21     -0.95     +0.38      -0.15
+10      20    +0.95   +0.96    +0.22   +0.18    0.05        +1.39    +0.32     +1.96     +0.56      +1.43
 ======  ====  ======  =======  ======  =======  ==========  =======  ========  ========  =========  =======
 
 =================================  ==============
 10 uA                              mean / sigma %
 =================================  ==============
-VC1 path drift, mirror_gm          +0.00 / 0.47
-VC1 path drift, drift bench        -0.01 / 0.46
-follower at 0 dB                   +1.19 / 1.31
-follower at 12 dB                  +0.26 / 0.33
-e(12 dB) - e(0 dB), first samples  -0.47 / 1.00
-e(12 dB) - e(0 dB), all samples    -0.20 / 0.99
+VC1 path drift, mirror_gm          +0.44 / 0.42
+VC1 path drift, drift bench        +0.43 / 0.41
+follower at 0 dB                   +0.23 / 1.26
+follower at 12 dB                  +0.03 / 0.32
+e(12 dB) - e(0 dB), first samples  +0.15 / 1.06
+e(12 dB) - e(0 dB), all samples    -0.08 / 0.97
 =================================  ==============
 
 Failures: none.
 
-CPU time of the record: 0 s, not counting the runs it found in build/.
+CPU time of the record: 2678 s, not counting the runs it found in build/.
 
 .. end budget
 
 The 12 dB code's rise with input
 ````````````````````````````````
 
-The largest nominal residual is the rise of the 12 dB error from 8 to 12 uA, 1.75 to 1.92 % in the
-trim bench at every corner (1.81 % at tt). The budget puts all of it in gm2/gm1: at tt that term
-goes from -1.16 to +0.57 %, while every other term moves by less than 0.1 %. The shares show that
-the charge sheet sets it. At 12 dB, M2's drain sits at 120 mV, and its saturation voltage only
-174 to 212 mV above that (6.7 to 8.2 UT) at tt, so the inversion charge at its drain end is a
-fraction of that at its source. There gm no longer grows as beta VD, and gm2/gm1 falls 5.6 %
-short of V(X)/V(IN) at 8 uA and 4.3 % at 12 uA. Mobility reduction (+3.2 to +3.5 %) and series
-resistance (+1.5 to +1.6 %) pull the other way and nearly cancel it at 10 uA, but they change by
-only 0.3 and 0.1 % from 8 to 12 uA, while the charge-sheet share changes by 1.35 %. Velocity
-saturation is 0.3 % and flat. The charge-sheet share grows with the step from VC1 to VC2 (at tt,
-10 uA: -0.85, -2.31 and -4.87 % for codes 1 to 3), so the 8 dB code shows the same slope at
-half the size.
+The largest nominal residual is the rise of the 12 dB error from 8 to 12 uA, 1.35 to 1.68 % in
+the trim bench at the five corners (1.46 % at tt). The budget puts nearly all of it in gm2/gm1:
+at tt that term goes from +0.08 to +1.45 %, while every other term moves by 0.1 % or less. The
+shares show that the charge sheet sets it. At 12 dB, M2's drain sits at 119 mV, and its
+saturation voltage only 201 to 240 mV above that (7.8 to 9.3 UT) at tt, so the inversion charge
+at its drain end is a fraction of that at its source. There gm no longer grows as beta VD, and
+gm2/gm1 falls 4.6 % short of V(X)/V(IN) at 8 uA and 3.6 % at 12 uA. Mobility reduction (+3.4
+to +3.7 %) and series resistance (+1.6 %) pull the other way, but change by only 0.3 and 0.1 %
+from 8 to 12 uA, while the charge-sheet share changes by 1.0 %. Velocity saturation is 0.3 % and
+flat.
 
-The slow-corner temperature move has the same cause. At 12 dB and 10 uA, gm2/gm1 is -1.52 % at
-slow_cold and +0.21 % at slow_hot. The charge-sheet share goes from -6.50 to -3.08 %, because
-M2's VT falls by 74 mV from -10 to 100 C while G rises by 24 mV (0.694 to 0.718 V), so its
-overdrive grows from 345 to 443 mV and its drain margin from 165 to 254 mV. Mobility (-1.5 %) and series resistance (-0.7 %) take back part
-of it, and velocity saturation adds 0.5 %. A tap moves every input and corner alike, so no tap placement removes either the slope
-or the temperature move. Both shrink only where M2's drain end is driven harder or the drain
-step is made smaller:
+The temperature move between the slow corners has the same cause, and the overdrive current of
+the bias generator takes most of it out. At 12 dB and 10 uA, gm2/gm1 is -0.02 % at slow_cold and
++0.52 % at slow_hot, and the charge-sheet share -5.32 and -2.81 %. Without the overdrive current
+these were -1.52 and +0.21 % and -6.50 and -3.08 % (design failures, The 12 dB code between
+samples), because at -10 C the photodiode current is a smaller share of what M1 carries. The
+overdrive current, 3.2 uA at slow_cold and 0.5 uA at slow_hot, raises M2's overdrive at slow_cold
+from 345 to 393 mV and its drain margin from 165 to 197 mV, while at slow_hot they move by less
+than 20 mV. A tap moves every input and corner alike, so what is left of the slope from 8 to
+12 uA is not for the taps to remove:
 
-* More overdrive where the headroom is, which is cold (an IB that falls faster with temperature
-  than beta). At slow_cold the 12 dB code's margin is 165 mV against 254 mV at slow_hot.
+* More overdrive at 100 C. G at slow_hot has 29 mV of headroom left at 12 uA and tap 109, and
+  the bandwidth there is 10.9 MHz against 10.
 * Lower drain levels for the same ratios. The charge-sheet share scales with VC2 - VC1, so
   scaling the ladder taps down shrinks it in proportion, while the offsets of the follower and
   the VC1 path grow in the same proportion as shares of the gain.
-* The tap placement of the 12 dB code (+0.48 %) already takes the middle of the range.
+* The tap placement of the 12 dB code (-0.53 %) takes the middle of the range over the corners
+  and inputs.
 
 The IOUT mirror
 ```````````````
 
-The conveyor mirror's ratio depends on the code at the fast corners: at fast_hot it is +0.75 % at
-0 dB and -0.11 % at 12 dB (10 uA), at fast_cold +0.28 and -0.04 %, and it falls with input at
-0 dB (+0.89 to +0.62 % from 8 to 12 uA at fast_hot). Trim takes out its common part, and the
-rest (0.9 % between codes at fast_hot) is the largest code-dependent term there after gm2/gm1.
+The conveyor mirror's ratio depends on the code at fast_hot: there it is +0.62 % at 0 dB and
+-0.01 % at 12 dB (10 uA), at fast_cold +0.05 and +0.12 %, and it falls with input at 0 dB (+0.77
+to +0.50 % from 8 to 12 uA at fast_hot). Trim takes out its common part, and the rest (0.6 %
+between codes at fast_hot) is the largest code-dependent term there after gm2/gm1.
 The testbench reads the ratio as dIOUT/dI2, but does not split it further; the mirror's output
 conductance against the ADC load and the drain voltages of its input and output sides are the
 suspects, and are for the lead's design change.
@@ -650,24 +651,26 @@ Mismatch
 
 The trim bench and the mirror_gm bench instantiate the same amplifier, and signoff gives sample
 N the seed N, so the two benches draw the same devices in each sample. A check bore this out:
-the trim codes that the mirror_gm bench's gains at 1.2 V, 27 C and nominal trim call for (by
-1/VC1 scaling) matched the trim bench's in 18 of the 20 samples compared, the first ten at
-slow_hot and at fast_hot, and the other two were one code apart. The budget under mismatch therefore runs the mirror_gm bench on
-the trim bench's first ten samples at each one's own trim code and compares sample by sample. The
-mirror copy is nominal, so the M1/M2 mismatch lands in the rest, while the follower and the VC1
-path are read from the sample's own nodes. The drift of the VC1 path is taken at nominal trim,
+on earlier runs the trim codes that the mirror_gm bench's gains at 1.2 V, 27 C and nominal trim
+call for (by 1/VC1 scaling) matched the trim bench's in 18 of the 20 samples compared, the first
+ten at slow_hot and at fast_hot, and the other two were one code apart. The budget under
+mismatch therefore runs the mirror_gm bench on the trim bench's first ten samples at each one's
+own trim code and compares sample by sample. The follower and the VC1 path are read from the
+sample's own nodes. The mirror copy that gives gm2/gm1 is an instance of spice/mirror.spice and
+draws mismatch of its own in these runs (``signoff/pending``, mirror_gm_replica), so the rest
+holds the M1/M2 mismatch and, with the opposite sign, the copy's own draw. The drift of the VC1 path is taken at nominal trim,
 from the same samples at 1.2 V, 27 C and at the corner, by the mirror_gm and drift benches.
 
 In all twenty samples the sum meets the trim bench within 0.06 % at every code and input. Two
 mismatch terms dominate what trim leaves. The follower offset is a share of VC2, so it lands
-four times harder on 0 dB than on 12 dB: its sigma is 1.27 % at 0 dB and 0.32 % at 12 dB at
-slow_hot (1.31 and 0.33 % at fast_hot), and it sets the spread of e(12 dB) - e(0 dB), 1.0 %
-sigma in both benches. Sample 1 carries a follower offset of +1.1 mV at slow_hot (+3.7 % at
-0 dB) and +1.3 mV at fast_hot, and is the worst sample at 10 uA of both trim runs. The VC1 path
-moves every code alike between the trim point and the corner: its drift is 0.15 % sigma at
-slow_hot and 0.47 % at fast_hot, with means within 0.1 % of zero, and the drift bench gives the
-same figures from the same samples. The rest at 12 dB (-1.0 to +1.3 %) is mostly M1/M2 beta
-mismatch, which trim takes out with the common terms.
+four times harder on 0 dB than on 12 dB: its sigma is 1.28 % at 0 dB and 0.32 % at 12 dB at
+slow_hot (1.26 and 0.32 % at fast_hot), and it sets the spread of e(12 dB) - e(0 dB), 1.0 %
+sigma in both benches. The VC1 path moves every code alike between the trim point and the
+corner: its drift is +0.11 % mean and 0.20 % sigma at slow_hot and +0.44 % mean and 0.42 % sigma
+at fast_hot, and the drift bench gives the same figures from the same samples. Fast_hot sample 4,
+the worst at 10 uA in the trim runs (1.97 %), has both: a follower term of -1.52 % at 0 dB, so
+trim leaves its 12 dB code high, and a VC1 path drift of +0.98 %. The rest at 12 dB (-0.50 to
++1.76 %) is mostly M1/M2 beta mismatch, which trim takes out with the common terms.
 
 Design changes the budget points to
 ```````````````````````````````````
@@ -680,21 +683,21 @@ Design changes the budget points to
      - Largest share left after trim
      - Change
    * - gm2/gm1, charge sheet
-     - 1.7 % from 8 to 12 uA at 12 dB, every corner; 1.7 % from slow_cold to slow_hot
-     - more M2 overdrive cold (IB falling faster with temperature than beta); lower drain levels
-       for the same ratios
+     - 1.35 to 1.68 % from 8 to 12 uA at 12 dB; 0.5 % from slow_cold to slow_hot (10 uA)
+     - the overdrive current into IN is built and took the move between slow_cold and slow_hot
+       from 1.7 to 0.5 %; more overdrive at 100 C or lower drain levels for the same ratios
    * - Follower offset
      - 1.3 % sigma at 0 dB, 1.0 % sigma on e(12 dB) - e(0 dB)
      - a smaller offset, sinks and loads first (doc/offset.rst)
    * - IOUT mirror
-     - 0.86 % between 0 and 12 dB at fast_hot, 0.32 % at fast_cold (10 uA)
+     - 0.63 % between 0 and 12 dB at fast_hot, 0.07 % at fast_cold (10 uA)
      - a code-independent conveyor mirror ratio (output drain voltage held against the ADC load)
    * - VC1 path drift
-     - 0.47 % sigma at fast_hot, 0.15 % at slow_hot, all codes alike
+     - 0.42 % sigma and +0.44 % mean at fast_hot, 0.20 % sigma at slow_hot, all codes alike
      - offsets of the VC1 driver and of M3/M4 that move less from 27 C to 100 C
    * - Trim step
      - up to half a step, 0.4 %, on the balance of 0 and 12 dB
      - a finer trim LSB where the range allows
    * - Tap placement
-     - +0.48 % at 12 dB, -0.06 % at 4 dB, by design
+     - -0.53 % at 12 dB, -0.31 % at 8 dB, -0.06 % at 4 dB, by design
      - none; the taps are centred on the corners and inputs (tools/center_taps.py)

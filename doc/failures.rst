@@ -708,8 +708,8 @@ a share of the targets of tools/center_taps.py (0.737 before), and the worst of 
 * The extra current into IN instead, an ideal source of 4.5 uA (100 - T)/110 C: only M1 needs the
   overdrive, while IB also sets M3, IB4 and the gate loop. 0.535, samples 2.26, 2.49 and 2.32 %,
   but 390.7 uA of supply current at tt. Zero above 60 C with 3 uA at -10 C gave 0.468, zero above
-  27 C gave 0.688.
-* Five mirror units of PB into IN less an 8 kohm rppd from IN to VSS, which draws VC1/R: 0.479,
+  27 C with 4.5 uA at -10 C gave 0.688.
+* Five mirror units of PB into IN less an 8 kohm rppd from IN to VSS, which draws VC1/R: 0.48,
   supply 380.7 uA. Slow_cold sample 1 read -6.8 % at 12 dB and 12 uA, where V(IN) moved 82 ohm
   times the input step (0.5 ohm in the other samples) with the IB cascode XPIBC0 12 mV over VDSAT;
   a 48 um cascode brought it to -0.6 %. Fast_hot sample 17 read 2.51 % at 0 dB and 8 uA. With
@@ -720,15 +720,15 @@ a share of the targets of tools/center_taps.py (0.737 before), and the worst of 
 Kept: the overdrive source of ibias. Two NB sink units draw from a PMOS diode that has a 210 kohm
 rppd across it, and four copies of the diode feed IN, so no resistor loads IN. The diode carries
 the sink current less VSG/R, which falls with temperature faster than beta, and at ss the higher
-VSG takes more of it away where G is nearest its headroom. ibias alone, woken, gives 2.12 uA at
-tt, 3.18 at slow_cold, 0.54 at slow_hot, 1.13 at fast_hot and 3.89 at fast_cold. Nominal 0.486
-with taps 198, 313 and 495; samples 1.97 % at 10 uA (fast_hot sample 4), 2.38 % at 8 uA
-(slow_cold sample 12) and 2.78 % at 12 uA (fast_hot sample 4, 3 of 100 over). The other rows at
-the five corners: bandwidth 10.90 MHz at slow_hot (11.28), supply current 384.8 uA at tt (362.4),
-G headroom 29.3 mV at slow_hot (44.0), input noise 24.6 pA/rtHz at tt (21.9), because gds1 =
-I1/V(IN) turns the same noise voltage at IN into more current. The highest G at slow_cold over the
-20 samples is 0.782 V, and V(IN) moves at most 0.5 ohm times the input on the 12 dB, 12 uA chord
-there. The 12 uA row stays open with its best figure: its misses are the 12 dB code at fast_hot
-and 12 uA, where the rise from 8 to 12 uA is M2's own and more overdrive at 100 C has no G
-headroom at slow_hot.
+VSG takes more of it away where G is nearest its headroom. ibias alone, woken, gives 2.12 uA at tt,
+3.18 at slow_cold, 0.54 at slow_hot, 1.13 at fast_hot and 3.89 at fast_cold. Nominal 0.486 with
+taps 198, 313 and 495; samples (the same in the CI run on 9c6ce47) 1.97 % at 10 uA (fast_hot sample
+4), 2.38 % at 8 uA (slow_cold sample 12) and 2.78 % at 12 uA (fast_hot sample 4, 3 of 100 over).
+The other rows at the five corners: bandwidth 10.90 MHz at slow_hot (11.28), supply current 384.8
+uA at tt (362.4), G headroom 29.3 mV at slow_hot (44.0), input noise 24.6 pA/rtHz at tt (21.9),
+because gds1 = I1/V(IN) turns the same noise voltage at IN into more current. The highest G at
+slow_cold over the 20 samples is 0.782 V, and V(IN) moves at most 0.5 ohm times the input on the 12
+dB, 12 uA chord there. The 12 uA row stays open with its best figure: its misses are the 12 dB code
+at fast_hot and 12 uA, where the rise from 8 to 12 uA is M2's own and more overdrive at 100 C has
+no G headroom at slow_hot.
 

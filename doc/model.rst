@@ -67,21 +67,21 @@ a missing value, a fit worse than 1 % rms or a bias generator that is not ready.
 Results
 -------
 
-Runs of ``signoff sim signoff/tayvo.toml model --corner CORNER --samples 0``, extracted core,
-nominal devices. Gains are model over transistors at 10 uA and nominal trim.
+Runs of the ``model`` bench in the CI run on 9c6ce47 (``signoff run``, extracted core, nominal
+devices). Gains are model over transistors at 10 uA and nominal trim.
 
 =========  ===============  ===============  ===============  ===============  ========  =====
 corner     0 dB             4 dB             8 dB             12 dB            delta dB  CPU s
 =========  ===============  ===============  ===============  ===============  ========  =====
-tt         1.0008 / 1.0007  1.5917 / 1.5931  2.5402 / 2.5415  4.0649 / 4.0458  0.041     33
-slow_cold  1.0014 / 1.0012  1.5909 / 1.5929  2.5263 / 2.5280  4.0164 / 3.9890  0.060     48
-slow_hot   1.0018 / 1.0015  1.5960 / 1.5963  2.5484 / 2.5481  4.0869 / 4.0715  0.033     35
-fast_hot   1.0137 / 1.0135  1.6058 / 1.6067  2.5554 / 2.5560  4.1043 / 4.0919  0.026     33
-fast_cold  1.0042 / 1.0042  1.5916 / 1.5938  2.5350 / 2.5375  4.0643 / 4.0432  0.045     41
+tt         1.0000 / 0.9999  1.5869 / 1.5883  2.5215 / 2.5226  4.0188 / 4.0018  0.037     50
+slow_cold  1.0015 / 1.0012  1.5875 / 1.5889  2.5130 / 2.5140  3.9902 / 3.9663  0.052     54
+slow_hot   1.0019 / 1.0013  1.5892 / 1.5894  2.5204 / 2.5198  4.0125 / 3.9978  0.032     39
+fast_hot   1.0133 / 1.0129  1.5981 / 1.5988  2.5288 / 2.5288  4.0401 / 4.0287  0.025     41
+fast_cold  1.0017 / 1.0015  1.5866 / 1.5882  2.5261 / 2.5280  4.0511 / 4.0341  0.037     48
 =========  ===============  ===============  ===============  ===============  ========  =====
 
-The model reads high at 12 dB at every corner (0.3 to 0.7 %), which is the device fit at the
-highest drain level. The conveyor mirror ratio k lies within 0.75 % of one at every code and
+The model reads high at 12 dB at every corner (0.3 to 0.6 %), which is the device fit at the
+highest drain level. The conveyor mirror ratio k lies within 0.62 % of one at every code and
 corner, and the ``output_mirror`` row holds it within 2 %.
 
 Input noise
@@ -109,24 +109,24 @@ not add up to the analysis total within 0.1 %, or when a group has no noise.
 
 The testbench prints ``noise_pa_rthz`` (the .noise figure of the amplifier, the same as
 ``noise.input_pa_rthz``), ``noise_estimate_pa_rthz`` and each block's share of the .noise
-figure. Run ``signoff sim signoff/tayvo.toml model --corner tt --samples 0``, extracted core:
+figure. From the same CI run, at tt:
 
 =====================================  =============
 figure                                 pA/rtHz
 =====================================  =============
-.noise of the amplifier                21.78
-model estimate                         22.49
-share of the VC1 driver                14.29
-share of the bias generator            10.34
-share of the VC1 tap                   9.80
-share of M3/M4                         6.60
-share of M1 and M2                     3.82
-share of the follower                  2.24
-share of the rest                      2.02
+.noise of the amplifier                24.62
+model estimate                         25.31
+share of the VC1 driver                15.69
+share of the bias generator            12.26
+share of the VC1 tap                   11.31
+share of M3/M4                         7.36
+share of M1 and M2                     4.03
+share of the follower                  2.61
+share of the rest                      2.16
 =====================================  =============
 
 The estimate reads 3 % high. Its IN terms are each about 5 % above their shares, because gds1 is
-below I1/V(IN), and its follower term is 60 % above, because at 121 mV gds2 is well below I2/V(X).
+below I1/V(IN), and its follower term is 50 % above, because at 119 mV gds2 is well below I2/V(X).
 The noise part adds about 8 s of CPU time at tt and does not run at the other corners.
 
 Linearity
@@ -139,15 +139,15 @@ Written by ``make linearity`` from the model, with the parameters that the model
 =====  ======  ======  ======  ======  ======  ===========  =====
 code   0 uA    5 uA    10 uA   15 uA   20 uA   pedestal uA  INL %
 =====  ======  ======  ======  ======  ======  ===========  =====
-0 dB   1.0009  1.0009  1.0008  1.0007  1.0006  12.336       0.005
-4 dB   1.5871  1.5932  1.5917  1.5901  1.5891  18.413       0.031
-8 dB   2.5045  2.5438  2.5402  2.5334  2.5296  26.340       0.067
-12 dB  3.8305  4.0514  4.0649  4.0443  4.0302  34.894       0.395
+0 dB   1.0002  1.0001  1.0000  0.9999  0.9998  15.037       0.004
+4 dB   1.5876  1.5888  1.5869  1.5856  1.5849  22.567       0.043
+8 dB   2.5161  2.5284  2.5215  2.5158  2.5129  32.692       0.092
+12 dB  3.9348  4.0310  4.0188  3.9993  3.9886  44.510       0.100
 =====  ======  ======  ======  ======  ======  ===========  =====
 
 Failures: none.
 
-CPU time of the record: 34 s.
+CPU time of the record: 41 s.
 
 .. end linearity
 
@@ -174,55 +174,52 @@ samples.
 
 Written by ``make yield`` from the model. Each corner's parameters come from the model testbench at that corner (extracted core, nominal devices), and the trim code of each draw is chosen by the trim procedure from the model's 0 and 12 dB gains with the parameters of the same process at 1.2 V and 27 C. 1000 draws a corner, seed 1. Errors are the worst of the four codes at 10 uA, in percent.
 
-Mismatch sigmas: the kit's, fitted over 8 kit samples at tt, then scaled to the spread of 20 transistor samples of the trim bench at slow_hot and fast_hot. The common terms (M1/M2, VC1 driver, M3/M4, conveyor mirror) take one factor (1.35), set by the sigma of the chosen trim code, and the follower offset another (1.01), set by the sigma of e(12 dB) - e(0 dB) at 10 uA. Each factor is the root mean square over the corners of transistor over drawn sigma, in 6 rounds of 400 draws.
+Mismatch sigmas: the kit's, fitted over 8 kit samples at tt, then scaled to the spread of 20 transistor samples of the trim bench at slow_hot and fast_hot. The common terms (M1/M2, VC1 driver, M3/M4, conveyor mirror) take one factor (0.88), set by the sigma of the chosen trim code, and the follower offset another (1.05), set by the sigma of e(12 dB) - e(0 dB) at 10 uA. Each factor is the root mean square over the corners of transistor over drawn sigma, in 6 rounds of 400 draws.
 
 =====================  =========  ==============
 term                   kit sigma  refitted sigma
 =====================  =========  ==============
-M2 over M1 beta        0.647 %    0.875 %
-M2 minus M1 VT         2.789 mV   3.774 mV
-VC1 driver offset      0.332 mV   0.450 mV
-M3/M4 offset           0.538 mV   0.728 mV
-follower offset        0.420 mV   0.425 mV
-conveyor mirror ratio  0.228 %    0.308 %
-ladder ratio VC2/VC1   0.079 %    0.079 %
+M2 over M1 beta        0.688 %    0.603 %
+M2 minus M1 VT         2.656 mV   2.328 mV
+VC1 driver offset      0.276 mV   0.242 mV
+M3/M4 offset           0.765 mV   0.670 mV
+follower offset        0.406 mV   0.426 mV
+conveyor mirror ratio  0.339 %    0.297 %
+ladder ratio VC2/VC1   0.075 %    0.075 %
 =====================  =========  ==============
 
 ========  ===========  ==========  ====  =====  ============  =============
 corner    from         trim codes  mean  sigma  e3-e0 mean %  e3-e0 sigma %
 ========  ===========  ==========  ====  =====  ============  =============
-slow_hot  transistors  10 to 27    16.9  3.84   +0.57         0.98
-slow_hot  draws        5 to 27     16.4  3.89   +1.22         0.99
-fast_hot  transistors  11 to 28    17.6  3.87   -0.20         0.99
-fast_hot  draws        6 to 28     17.1  3.85   +0.46         0.98
+slow_hot  transistors  11 to 25    16.1  3.35   +0.35         0.98
+slow_hot  draws        7 to 26     16.4  3.29   +0.58         0.99
+fast_hot  transistors  12 to 25    16.8  3.19   -0.08         0.97
+fast_hot  draws        8 to 27     17.1  3.26   +0.15         0.97
 ========  ===========  ==========  ====  =====  ============  =============
 
 =========  ================  =======  =====  =====  =====  ==========
 corner     within 2.5 % (%)  worst %  p50 %  p90 %  p99 %  trim codes
 =========  ================  =======  =====  =====  =====  ==========
-tt         100.0             2.28     0.84   1.28   1.91   6 to 28
-slow_cold  100.0             2.49     0.85   1.42   1.94   5 to 28
-slow_hot   98.9              2.87     1.13   1.80   2.58   5 to 28
-fast_hot   99.4              2.85     1.15   1.74   2.35   6 to 29
-fast_cold  100.0             2.26     1.09   1.46   1.86   6 to 29
+tt         100.0             2.38     0.76   1.35   1.97   8 to 27
+slow_cold  100.0             1.98     0.61   1.09   1.70   7 to 26
+slow_hot   100.0             2.38     0.67   1.27   1.83   7 to 26
+fast_hot   100.0             2.38     0.89   1.43   2.04   8 to 27
+fast_cold  99.7              2.71     1.10   1.64   2.29   8 to 27
 =========  ================  =======  =====  =====  =====  ==========
 
 Failures: none.
 
-CPU time of the record: 523 s.
+CPU time of the record: 664 s.
 
 .. end yield
 
-With the sigmas refitted and the taps re-centred (a6943e9), the record of this branch gives
-98.9 % of parts within 2.5 % at slow_hot and 99.4 % at fast_hot, and every draw within it at the
-other three corners. Its draws choose trim codes 5 to 29, which span the transistor samples' 10
-to 28. The common terms needed 1.35 times the kit sigmas, and the follower about the kit's own
-(1.01 times). At both corners the draws put e(12 dB) - e(0 dB) 0.65 % above the transistor
-samples on average, the model's high reading at 12 dB (see Results), so the record's tails at
-12 dB read pessimistic. The record judges 10 uA only; the 8 and 12 uA rows rest on the trim
-bench. The record was made before the follower OTA was resized, which cut its offset sigma from
-0.42 to 0.31 mV over 200 samples at tt (offset document); it has not been run again, so its
-follower term is that of the earlier OTA.
+With the overdrive current in the bias generator (9c6ce47), the record gives every draw within
+2.5 % at tt, slow_cold, slow_hot and fast_hot and 99.7 % of parts at fast_cold (worst 2.71 %).
+Its draws choose trim codes 7 to 27, which span the transistor samples' 11 to 25. The common terms
+needed 0.88 times the kit sigmas and the follower 1.05 times. At both corners the draws put
+e(12 dB) - e(0 dB) 0.23 % above the transistor samples on average, the model's high reading at
+12 dB (see Results), so the record's tails at 12 dB read pessimistic. The record judges 10 uA
+only; the 8 and 12 uA rows rest on the trim bench.
 
 Limitations
 -----------
