@@ -4,8 +4,8 @@ Crossings
 The five corners of the specification pair slow process with low supply and fast process with
 high supply. The ranges also allow the other pairings, and the passives may sit at the opposite
 end from the transistors. Each block's shortest bench was run once at four such crossings, outside
-CI, on the extracted core with the other blocks as schematic and without mismatch, by
-``python3 tools/crossings.py -j 4 function ota_dc offset loop_vc1 loop_ibias startup
+CI, on 9c6ce47 with the extracted core and the other blocks as schematic and without mismatch, by
+``python3 tools/crossings.py -j 8 function ota_dc offset loop_vc1 loop_ibias startup
 shifter_booster wakeup window`` (it writes a configuration with the crossing corners under
 ``build/crossings`` and runs ``signoff sim`` on each bench and crossing).
 
@@ -164,15 +164,14 @@ Trim bench at the crossings
 ---------------------------
 
 The trim bench was run with 3 mismatch samples (signoff's fixed-seed samples 1 to 3) at each
-crossing, outside CI, on the commit that adds the overdrive current to ibias, with the extracted
-core and the other blocks as schematic, by ``python3 tools/crossings.py -j 8 --samples 3 trim``
-(runs in build/crossings/CROSSING.trim). Every sample gave a value. At 10 and 8 uA every crossing
-met the specification's 2.5 %, worst 1.87 % at 10 uA (fast_hot_low sample 3) and 1.72 % at 8 uA
-(fast_mos_wcs sample 3). Two crossings miss at 12 uA, each at the 12 dB code of sample 3:
-fast_hot_low with 2.92 % and slow_mos_bcs with 2.69 %. Both are hot, where the 12 uA row of the
-five corners misses too. The table
-gives each code's error, worst of the three samples with the sample that sets it, as printed by
-the command above (over: beyond 2.5 %).
+crossing, outside CI, on 9c6ce47 with the extracted core and the other blocks as schematic, by
+``python3 tools/crossings.py -j 8 --samples 3 trim`` (runs in build/crossings/CROSSING.trim). Every
+sample gave a value. At 10 and 8 uA every crossing met the specification's 2.5 %, worst 1.87 % at
+10 uA (fast_hot_low sample 3) and 1.72 % at 8 uA (fast_mos_wcs sample 3). Two crossings miss at 12
+uA, each at the 12 dB code of sample 3: fast_hot_low with 2.92 % and slow_mos_bcs with 2.69 %. Both
+are hot, where the 12 uA row of the five corners misses too. The table gives each code's error,
+worst of the three samples with the sample that sets it, as printed by the command above (over:
+beyond 2.5 %).
 
 .. list-table::
    :header-rows: 1

@@ -116,7 +116,6 @@ XPIB49 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
 XPIB410 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
 XPIB411 XIB4 PB HIB4 VDD sg13_lv_pmos w=8u l=4u ng=1
 XPIB4C0 IB4 CIB4 XIB4 VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ one short cascode keeps the drain capacitance on the output low
-
 XNIBVC0 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC1 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XNIBVC2 IBV NC YIBV VSS sg13_lv_nmos w=4u l=0.5u ng=1
@@ -161,11 +160,9 @@ XNIBC9 YIBC NB LIBC VSS sg13_lv_nmos w=2u l=2u ng=1
 XTIBC LIBC PDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 
 * overdrive current into in
-* m1 alone needs more overdrive in the cold, where m2's drain end nears weak inversion, so this
-* current enters in beside the photodiode and leaves ib, m3 and the gate loop as they are.
-* the sink follows mobility and xrov takes a share set by the diode's vsg, so the diode carries
-* their difference: at ss four times it is 3.2 ua at -10 c and 0.5 ua at 100 c, where g has no
-* headroom left
+* only m1 needs more overdrive in the cold, so this enters in and leaves ib and m3 alone. the
+* diode carries the sink's current less vsg/r, which falls faster with temperature than beta:
+* at ss the four outputs give 3.2 ua at -10 c and 0.5 ua at 100 c, where g has no headroom left
 XSOV HOV PD VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 XROV HOV OVY VSS rppd w=0.5u l=400u b=0 $ about 210 kohm across the diode
 XDOV OVY OVY HOV VDD sg13_lv_pmos w=8u l=4u ng=1
